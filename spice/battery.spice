@@ -1,0 +1,31 @@
+* ==============================================================================
+* battery.spice        level-shift capacitors C1 and C2 of one half
+* ==============================================================================
+.subckt battery x g z pre p2d p2db p2ab zrst vdd vss
+
+* level-shift capacitors
+* Top plates (c0) on Z, which must carry the least parasitic to ground.
+* a = C2/(C1 + C2) of 0.64 puts Vb near 0.58 VDD.
+XC1    z    f1   sky130_fd_pr__cap_mim_m3_1 w=12.81 l=12.81
+XC2    z    f2   sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+
+* far plates to ground in p1 and power-down
+XMF1V  f1   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2V  f2   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* far plates to X and G in p2d
+XMF1X  f1   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF2G  f2   p2d  g    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Z to X, opened 2 ns ahead of p2d
+* Small, because its charge injection lands on Z.
+XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Z to ground in power-down
+XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads, estimated until drawn
+Cwz    z    vss  4f
+Cwf1   f1   vss  6f
+Cwf2   f2   vss  10f
+.ends battery

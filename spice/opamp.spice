@@ -1,0 +1,49 @@
+* ==============================================================================
+* opamp.spice        switched two-stage Miller op-amp
+* ==============================================================================
+
+.subckt opamp inp inn out en enb ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* The gate line stays at the ib level in both phases and the mirror sources are
+* switched instead. A pass gate on the line cannot pass 0.71 V at ss (dead band
+* between the NMOS and PMOS thresholds) and recharging the line costs turn-on time.
+XMb   ib   ib  vss  vss sky130_fd_pr__nfet_01v8     w=4   l=0.25        ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 5 uA diode, low overdrive
+XMt   tail ib  ts   vss sky130_fd_pr__nfet_01v8     w=40  l=0.25 nf=10  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ tail 50 uA, 10 units, Vds near 0.12 V at ss
+XMts  ts   en  vss  vss sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=4   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ tail enable, 2 mV drop
+XMpb  pb   ib  ps   vss sky130_fd_pr__nfet_01v8     w=8   l=0.25 nf=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 10 uA into the PMOS bias diode
+XMps  ps   en  vss  vss sky130_fd_pr__nfet_01v8     w=2   l=0.15        ad=0.58  as=0.58  pd=4.58   ps=4.58    $ bias branch enable
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+XMi1  d1   inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60  l=0.5  nf=6   ad=17.4  as=17.4  pd=120.58 ps=120.58  $ weak inversion keeps tail node up at ss
+XMi2  d2   inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60  l=0.5  nf=6   ad=17.4  as=17.4  pd=120.58 ps=120.58
+XMl1  d1   d1  vdd  vdd sky130_fd_pr__pfet_01v8     w=100 l=0.2  nf=10  ad=29    as=29    pd=200.58 ps=200.58  $ wide for low Vsg, d1 at 0.25 V at ss
+XMl2  d2   d1  vdd  vdd sky130_fd_pr__pfet_01v8     w=100 l=0.2  nf=10  ad=29    as=29    pd=200.58 ps=200.58
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+XMpd  pb   pb  vdd  vdd sky130_fd_pr__pfet_01v8     w=12  l=0.25 nf=2   ad=3.48  as=3.48  pd=24.58  ps=24.58   $ longest L that leaves pb above 0.15 V at ss
+XMq   out  pb  vdd  vdd sky130_fd_pr__pfet_01v8     w=130 l=0.25 nf=13  ad=37.7  as=37.7  pd=260.58 ps=260.58  $ 108 uA source
+XMn   out  d2  ns   vss sky130_fd_pr__nfet_01v8     w=60  l=0.4  nf=6   ad=17.4  as=17.4  pd=120.58 ps=120.58  $ gain device, sets d2 near 0.65 V
+XMe   ns   en  vss  vss sky130_fd_pr__nfet_01v8     w=40  l=0.15 nf=8   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ releases out when off
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+XRz   d2   cz  vss      sky130_fd_pr__res_high_po   w=1   l=14                                                 $ 4.9 kOhm, zero into the left half plane
+XCc   cz   out          sky130_fd_pr__cap_mim_m3_1  w=17.2 l=17.2                                              $ 0.60 pF
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+* d2 is left floating when off. Pulling it low while d1 is held high would
+* let current flow from d1 to d2 through the lvt pair.
+XMu1  d1   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMu2  pb   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+.ends opamp

@@ -1,0 +1,45 @@
+* ==============================================================================
+* stage.spice          pseudo-differential sampling stage
+* ==============================================================================
+* The conventional stage in conventional.spice shares stage_frame, so both
+* carry the same op-amps, resistors, bias and clocks.
+
+* ------------------------------------------------------------------------------
+* Everything but the reset core
+* ------------------------------------------------------------------------------
+.subckt stage_frame vinp vinn voutp voutn clk clk_en bias_pd sample xp xn zp zn
++ pre preb p2e p2d p2db p2ab zrst vdd vss
+
+* clocks and bias
+xclock clk clk_en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd vss clockgen
+xbias  bias_pd ibp ibn vdd vss bias
+
+* P half, drives voutn
+XR1P   vinp  xp    vss  sky130_fd_pr__res_high_po w=1 l=60.5
+XR2P   xp    voutn vss  sky130_fd_pr__res_high_po w=1 l=60.5
+XCFP   xp    voutn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xopp   zp xp voutn p1 p1b ibp vdd vss opamp
+XMPUP  voutn p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* N half, drives voutp
+XR1N   vinn  xn    vss  sky130_fd_pr__res_high_po w=1 l=60.5
+XR2N   xn    voutp vss  sky130_fd_pr__res_high_po w=1 l=60.5
+XCFN   xn    voutp sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
+xopn   zn xn voutp p1 p1b ibn vdd vss opamp
+XMPUN  voutp p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads, estimated
+Cwxp   xp    vss  20f
+Cwxn   xn    vss  20f
+Cwop   voutp vss  15f
+Cwon   voutn vss  15f
+.ends stage_frame
+
+* ------------------------------------------------------------------------------
+* Stage
+* ------------------------------------------------------------------------------
+.subckt stage vinp vinn voutp voutn clk clk_en bias_pd sample vdd vss
+xframe vinp vinn voutp voutn clk clk_en bias_pd sample xp xn zp zn
++ pre preb p2e p2d p2db p2ab zrst vdd vss stage_frame
+xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd vss reset_core
+.ends stage

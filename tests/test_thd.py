@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_thd.py          THD of a synthetic sampled record
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from conftest import write_table
+from measure import thd
+from measure.record import MeasureError
+
+PERIOD = 200e-9
+FIN = 31 / (64 * PERIOD)
+
+
+def synthetic(tmp_path, amplitude=0.3, second=0.0, third=0.0, sign=1.0, cycles=70, name="thd.dat"):
+    """Sample high in the first half of each period; the output is valid only
+    near the falling edge and reads 0 elsewhere, so a rising-edge reading fails."""
+    points_per_period = 200
+    index = np.arange(cycles * points_per_period + 1)
+    time = index * PERIOD / points_per_period
+    phase = (index % points_per_period) / points_per_period
+    sample = np.where(phase < 0.5, 1.2, 0.0)
+    omega = 2 * math.pi * FIN
+    ideal = sign * (amplitude * np.sin(omega * time) + second * np.sin(2 * omega * time)
+                    + third * np.sin(3 * omega * time))
+    valid = (phase > 0.3) & (phase < 0.7)
+    differential = np.where(valid, ideal, 0.0)
+    source = 0.3 * np.sin(omega * time)
+    columns = {
+        "time": time, "sample": sample,
+        "outp": 0.8 + differential / 2, "outn": 0.8 - differential / 2,
+        "inp": 0.6 + source / 2, "inn": 0.6 - source / 2,
+    }
+    return write_table(tmp_path / name, columns)
+
+
+def run(path, capsys):
+    assert thd.main([str(path)]) == 0
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_known_harmonics(tmp_path, capsys):
+    figures = run(synthetic(tmp_path, second=0.3e-3, third=0.03e-3), capsys)
+    assert figures["hd2_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(-80.0, abs=0.05)
+    expected = 10 * math.log10(1e-6 + 1e-8)
+    assert figures["thd_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_half_amplitude_reads_six_db_low(tmp_path, capsys):
+    figures = run(synthetic(tmp_path, amplitude=0.15, second=0.15e-3), capsys)
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["hd2_dbc"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_sign_shows_in_phase(tmp_path, capsys):
+    assert abs(run(synthetic(tmp_path), capsys)["phase_deg"]) < 0.5
+    inverted = run(synthetic(tmp_path, sign=-1.0, name="inverted.dat"), capsys)
+    assert abs(abs(inverted["phase_deg"]) - 180) < 0.5
+
+
+def test_rising_edge_would_read_nothing(tmp_path):
+    table = thd.read_table(synthetic(tmp_path), ["time", "sample", "outp", "outn", "inp", "inn"])
+    falling = thd.falling_edges(table["time"], table["sample"], 0.6)
+    rising = thd.falling_edges(table["time"], -table["sample"], -0.6)
+    assert np.all(np.abs(thd.sampled(table["time"], table["outp"] - table["outn"], rising)) < 1e-12)
+    values = thd.sampled(table["time"], table["outp"] - table["outn"], falling)
+    assert np.max(np.abs(values)) > 0.29
+
+
+def test_falling_edge_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([1.0, 1.0, 0.0, 0.0])
+    assert thd.falling_edges(time, signal, 0.25) == pytest.approx([1.75])
+
+
+def test_short_record_fails(tmp_path, capsys):
+    assert thd.main([str(synthetic(tmp_path, cycles=40))]) == 1
+    assert "falling edges" in capsys.readouterr().err
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert thd.main([str(tmp_path / "none.dat")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_garbled_line_fails(tmp_path, capsys):
+    path = synthetic(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert thd.main([str(path)]) == 1
+    assert "unparsed line" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = write_table(tmp_path / "t.dat", {"time": np.arange(3.0), "sample": np.zeros(3)})
+    assert thd.main([str(path)]) == 1
+    assert "no column" in capsys.readouterr().err
+
+
+def test_non_coherent_record_fails():
+    with pytest.raises(MeasureError):
+        thd.spectrum(np.sin(np.arange(64)), 32)
