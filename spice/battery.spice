@@ -14,12 +14,14 @@ XMF1V  f1   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29
 XMF2V  f2   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * far plates to X and G in p2d
-XMF1X  f1   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMF1X  f1   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2G  f2   p2d  g    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Z to X, opened 2 ns ahead of p2d
-* Small, because its charge injection lands on Z.
-XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Its gate sees only X, 0.95 V at ss, so it is sized for the overdrive left
+* there. At 0.5 um Z lagged X by 60 mV at the end of p2 and the residue
+* reached Vb.
+XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Z to ground in power-down
 XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

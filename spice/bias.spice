@@ -38,9 +38,11 @@ XMpdn   nbias pd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* The long pull-up sets the only static start-up current (about 0.16 uA at tt, 0.3 uA at ff)
-* and is gated by pd so that it draws nothing in power-down.
-XMsup   kick  pd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* The long pull-up sets the only static start-up current (about 0.16 uA at tt, 0.3 uA at ff).
+* Its gate is tied low and a small switch gates it with pd, because switching the long
+* channel itself pulled kick 0.54 V below ground at each release of pd.
+XMsen   sup   pd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMsup   kick  vss   sup    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMsense kick  nbias vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMsclr  kick  pd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * Kick pulls pbias to vss, not into nbias, because a short between the two diodes settles

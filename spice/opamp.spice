@@ -41,9 +41,11 @@ XCc   cz   out          sky130_fd_pr__cap_mim_m3_1  w=17.2 l=17.2               
 * ------------------------------------------------------------------------------
 * Power-down clamps
 * ------------------------------------------------------------------------------
-* d2 is left floating when off. Pulling it low while d1 is held high would
-* let current flow from d1 to d2 through the lvt pair.
+* d2 is held high with d1. Pulling it low while d1 is held high would let
+* current flow from d1 to d2 through the lvt pair, and left floating it was
+* lifted 0.47 V above vdd through Cc when the output was pulled up.
 XMu1  d1   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMu2  pb   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMu3  d2   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
 
 .ends opamp

@@ -1,0 +1,148 @@
+.. ============================================================================
+.. design_review.rst   review findings on the plan of the stage
+.. ============================================================================
+
+Design review
+=============
+
+1. Findings on the plan
+-----------------------
+
+The plan of the stage was reviewed before any design work against the
+specification alone. The table below keeps each finding with its failing case,
+its severity, the fix taken into the plan and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Op-amp output held at VDD in power-down feeds R2, X, R1 and the source,
+       31 to 36 uA at ff, 1.26 V and mid-rail input.
+     - Blocks powerdown_current
+     - The output pull-up is driven by p2d alone, and the op-amp releases its
+       output when off.
+     - powerdown bench, every corner
+   * - R2
+     - A large reset switch (15/0.15 um) drops 8 to 16 mV, so the conventional
+       stage is limited by the op-amp and the improvement is near 0 dB.
+     - Blocks thd_improvement
+     - MPP is 1/0.15 um with a reset drop of 0.11 to 0.16 V at typical, so the
+       conventional stage is switch-limited.
+     - conventional bench, stress bench
+   * - R3
+     - C2 joined to G while p2e holds G at ground samples the unbootstrapped
+       reset level, and CC joined to X near Vb drives G to Vb - VDD.
+     - Blocks thd_improvement
+     - p2e switches G alone. CC, Z and the far plates switch in p2d, one gap
+       after p2e.
+     - conventional, thd and stress benches
+   * - R4
+     - The level equation ignored the charge shared by C2 and CC, which puts Vb
+       at 0.485 VDD and starves the lvt pair's tail at ss.
+     - Costs margin at ss
+     - Vb = VDD a (1 - k)/(1 - a k) with a = 0.64, so Vb is 0.58 VDD.
+     - thd and loop benches at ss
+   * - R5
+     - The pole at X (10 kOhm against 50 to 80 fF) costs 9 to 14 degrees at the
+       50 MHz crossover.
+     - Fails phase_margin at first cut
+     - The loop bench carries X's load, and 70 fF of MIM across R2 cancels the
+       pole.
+     - loop bench, every corner
+   * - R6
+     - pd reaching the stage only through a synchroniser never powers down
+       with the clock stopped, and raising G with CC across X and G pushes X
+       toward 2.4 V.
+     - Blocks powerdown_current and device_voltage
+     - pd acts on the bias and the clock generator at once. The clock
+       generator opens the p2 switches first, then one gap later raises G,
+       precharges CC and grounds Z, from its own delays.
+     - stress bench (pd in mid-p1 and mid-p2, clock stopped), powerdown bench
+   * - R7
+     - Start-up timed from the start of a 10 us ramp fails at every corner,
+       and a fast ramp alone can hide a start-up that relies on supply
+       coupling.
+     - Blocks bias_startup as benched
+     - 10 us and 1 ms ramps with pd low, timed from the supply reaching its
+       value.
+     - startup bench, every corner
+   * - R8
+     - The standard-cell Liberty stops at 1.28 V, so the flow's slack is
+       computed at supplies the stage never sees.
+     - Minor
+     - Slack at the nearest kit corners, and the sequencer simulated as cells
+       at ss, 1.14 V and 0 C.
+     - Not built yet (sequencer and flow)
+   * - R9
+     - kT/C and resistor noise fill the harmonic bins of one 64-point record
+       to about -59 dBc, and transient devices are silent.
+     - Costs margin in use
+     - THD stays a noiseless figure, and the noise estimate is given beside it.
+     - Not built yet (datasheet noise run)
+   * - R10
+     - The sequencer's cells in every record raise the sign-off run from 30 to
+       130 CPU-minutes.
+     - Costs CI time
+     - Benches that do not exercise the sequencer hold the stage alone.
+     - CI wall time in the README
+   * - R11
+     - A pfet_01v8 diode needs about 1.0 V at L = 1 um at ss, 1.14 V and 0 C.
+     - Can block every ss row
+     - Conducting PMOS stay at L = 0.15 to 0.25 um, and the op-amp's second
+       stage is an NMOS driver.
+     - loop and thd benches at ss
+
+2. Cases from a second review
+-----------------------------
+
+A second reading of the plan and the specification gave four more cases,
+found without simulation. The table gives each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No row holds THD with the extracted core. Coupling from X to Z in the
+       layout would degrade the cancellation while every schematic row
+       passes.
+     - Would hide a layout fault
+     - The reset_core configuration will carry a THD row of -60 dBc at every
+       corner, taken from the whole stage built around the core extracted in
+       the same run.
+     - Not built yet, listed in signoff/pending (reset_core layout)
+   * - S2
+     - ready can rise before the output has settled, since nothing compares
+       the settle count with the transistor output at the slow corner.
+     - Wrong samples at each burst
+     - The settle count must exceed the worst settle_cycles of the wakeup
+       bench at every corner, and the wakeup bench will print ready's cycle
+       less the settling cycle, held to at least 0.
+     - Not built yet, listed in signoff/pending (sequencer)
+   * - S3
+     - A bias that never starts is within 2% of its own final value at once,
+       so the start-up row passes.
+     - Ships a dead bias
+     - The startup bench takes its reference from a separate copy of the
+       bias steered into the running state, and reports the run length as the
+       start time of any run that ends outside 2% of it. A copy with the kick
+       device removed reported 1,003,000 ns.
+     - startup bench, every corner
+   * - S4
+     - The sequencer has no defined state when the supply rises with pd low,
+       so ready can power up high.
+     - Wrong samples after power-up
+     - pd must be high until the supply is in range, or the sequencer gets a
+       power-on reset, tested in a top-level ramp.
+     - Not built yet, listed in signoff/pending (sequencer)

@@ -1,0 +1,52 @@
+.. ============================================================================
+.. failures.rst        design failures met and their fixes
+.. ============================================================================
+
+Design failures
+===============
+
+Each failure below was met in simulation while the stage was built. The note
+gives the case, its cause and the fix. Rows still missed after three recorded
+attempts keep their best figure here and in signoff/pending.
+
+1. Op-amp
+---------
+
+1.1 Mirror gates behind a pass gate never turned on at ss
+   The first cut switched the mirror gate line with a transmission gate. At
+   ss, 1.14 V and 0 C the line sits at 0.71 V, which lies in the dead band
+   between the NMOS and PMOS thresholds, so the op-amp never turned on. The
+   gate line now stays at the ib level in both phases and standard-threshold
+   NMOS switches in the sources of the tail and the bias branch turn the
+   op-amp on and off.
+
+1.2 Power-down current through the lvt pair
+   Clamping the first-stage output d2 low while d1 was held high drew 32 uA
+   through the lvt input pair in power-down. d2 is now left floating when the
+   op-amp is off, and only d1 and the PMOS bias line are clamped to vdd.
+
+1.3 PMOS second stage
+   A PMOS driver in the second stage needed about 700 um of width for the
+   gain and bandwidth and still fell short of the gain, because PMOS devices
+   must stay near minimum length. The second stage is an NMOS driver with a
+   PMOS current source.
+
+2. Bias
+-------
+
+2.1 Power-down leakage of short PMOS devices
+   At ff and 70 C a pfet_01v8 at L = 0.15 um leaks about 7 nA/um, against
+   0.24 nA/um at 0.18 um, which would have used up a large part of the
+   power-down budget in the mirror and outputs. Every PMOS of the bias is at
+   L = 0.18 um.
+
+2.2 Scaling by mult on kit devices
+   mult= on the kit's MOS devices feeds only the mismatch term and scales no
+   current, so a core sized with mult ran at the current of one unit. Every
+   multiple is now written as the total width with nf= fingers.
+
+2.3 False settling tail in the start-up bench
+   With trapezoidal integration the probe currents showed a false tail of a
+   few percent for microseconds after each edge, which read as an 850 ns
+   start-up at tt. The start-up bench integrates with Gear, which gives 49 ns,
+   and the same time with a 5 ns and a 50 ns maximum step.
