@@ -136,8 +136,9 @@ found without simulation. The table gives each with what was done.
      - Ships a dead bias
      - The startup bench takes its reference from a separate copy of the
        bias steered into the running state, and reports the run length as the
-       start time of any run that ends outside 2% of it. A copy with the kick
-       device removed reported 1,003,000 ns.
+       start time of any run that ends outside 2% of it. A copy of the bias
+       with its kick device disabled read 1,003,000 ns after the release of pd
+       (startup bench at tt, schematic, run on a copy outside CI).
      - startup bench, every corner
    * - S4
      - The sequencer has no defined state when the supply rises with pd low,

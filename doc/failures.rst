@@ -50,3 +50,39 @@ attempts keep their best figure here and in signoff/pending.
    few percent for microseconds after each edge, which read as an 850 ns
    start-up at tt. The start-up bench integrates with Gear, which gives 49 ns,
    and the same time with a 5 ns and a 50 ns maximum step.
+
+3. Reset core
+-------------
+
+3.1 Z switch too weak at ss
+   At ss, 1.14 V and 0 C the switches that join Z and the far plate of C1 to
+   X see only X, about 0.95 V, on their gates. At 0.5 um and 1 um they left Z
+   60 mV above X at the end of p2, and the residue reached Vb as a tone at
+   half the clock. The thd bench read -23.4 dBc at ss (schematic). Both
+   switches are now 2 um wide, which gave -48.9 dBc at ss and -92.9 dBc at ff,
+   where the weak switch had cost 27 dB (-65.4 dBc before). A 4 um Z switch
+   with an 8 um CC top switch gave -45.1 dBc at ss and was not kept.
+
+3.2 C2 far plate below ground on entry to power-down
+   With pd raised in mid-p2, Z was grounded before the far plates, and C2
+   pulled its far plate 0.27 V below ground at ff (stress bench). The Z
+   pull-down is now 2 um long, so Z falls over about 100 ns and the far plates
+   reach ground first. The stress bench reads 0.21 V at ff.
+
+4. Op-amp turn-on
+-----------------
+
+4.1 First-stage output lifted above vdd
+   With the first-stage output d2 floating while the op-amp was off, pulling
+   the output to vdd lifted d2 0.47 V above vdd through Cc, forward-biasing
+   the drain junction of its PMOS load (stress bench, tt). d2 is now held at
+   vdd with d1 while the op-amp is off.
+
+5. Bias start-up
+----------------
+
+5.1 Kick node below ground at the release of pd
+   The long start-up pull-up was switched by pd on its own gate. Its channel
+   charge pulled the kick node 0.54 V below ground at each release of pd, so
+   1.86 V stood across the device at tt. The long device now has its gate
+   tied low, and a minimum-size switch in its source gates it with pd.

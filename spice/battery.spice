@@ -24,7 +24,9 @@ XMF2G  f2   p2d  g    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29
 XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Z to ground in power-down
-XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long, so that Z falls over about 100 ns and the far plates reach ground
+* first. At minimum length Z pulled C2's far plate 0.27 V below ground.
+XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads, estimated until drawn
 Cwz    z    vss  4f

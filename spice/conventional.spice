@@ -27,7 +27,7 @@ XMF2D  f2   p2d  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29
 
 * Z to X and Z to ground
 XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads, estimated as in the stage
 Cwg    g    vss  4f
