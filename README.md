@@ -48,8 +48,8 @@ RESULTS
 ## 3. Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
-SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. Python 3 with numpy,
-scipy and pytest runs the measurements and their tests.
+SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. The measurements are
+Python 3 with numpy, tested with pytest. They need nothing from scipy so far, so it is not installed.
 
 ```
 python3 -m pip install -r requirements.txt
