@@ -24,8 +24,8 @@ xbias  0       ib       ibg      vdd 0 bias
 Rb     vb      inp      1meg
 XC12   inp     0        sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 Rs     vinp    src      200
-XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.3
-XR2    x       fb       0   sky130_fd_pr__res_high_po w=1 l=60.3
+XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
+XR2    x       fb       0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCff   x       fb           sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 Cx     x       0        60f
 XA     inp     x        out en enb ib vdd 0 opamp
@@ -43,8 +43,8 @@ Ii     0       out      dc 0 ac 0
 Rbg    vb      inpg     1meg
 XC12g  inpg    0        sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 Rsg    vinp    srcg     200
-XR1g   srcg    xg       0   sky130_fd_pr__res_high_po w=1 l=60.3
-XR2g   xg      outg     0   sky130_fd_pr__res_high_po w=1 l=60.3
+XR1g   srcg    xg       0   sky130_fd_pr__res_high_po w=1 l=60.5
+XR2g   xg      outg     0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCffg  xg      outg         sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 Cxg    xg      0        60f
 Lg     xg      inng     1g

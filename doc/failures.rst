@@ -69,8 +69,8 @@ attempts keep their best figure here and in signoff/pending.
    pull-down is now 2 um long, so Z falls over about 100 ns and the far plates
    reach ground first. The stress bench reads 0.21 V at ff.
 
-4. Op-amp turn-on
------------------
+4. Op-amp turn-on and THD at ss
+-------------------------------
 
 4.1 First-stage output lifted above vdd
    With the first-stage output d2 floating while the op-amp was off, pulling
@@ -86,3 +86,31 @@ attempts keep their best figure here and in signoff/pending.
    charge pulled the kick node 0.54 V below ground at each release of pd, so
    1.86 V stood across the device at tt. The long device now has its gate
    tied low, and a minimum-size switch in its source gates it with pd.
+
+4.2 THD at ss, still missed
+   At ss, 1.14 V and 0 C the thd bench reads -48.9 dBc against the limit of
+   -60 dBc, with the fundamental 20 degrees late, while tt and ff read -89 and
+   -93 dBc (schematic, scratch runs of the thd deck). Each attempt below was a
+   full thd run at ss.
+
+   ============================================  ===========
+   Attempt                                       THD at ss
+   ============================================  ===========
+   First cut, Z switch 0.5 um, C1 switch 1 um    -23.4 dBc
+   Z and C1 switches 2 um (kept)                 -48.9 dBc
+   Z and C1 switches 4 um, CC top switch 8 um    -45.1 dBc
+   d2 held at the ib level while off             -42.1 dBc
+   the same with wider clamp switches            -42.2 dBc
+   twice the bias current, 10 uA into ib         -48.9 dBc
+   input pair at a third of its width            -49.4 dBc
+   ============================================  ===========
+
+   The op-amp's turn-on at ss is slow (the output falls to 0.3 V and X is
+   dragged 0.3 V below Z), but a faster and cleaner turn-on did not move the
+   figure, so settling is not the limit. The run shows Z, the far plate of C1
+   and G following X through switches whose gates see only X, about 0.95 V
+   at ss. X moves with the input through the whole reset phase, so each of
+   the three nodes lags it by its own time constant, and their differences,
+   nonlinear in X, remain in Vb at the end of p2. The next step is to match
+   those time constants or to drive the X-side switches from the bootstrapped
+   gate. The row stays in signoff/pending with its best figure.
