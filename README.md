@@ -43,7 +43,40 @@ The blocks are hand-written SPICE subcircuits, one a file, in spice/.
 
 ## 2. Results
 
-RESULTS
+The table gives every row of the specification from the last whole `signoff run signoff/renewsampler.toml`, on
+schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each figure comes from the bench
+named beside it at the corners of the specification: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C) and ff
+(1.26 V, 70 C, low R and C). The mismatch row is the worst of 16 fixed-seed samples at tt.
+
+| Row | tt | ss | ff | Limit | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| gain_typical, gain (dB) | -0.12 | -0.45 | -0.13 | -0.5 to 0.5 | thd | schematic |
+| thd (dBc) | -89.1 | **-46.0, missed** | -90.7 | at most -60 | thd | schematic |
+| thd_typical, stretch (dBc) | -89.1 | | | at most -70 | thd | schematic |
+| thd_improvement (dB) | 19.8 | | | at least 10 | conventional | schematic |
+| hd2_mismatch (dBc) | -73.1 (worst sample) | | | at most -62 | thd | schematic |
+| bootstrap_forward_bias (V) | 0.17 | 0.18 | 0.21 | at most 0.3 | stress | schematic |
+| device_voltage (V) | 1.78 | 1.74 | 1.84 | at most 1.95 | stress | schematic |
+| wakeup (cycles) | 4 | 11 | 2 | at most 20 | wakeup | schematic |
+| wakeup_fast, stretch (cycles) | 4 | **11, missed** | 2 | at most 10 | wakeup | schematic |
+| power (mW) | 0.183 | | | at most 0.6 | power | schematic |
+| powerdown_current (uA) | 0.0025 | 0.0019 | 0.030 | at most 1 | powerdown | schematic |
+| phase_margin (deg) | 76.6 | 76.1 | 75.9 | at least 60 | loop | schematic |
+| bias_startup (ns) | 43 | 76 | 25 | at most 1000 | startup | schematic |
+| model_agreement | not built | | | at most 4 dB | | |
+| sequencer and flow rows | not built | | | | | |
+
+THD at ss is the one figure missed, and it stands in signoff/pending with the rows of the parts not built yet (the
+sequencer, the model, the reset core's layout, the planted faults and the datasheet). doc/failures.rst gives the
+attempts at ss and what the runs show of its cause. The conventional bench also reads -68.0 dBc for the
+conventional stage and -68.6 dBc for the letter's conventional circuit without MPC, against -87.8 dBc for the stage
+in the same run (tt, schematic). device_voltage is bounded from above by the largest difference between any two
+nodes at one instant, so it is never lower than the real worst device.
+
+THD is a noiseless transient figure. A floor run of the same sources, source resistance, time step and record into a
+linear RC network (`make floor`, tt, configured netlists) reads -220 dBc, far below the -95 dBc that a THD figure
+needs before it is trusted. The whole run took 800 s on 8 cores, most of it in the conventional bench, which holds
+three stages in one transient.
 
 ## 3. Set-up
 
