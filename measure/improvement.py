@@ -6,25 +6,10 @@
 Each argument is a record as measure.thd reads it. Prints the THD of each and
 improvement_db, the conventional THD less the stage THD.
 """
-import os
 import sys
 
-import numpy as np
-
-from measure.record import MeasureError, read_table
-from measure.thd import measure
-
-COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn"]
-
-
-def record_thd(path):
-    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    table = read_table(path, COLUMNS)
-    threshold = 0.5 * float(np.max(table["sample"]))
-    if threshold <= 0:
-        raise MeasureError(f"{path}: sample never rises")
-    return measure(table, 64, 31, 0.3, threshold)["thd_dbc"]
+from measure.record import MeasureError
+from measure.thd import measure_file
 
 
 def main(argv=None):
@@ -33,7 +18,7 @@ def main(argv=None):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     try:
-        stage, conventional, single = (record_thd(path) for path in argv)
+        stage, conventional, single = (measure_file(path)["thd_dbc"] for path in argv)
     except MeasureError as error:
         print(f"improvement: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,13 @@ class MeasureError(Exception):
     pass
 
 
+def resolve(path):
+    """A relative path is taken from the run folder that signoff names, if any."""
+    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
 def read_table(path, columns):
     """Read a wrdata file written with `set wr_singlescale` and `set wr_vecnames`.
 

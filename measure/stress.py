@@ -11,13 +11,12 @@ at one instant, which bounds the voltage across every device from above.
 """
 import argparse
 import fnmatch
-import os
 import sys
 
 import numpy as np
 
 from measure.rawfile import read_raw
-from measure.record import MeasureError
+from measure.record import MeasureError, resolve
 
 
 def forward_bias(vectors, supply, patterns):
@@ -50,9 +49,7 @@ def main(argv=None):
     parser.add_argument("--boot", action="append", required=True)
     parser.add_argument("--supply", default="vdd")
     args = parser.parse_args(argv)
-    path = args.raw
-    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = resolve(args.raw)
     try:
         vectors, kinds = read_raw(path)
         supply_name = args.supply.lower()

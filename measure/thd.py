@@ -8,12 +8,11 @@ Prints thd_dbc, hd2_dbc, hd3_dbc, gain_db and phase_deg.
 """
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from measure.record import MeasureError, read_table
+from measure.record import MeasureError, read_table, resolve
 
 HARMONICS = range(2, 11)
 
@@ -77,6 +76,14 @@ def measure(table, bins, cycles, peak, threshold):
     }
 
 
+def measure_file(path, bins=64, cycles=31, peak=0.3):
+    table = read_table(resolve(path), ["time", "sample", "outp", "outn", "inp", "inn"])
+    threshold = 0.5 * float(np.max(table["sample"]))
+    if threshold <= 0:
+        raise MeasureError(f"{path}: sample never rises")
+    return measure(table, bins, cycles, peak, threshold)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="THD of the sampled output record")
     parser.add_argument("record")
@@ -85,15 +92,8 @@ def main(argv=None):
     parser.add_argument("--peak", type=float, default=0.3, help="differential source peak, V")
     parser.add_argument("--prefix", default="", help="prefix of the printed names")
     args = parser.parse_args(argv)
-    path = args.record
-    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        table = read_table(path, ["time", "sample", "outp", "outn", "inp", "inn"])
-        threshold = 0.5 * float(np.max(table["sample"]))
-        if threshold <= 0:
-            raise MeasureError(f"{path}: sample never rises")
-        figures = measure(table, args.bins, args.cycles, args.peak, threshold)
+        figures = measure_file(args.record, args.bins, args.cycles, args.peak)
     except MeasureError as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1

@@ -10,12 +10,11 @@ fall of pd to the first sample after which every sample stays in the band.
 """
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from measure.record import MeasureError, read_table
+from measure.record import MeasureError, read_table, resolve
 from measure.thd import falling_edges, sampled
 
 
@@ -47,9 +46,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=200e-9)
     parser.add_argument("--band", type=float, default=1e-3)
     args = parser.parse_args(argv)
-    path = args.record
-    if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    path = resolve(args.record)
     try:
         table = read_table(path, ["time", "sample", "outp", "outn", "pd"])
         cycles, settled = settle_cycles(table["time"], table["sample"], table["outp"] - table["outn"],
