@@ -111,6 +111,10 @@ attempts keep their best figure here and in signoff/pending.
    and G following X through switches whose gates see only X, about 0.95 V
    at ss. X moves with the input through the whole reset phase, so each of
    the three nodes lags it by its own time constant, and their differences,
-   nonlinear in X, remain in Vb at the end of p2. The next step is to match
+   nonlinear in X, remain in Vb at the end of p2. The residue is also static.
+   With a DC input of 0.25 V the wakeup bench settles at 0.350 V at ss against
+   0.2515 V at tt (whole run, schematic), so Z, f1 and G also fall short of
+   X within p2 at ss, which points at their settling as well as their lag.
+   The next step is to match
    those time constants or to drive the X-side switches from the bootstrapped
    gate. The row stays in signoff/pending with its best figure.
