@@ -107,7 +107,7 @@ attempts keep their best figure here and in signoff/pending.
 
    The op-amp's turn-on at ss is slow (the output falls to 0.3 V and X is
    dragged 0.3 V below Z), but a faster and cleaner turn-on did not move the
-   figure, so settling is not the limit. The run shows Z, the far plate of C1
+   figure, so the op-amp's settling is not the limit. The run shows Z, the far plate of C1
    and G following X through switches whose gates see only X, about 0.95 V
    at ss. X moves with the input through the whole reset phase, so each of
    the three nodes lags it by its own time constant, and their differences,
@@ -115,6 +115,6 @@ attempts keep their best figure here and in signoff/pending.
    With a DC input of 0.25 V the wakeup bench settles at 0.350 V at ss against
    0.2515 V at tt (whole run, schematic), so Z, f1 and G also fall short of
    X within p2 at ss, which points at their settling as well as their lag.
-   The next step is to match
-   those time constants or to drive the X-side switches from the bootstrapped
-   gate. The row stays in signoff/pending with its best figure.
+   The next step is to match those time constants or to drive the X-side
+   switches from the bootstrapped gate. The row stays in signoff/pending with
+   its best figure.
