@@ -73,6 +73,11 @@ conventional stage and -68.6 dBc for the letter's conventional circuit without M
 in the same run (tt, schematic). device_voltage is bounded from above by the largest difference between any two
 nodes at one instant, so it is never lower than the real worst device.
 
+The clock generator samples clk_en at the rising edge of clk and clears its phases at once when clk_en falls, so
+a clk_en pulse that ends a few ns after the waking clock edge cuts the first p1 short. Its own scratch runs showed a
+1.2 ns p1 at ff for a 7 ns pulse, and none at tt or ss. A sequencer that moves clk_en only on clock edges never
+makes such a pulse.
+
 THD is a noiseless transient figure. A floor run of the same sources, source resistance, time step and record into a
 linear RC network (`make floor`, tt, configured netlists) reads -220 dBc, far below the -95 dBc that a THD figure
 needs before it is trusted. The whole run took 800 s on 8 cores, most of it in the conventional bench, which holds
