@@ -118,3 +118,18 @@ attempts keep their best figure here and in signoff/pending.
    The next step is to match those time constants or to drive the X-side
    switches from the bootstrapped gate. The row stays in signoff/pending with
    its best figure.
+
+6. Clock generator
+------------------
+
+6.1 Power-down leakage of short PMOS devices
+   With every pfet at L = 0.15 um the clock generator leaked 272 nA in
+   power-down at ff and 70 C with the clock stopped (scratch bench of the
+   block alone), over a quarter of the budget of the whole stage. Every pfet
+   is now 0.18 um long, which gives 8 to 9 nA there.
+
+6.2 p2e width spread over corners
+   Timed by an RC into a plain inverter, p2e spread 2.7:1 between ss and ff,
+   which cannot fit the 8 to 15 ns window. The RC now starts at the falling
+   clock edge and drives a receiver with a long nfet and a wide pfet, so p2e
+   reads 8.7 ns at ff and 13.7 ns at ss (scratch bench of the block alone).
