@@ -45,15 +45,17 @@ XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 .control
 set num_threads=1
-save v(sample) v(voutp) v(voutn) v(inp) v(inn)
+save v(sample) v(voutp) v(voutn) v(inp) v(inn) v(xdut.xp) v(xdut.zp)
 run
 let sample = v(sample)
 let outp = v(voutp)
 let outn = v(voutn)
 let inp = v(inp)
 let inn = v(inn)
+let x = v(xdut.xp)
+let z = v(xdut.zp)
 set wr_singlescale
 set wr_vecnames
-wrdata thd.dat sample outp outn inp inn
+wrdata thd.dat sample outp outn inp inn x z
 .endc
 .end

@@ -5,9 +5,10 @@
 
 RAW holds every node voltage of the run and v(vdd). The nodes whose names
 match a --boot pattern (fnmatch, lower case) are the bootstrapped node and the
-plates joined to it. Prints forward_bias_v, 0 when no junction on those nodes
-is forward-biased, and device_max_v, the largest voltage between any two nodes
-at one instant, which bounds the voltage across every device from above.
+plates joined to it, and each pattern must match at least one node. Prints
+forward_bias_v, 0 when no junction on those nodes is forward-biased, and
+device_max_v, the largest voltage between any two nodes at one instant, which
+bounds the voltage across every device from above.
 """
 import argparse
 import fnmatch
@@ -21,9 +22,10 @@ from measure.record import MeasureError, resolve
 
 def forward_bias(vectors, supply, patterns):
     """Worst forward bias of an n+ junction to ground or a p+ junction to the supply."""
+    unmatched = [pattern for pattern in patterns if not fnmatch.filter(vectors, pattern)]
+    if unmatched:
+        raise MeasureError(f"no node matches {', '.join(unmatched)}")
     nodes = [name for name in vectors if any(fnmatch.fnmatch(name, pattern) for pattern in patterns)]
-    if not nodes:
-        raise MeasureError(f"no node matches {', '.join(patterns)}")
     worst = 0.0
     worst_node = nodes[0]
     for name in nodes:

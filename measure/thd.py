@@ -1,10 +1,13 @@
 # ==============================================================================
 # thd.py               THD of the sampled output record
 # ==============================================================================
-"""Usage: python3 -m measure.thd RECORD [--bins 64] [--cycle 31] [--peak 0.3]
+"""Usage: python3 -m measure.thd RECORD [--bins 64] [--cycles 31] [--peak 0.3] [--spreads]
 
 RECORD is a wrdata table with columns time, sample, outp, outn, inp, inn.
-Prints thd_dbc, hd2_dbc, hd3_dbc, gain_db and phase_deg.
+Prints thd_dbc, hd2_dbc, hd3_dbc, gain_db and phase_deg. With --spreads the
+record also holds x and z, the virtual-ground node and the op-amp's + input of
+one half, and vb_spread_mv and settle_spread_mv give the spread of z and of
+x - z over the same sample edges.
 """
 import argparse
 import math
@@ -67,17 +70,24 @@ def measure(table, bins, cycles, peak, threshold):
     fundamental, powers = spectrum(output, cycles)
     reference, _ = spectrum(source, cycles)
     amplitude = 2 * abs(fundamental)
-    return {
+    figures = {
         "thd_dbc": decibels(sum(powers.values())),
         "hd2_dbc": decibels(powers[2]),
         "hd3_dbc": decibels(powers[3]),
         "gain_db": 20 * math.log10(amplitude / peak),
         "phase_deg": math.degrees(np.angle(fundamental / reference)),
     }
+    if "x" in table:
+        level = sampled(table["time"], table["z"], edges)
+        error = sampled(table["time"], table["x"] - table["z"], edges)
+        figures["vb_spread_mv"] = 1e3 * float(np.ptp(level))
+        figures["settle_spread_mv"] = 1e3 * float(np.ptp(error))
+    return figures
 
 
-def measure_file(path, bins=64, cycles=31, peak=0.3):
-    table = read_table(resolve(path), ["time", "sample", "outp", "outn", "inp", "inn"])
+def measure_file(path, bins=64, cycles=31, peak=0.3, spreads=False):
+    columns = ["time", "sample", "outp", "outn", "inp", "inn"] + (["x", "z"] if spreads else [])
+    table = read_table(resolve(path), columns)
     threshold = 0.5 * float(np.max(table["sample"]))
     if threshold <= 0:
         raise MeasureError(f"{path}: sample never rises")
@@ -91,9 +101,10 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=31)
     parser.add_argument("--peak", type=float, default=0.3, help="differential source peak, V")
     parser.add_argument("--prefix", default="", help="prefix of the printed names")
+    parser.add_argument("--spreads", action="store_true", help="the record holds x and z of one half")
     args = parser.parse_args(argv)
     try:
-        figures = measure_file(args.record, args.bins, args.cycles, args.peak)
+        figures = measure_file(args.record, args.bins, args.cycles, args.peak, args.spreads)
     except MeasureError as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1

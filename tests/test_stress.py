@@ -72,6 +72,12 @@ def test_missing_node_fails(tmp_path, capsys):
     assert "stress:" in capsys.readouterr().err
 
 
+def test_one_unmatched_pattern_fails(tmp_path, capsys):
+    path = write_raw(tmp_path / "j.raw", base([0.1, 0.2], [0.1, 0.2]))
+    assert stress.main([str(path)] + BOOT + ["--boot", "x.cbp"]) == 1
+    assert "x.cbp" in capsys.readouterr().err
+
+
 def test_missing_file_fails(tmp_path, capsys):
     assert stress.main([str(tmp_path / "none.raw")] + BOOT) == 1
     assert "no such file" in capsys.readouterr().err

@@ -14,7 +14,8 @@ PERIOD = 200e-9
 FIN = 31 / (64 * PERIOD)
 
 
-def synthetic(tmp_path, amplitude=0.3, second=0.0, third=0.0, sign=1.0, cycles=70, name="thd.dat"):
+def synthetic(tmp_path, amplitude=0.3, second=0.0, third=0.0, sign=1.0, cycles=70, name="thd.dat",
+              level=None, error=None):
     """Sample high in the first half of each period; the output is valid only
     near the falling edge and reads 0 elsewhere, so a rising-edge reading fails."""
     points_per_period = 200
@@ -33,6 +34,11 @@ def synthetic(tmp_path, amplitude=0.3, second=0.0, third=0.0, sign=1.0, cycles=7
         "outp": 0.8 + differential / 2, "outn": 0.8 - differential / 2,
         "inp": 0.6 + source / 2, "inn": 0.6 - source / 2,
     }
+    if level is not None:
+        # z and x - z read a wrong, wider swing outside the valid window
+        z = 0.66 + np.where(valid, level * np.sin(omega * time), 0.05 * np.cos(omega * time))
+        columns["z"] = z
+        columns["x"] = z + 0.015 + np.where(valid, error * np.cos(omega * time), -0.04)
     return write_table(tmp_path / name, columns)
 
 
@@ -109,3 +115,26 @@ def test_missing_column_fails(tmp_path, capsys):
 def test_non_coherent_record_fails():
     with pytest.raises(MeasureError):
         thd.spectrum(np.sin(np.arange(64)), 32)
+
+
+def spreads(path, capsys):
+    assert thd.main([str(path), "--spreads"]) == 0
+    return {name: float(value) for name, _, value in
+            (line.partition(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_spreads_of_level_and_settling(tmp_path, capsys):
+    figures = spreads(synthetic(tmp_path, level=2e-3, error=5e-3), capsys)
+    assert figures["vb_spread_mv"] == pytest.approx(4.0, rel=0.02)
+    assert figures["settle_spread_mv"] == pytest.approx(10.0, rel=0.02)
+
+
+def test_spreads_not_swapped(tmp_path, capsys):
+    figures = spreads(synthetic(tmp_path, level=5e-3, error=2e-3), capsys)
+    assert figures["vb_spread_mv"] == pytest.approx(10.0, rel=0.02)
+    assert figures["settle_spread_mv"] == pytest.approx(4.0, rel=0.02)
+
+
+def test_spreads_need_their_columns(tmp_path, capsys):
+    assert thd.main([str(synthetic(tmp_path)), "--spreads"]) == 1
+    assert "no column x" in capsys.readouterr().err
