@@ -5,9 +5,19 @@
 
 * level-shift capacitors
 * Top plates (c0) on Z, which must carry the least parasitic to ground.
-* a = C2/(C1 + C2) of 0.64 puts Vb near 0.58 VDD.
-XC1    z    f1   sky130_fd_pr__cap_mim_m3_1 w=12.81 l=12.81
-XC2    z    f2   sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
+* a = C2/(C1 + C2) of 7/11 = 0.636 puts Vb near 0.58 VDD.
+* C1 of 4 and C2 of 7 units of the drawn array, 85 fF each
+XC1_1  z    f1   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC1_2  z    f1   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC1_3  z    f1   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC1_4  z    f1   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_1  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_2  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_3  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_4  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_5  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_6  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
+XC2_7  z    f2   sky130_fd_pr__cap_mim_m3_1 w=6.33 l=6.33
 
 * far plates to ground in p1 and power-down
 XMF1V  f1   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,9 +37,4 @@ XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58
 * Long, so that Z falls over about 100 ns and the far plates reach ground
 * first. At minimum length Z pulled C2's far plate 0.27 V below ground.
 XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads, estimated until drawn
-Cwz    z    vss  4f
-Cwf1   f1   vss  6f
-Cwf2   f2   vss  10f
 .ends battery
