@@ -7,7 +7,7 @@ SAMPLES ?= 0
 CONFIG  := signoff/renewsampler.toml
 BENCHES := thd conventional power stress wakeup powerdown loop startup floor
 
-.PHONY: all thd test unit signoff $(BENCHES)
+.PHONY: all thd test unit signoff layout layout-png $(BENCHES)
 
 all: thd
 
@@ -23,6 +23,13 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn reset core, and its picture in doc/
+layout:
+	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds
+
+layout-png:
+	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds --png doc/reset_core_layout.png
 
 # one bench at one corner: make stress CORNER=ss
 $(filter-out thd,$(BENCHES)):

@@ -1,0 +1,492 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# reset_core.py        drawing of the reset core of both halves
+# ==============================================================================
+import argparse
+import os
+import pathlib
+import struct
+import zlib
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Devices of one half, as in resetsw.spice and battery.spice
+# ------------------------------------------------------------------------------
+# Nets are the half's own names. The P half gets xp, gp, ctp, cbp, zp and
+# xbatp_f1, the N half the same with n.
+#   name     type    w     l     fingers  drain  gate    source
+DEVICES = [
+    ("MPP",   "pfet", 1.0,  0.15, 1,       "x",   "g",    "vdd"),
+    ("MCTV",  "pfet", 2.0,  0.15, 1,       "ct",  "preb", "vdd"),
+    ("MGV",   "pfet", 0.5,  0.15, 1,       "g",   "preb", "vdd"),
+    ("MCTX",  "pfet", 2.0,  0.15, 1,       "ct",  "p2db", "x"),
+    ("MF1X",  "pfet", 2.0,  0.15, 1,       "f1",  "p2db", "x"),
+    ("MZX",   "pfet", 2.0,  0.15, 1,       "z",   "p2ab", "x"),
+    ("MCBV",  "nfet", 1.0,  0.15, 1,       "cb",  "pre",  "vss"),
+    ("MGS",   "nfet", 0.5,  0.15, 1,       "g",   "p2e",  "vss"),
+    ("MCBG",  "nfet", 1.0,  0.15, 1,       "cb",  "p2d",  "g"),
+    ("MF1V",  "nfet", 1.0,  0.15, 1,       "f1",  "pre",  "vss"),
+    ("MF2V",  "nfet", 1.0,  0.15, 1,       "f2",  "pre",  "vss"),
+    ("MF2G",  "nfet", 1.0,  0.15, 1,       "f2",  "p2d",  "g"),
+    ("MZV",   "nfet", 0.42, 2.0,  1,       "z",   "zrst", "vss"),
+]
+
+# differential reset switch on the axis, one diffusion in each half
+CENTER = ("MPC", "pfet", 0.5, 0.15, 1, "x", "p2db", "x")
+
+# placement, from the axis outward
+ROWS = {
+    "pfet": ["MPP", "MCTX", "MF1X", "MZX", "MCTV", "MGV"],
+    "nfet": ["MCBG", "MCBV", "MGS", "MF2G", "MF2V", "MF1V", "MZV"],
+}
+
+# ------------------------------------------------------------------------------
+# Capacitor array of one half
+# ------------------------------------------------------------------------------
+# One unit of 6.33 x 6.33 um is 85 fF. Rows are listed from the top and
+# columns from the axis outward. The map is symmetric about its centre, so
+# each capacitor has its centroid there. Dummy units ring the map, and the
+# two halves share the dummy column on the axis.
+UNIT = 6.33
+MAP = [
+    "ccccc",
+    "cc2cc",
+    "c121c",
+    "c222c",
+    "c121c",
+    "cc2cc",
+    "ccccc",
+]
+PLATES = {           # top plate (c0), bottom plate (c1)
+    "c": ("cb", "ct"),
+    "1": ("z", "f1"),
+    "2": ("z", "f2"),
+    "d": ("vss", "vss"),
+}
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+# Every net runs on a met2 track of a channel, reached by met1 stubs. Source
+# and drain tracks are split by row, so that stubs from the two rows never meet.
+CHANNELS = {                             # tracks, first one nearest its row
+    "bus":   ["vss", "ct", "cb", "f1", "z", "f2"],
+    "gatep": ["g", "p2ab", "p2db", "preb"],
+    "sdp":   ["vdd", "x", "ct", "g", "f1", "z"],
+    "sdn":   ["vss", "cb", "f2", "z", "f1", "g"],
+    "gaten": ["pre", "p2e", "p2d", "zrst"],
+}
+SHARED = {"vdd", "vss", "pre", "preb", "p2e", "p2d", "p2db", "p2ab", "zrst"}
+HALVES = {
+    -1: {"x": "xp", "z": "zp", "g": "gp", "ct": "ctp", "cb": "cbp", "f1": "xbatp_f1", "f2": "xbatp_f2"},
+    +1: {"x": "xn", "z": "zn", "g": "gn", "ct": "ctn", "cb": "cbn", "f1": "xbatn_f1", "f2": "xbatn_f2"},
+}
+
+# ------------------------------------------------------------------------------
+# Layers and rules (um)
+# ------------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "met2.label": (69, 5),
+}
+GRID = 0.005
+CUT = 0.17                   # licon and mcon
+GATE_SPACE = 0.055           # licon to gate
+DIFF_END = 0.06              # diff beyond a licon
+STUB = 0.26                  # met1 stub width
+TRACK = 0.34                 # met2 track width
+PITCH = 0.74                 # track pitch
+GATE_CUT_Y = 0.42            # poly contact centre above the diffusion
+DEVICE_GAP = 0.6
+MIM_GAP = 1.25               # met3 between bottom plates
+RIM = 0.45                   # met3 below a unit, for its via2
+PITCH_X = UNIT + 0.28 + MIM_GAP
+PITCH_Y = UNIT + RIM + 0.14 + MIM_GAP
+LINE_AT = {"ct": -2.2, "f1": -0.8, "f2": 0.8, "vss": 2.2}
+GAP_LINE = 0.5
+
+
+def on_grid(value):
+    snapped = round(value / GRID) * GRID
+    assert abs(snapped - value) < 1e-6, f"{value} is off the 5 nm grid"
+    return snapped
+
+
+class Pen:
+    """Draws boxes on a cell, mirrored about the axis for the P half."""
+
+    def __init__(self, cell, side=1):
+        self.cell, self.side = cell, side
+        self.index = {name: cell.layout().layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((on_grid(self.side * x1), on_grid(self.side * x2)))
+        y1, y2 = sorted((on_grid(y1), on_grid(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["met2.label"]).insert(db.DText(text, self.side * x, y))
+
+
+class Router:
+    """Tracks, the stubs that reach them and the jumpers between channels."""
+
+    def __init__(self, track_y):
+        self.track_y = track_y               # (channel, net): y
+        self.ends = {}                       # (side, channel, net): [x, ...]
+
+    def attach(self, side, channel, net, x):
+        self.ends.setdefault((side, channel, net), []).append(x)
+
+    def stub(self, pen, channel, net, x, y):
+        """met1 from (x, y) to the track, with a via1 on it."""
+        track = self.track_y[channel, net]
+        end = track - 0.16 if y > track else track + 0.16
+        pen.box("met1", x - STUB / 2, y, x + STUB / 2, end)
+        pen.square("via1", x, track, 0.15)
+        self.attach(pen.side, channel, net, x)
+
+    def jumper(self, pen, net, x, top, bottom):
+        """met1 from top to bottom, with a via1 on every track of the net."""
+        pen.box("met1", x - STUB / 2, top, x + STUB / 2, bottom)
+        for (channel, name), y in self.track_y.items():
+            if name == net and bottom < y < top:
+                pen.square("via1", x, y, 0.15)
+                self.attach(pen.side, channel, net, x)
+
+    def tracks(self, pens):
+        reach = {}
+        for (side, channel, net), xs in self.ends.items():
+            key = (0, channel, net) if net in SHARED else (side, channel, net)
+            lo, hi = reach.get(key, (1e9, -1e9))
+            reach[key] = min(lo, *xs), max(hi, *xs)
+        for (side, channel, net), (lo, hi) in reach.items():
+            y = self.track_y[channel, net]
+            if side == 0:
+                hi = max(hi, -lo)
+                lo = -hi
+            pens[side].box("met2", lo - 0.13, y - TRACK / 2, hi + 0.13, y + TRACK / 2)
+
+
+# ------------------------------------------------------------------------------
+# Transistor
+# ------------------------------------------------------------------------------
+def device_width(device):
+    _, _, _, l, fingers, *_ = device
+    return 2 * DIFF_END + CUT + fingers * (CUT + 2 * GATE_SPACE + l)
+
+
+def transistor(pen, device, x0, y0, flip):
+    """Draws a MOS with its diffusion edge on y0 and its gate contacts beyond
+    it (above for flip = +1). Returns the contact columns as [(x, net)], the x
+    of the gate stub, the width and the top of the column metal."""
+    _, kind, w, l, fingers, drain, gate, source = device
+    finger = on_grid(w / fingers)
+    pitch = CUT + 2 * GATE_SPACE + l
+    columns = [x0 + DIFF_END + CUT / 2 + n * pitch for n in range(fingers + 1)]
+    gates = [x + CUT / 2 + GATE_SPACE + l / 2 for x in columns[:-1]]
+    width = device_width(device)
+
+    def y(value):
+        return y0 + flip * value
+
+    pen.box("diff", x0, y(-finger), x0 + width, y(0))
+
+    # source and drain contact columns
+    cuts = int((finger - 2 * DIFF_END + CUT) / (2 * CUT) + 1e-6)
+    span = cuts * 2 * CUT - CUT
+    first = -finger / 2 - span / 2
+    mcons = int((span + 0.19) / 0.36 + 1e-6)
+    mspan = mcons * 0.36 - 0.19
+    mfirst = -finger / 2 - mspan / 2
+    nets = []
+    for n, x in enumerate(columns):
+        for k in range(cuts):
+            pen.box("licon", x - CUT / 2, y(first + k * 2 * CUT), x + CUT / 2, y(first + k * 2 * CUT + CUT))
+        pen.box("li", x - CUT / 2, y(first - 0.1), x + CUT / 2, y(first + span + 0.1))
+        for k in range(mcons):
+            pen.box("mcon", x - CUT / 2, y(mfirst + k * 0.36), x + CUT / 2, y(mfirst + k * 0.36 + CUT))
+        nets.append((x, source if n % 2 == 0 else drain))
+
+    # gate fingers, joined by a contacted poly bar
+    bar_lo, bar_hi = GATE_CUT_Y - 0.185, GATE_CUT_Y + 0.185
+    for x in gates:
+        pen.box("poly", x - l / 2, y(-finger - 0.13), x + l / 2, y(bar_hi))
+    left, right = gates[0] - max(l, 0.37) / 2, gates[-1] + max(l, 0.37) / 2
+    pen.box("poly", left, y(bar_lo), right, y(bar_hi))
+    pen.box("npc", left, y(bar_lo), right, y(bar_hi))
+    for x in gates:
+        pen.square("licon", x, y(GATE_CUT_Y), CUT)
+        pen.square("mcon", x, y(GATE_CUT_Y), CUT)
+    pen.box("li", gates[0] - 0.165, y(GATE_CUT_Y - 0.165), gates[-1] + 0.165, y(GATE_CUT_Y + 0.165))
+    pen.box("met1", gates[0] - 0.145, y(GATE_CUT_Y - 0.145), gates[-1] + 0.145, y(GATE_CUT_Y + 0.145))
+    middle = gates[len(gates) // 2] if len(gates) % 2 else columns[len(columns) // 2]
+    return nets, middle, width, mfirst + mspan + 0.06
+
+
+def row(pen, router, kind, names, start, y0, flip, gates, sds):
+    """Places a row of devices from the axis outward, with their stubs."""
+    by_name = {device[0]: device for device in DEVICES}
+    x = start
+    for name in names:
+        device = by_name[name]
+        assert device[1] == kind, f"{name} is not a {kind}"
+        nets, middle, width, top = transistor(pen, device, x, y0, flip)
+        for column, net in nets:
+            router.stub(pen, sds, net, column, y0 + flip * top)
+        router.stub(pen, gates, device[6], middle, y0 + flip * (GATE_CUT_Y - 0.145))
+        x += width + DEVICE_GAP
+    return x - DEVICE_GAP
+
+
+def tap_strip(pen, kind, x1, x2, y1, y2):
+    """A tap under li from x1 to x2, between y1 and y2."""
+    middle = (y1 + y2) / 2
+    pen.box("tap", x1, y1, x2, y2)
+    pen.box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    count = int((x2 - x1 - 0.24 + CUT) / (2 * CUT) + 1e-6)
+    first = (x1 + x2) / 2 - (count * 2 * CUT - CUT) / 2
+    for k in range(count):
+        pen.square("licon", first + k * 2 * CUT + CUT / 2, middle, CUT)
+    pen.box("li", first - 0.08, middle - 0.165, first + count * 2 * CUT - CUT + 0.08, middle + 0.165)
+
+
+# ------------------------------------------------------------------------------
+# MIM unit
+# ------------------------------------------------------------------------------
+def mim_unit(pen, x, y, letter, gap_x):
+    """One unit with its capm lower edge at y and centre at x. The bottom plate
+    drops through a via2 in the rim onto its column line; the top plate reaches
+    its gap line through a met4 tab. Returns the bottom line x and tab reach."""
+    top, bottom = PLATES[letter]
+    half = UNIT / 2
+    pen.box("capm", x - half, y, x + half, y + UNIT)
+    pen.box("met3", x - half - 0.14, y - RIM, x + half + 0.14, y + UNIT + 0.14)
+    pen.box("met4", x - half + 0.195, y + 0.195, x + half - 0.195, y + UNIT - 0.195)
+    vias = int((UNIT - 1.0) // 0.8) + 1
+    start = (UNIT - (vias - 1) * 0.8 - 0.2) / 2
+    for i in range(vias):
+        for j in range(vias):
+            pen.box("via3", x - half + start + i * 0.8, y + start + j * 0.8,
+                    x - half + start + i * 0.8 + 0.2, y + start + j * 0.8 + 0.2)
+
+    line = x if x == 0 else x + LINE_AT[bottom]
+    pen.square("via2", line, y - 0.25, 0.2)
+    pen.square("via1", line, y - 0.25, 0.15)
+    pen.box("met2", line - 0.185, y - 0.39, line + 0.185, y - 0.11)
+
+    if letter == "d":
+        # top shorted to the bottom plate through via3 in the rim
+        for dx in (-1.5, 1.5):
+            pen.square("via3", x + dx, y - 0.25, 0.2)
+        pen.box("met4", x - 1.665, y - 0.415, x + 1.665, y + 0.5)
+        return line, None
+    edge = x + (half - 0.195 if gap_x > x else -half + 0.195)
+    pen.box("met4", min(edge, gap_x), y + 0.6, max(edge, gap_x), y + 1.6)
+    return line, y + 1.6
+
+
+# ------------------------------------------------------------------------------
+# Whole core
+# ------------------------------------------------------------------------------
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("reset_core")
+    pens = {-1: Pen(cell, -1), 0: Pen(cell, 1), 1: Pen(cell, 1)}
+
+    widest = {kind: max(d[2] / d[4] for d in DEVICES if d[1] == kind) for kind in ("pfet", "nfet")}
+    widest["pfet"] = max(widest["pfet"], CENTER[2] / CENTER[4])
+
+    # channels: the preferred order, then any net a new device brings
+    channels = {name: list(nets) for name, nets in CHANNELS.items()}
+    for device in DEVICES:
+        row_name = "p" if device[1] == "pfet" else "n"
+        for channel, nets in ((f"sd{row_name}", (device[5], device[7])), (f"gate{row_name}", (device[6],))):
+            channels[channel] += [net for net in nets if net not in channels[channel]]
+    spread = [net for net in dict.fromkeys(n for nets in channels.values() for n in nets)
+              if sum(net in nets for nets in channels.values()) > 1 or net in ("vdd", "vss")]
+
+    # vertical plan, with the PMOS gate-side diffusion edge at y = 0
+    track_y = {}
+    y = -widest["pfet"] - 0.75
+    for net in channels["sdp"]:
+        track_y["sdp", net] = y
+        y -= PITCH
+    for net in reversed(channels["sdn"]):
+        track_y["sdn", net] = y
+        y -= PITCH
+    nmos_edge = y + PITCH - 0.75 - widest["nfet"]
+    y = nmos_edge - 1.95
+    for net in channels["gaten"]:
+        track_y["gaten", net] = y
+        y -= PITCH
+    y = 2.0
+    for net in channels["gatep"]:
+        track_y["gatep", net] = y
+        y += PITCH
+    y += 0.3
+    for net in channels["bus"]:
+        track_y["bus", net] = y
+        y += PITCH
+    stack_y = y + 0.5
+    array_y = stack_y + 2.0
+    router = Router(track_y)
+
+    # differential switch on the axis
+    center = pens[0]
+    assert CENTER[4] == 1, "MPC keeps one finger, so that it stays symmetric about the axis"
+    middle_gap = device_width(CENTER) / 2
+    nets, middle, _, top = transistor(center, CENTER, -middle_gap, 0.0, 1)
+    for (x, _), side in zip(nets, (-1, 1)):
+        router.stub(pens[side], "sdp", "x", abs(x), top)
+    router.stub(center, "gatep", CENTER[6], middle, GATE_CUT_Y - 0.145)
+
+    # rows of both halves
+    reach = 0.0
+    for side in (-1, 1):
+        pen = pens[side]
+        end_p = row(pen, router, "pfet", ROWS["pfet"], middle_gap + DEVICE_GAP, 0.0, 1, "gatep", "sdp")
+        end_n = row(pen, router, "nfet", ROWS["nfet"], 0.5, nmos_edge, -1, "gaten", "sdn")
+        reach = max(reach, end_p, end_n)
+
+    # implants over both rows
+    center.box("psdm", -reach - 0.125, -widest["pfet"] - 0.125, reach + 0.125, 0.125)
+    center.box("nsdm", -reach - 0.125, nmos_edge - 0.125, reach + 0.125, nmos_edge + widest["nfet"] + 0.125)
+
+    # capacitor arrays, the dummy column on the axis drawn once
+    rows = len(MAP) + 2
+    for r in range(rows):
+        mim_unit(center, 0.0, array_y + r * PITCH_Y, "d", None)
+    center.box("met1", -STUB / 2, track_y["bus", "vss"] - 0.16, STUB / 2, array_y + (rows - 1) * PITCH_Y - 0.09)
+    center.square("via1", 0.0, track_y["bus", "vss"], 0.15)
+    router.attach(-1, "bus", "vss", 0.0)
+    drops = set()
+    for side in (-1, 1):
+        pen = pens[side]
+        lines, gaps = {}, {}
+        for k in range(1, len(MAP[0]) + 2):
+            for r in range(rows):
+                inside = 0 < r < rows - 1 and k <= len(MAP[0])
+                letter = MAP[rows - 2 - r][k - 1] if inside else "d"
+                top, bottom = PLATES[letter]
+                gap_x = None
+                if letter != "d":
+                    left = "z" if k % 2 else "cb"
+                    gap_x = (k - 0.5 if top == left else k + 0.5) * PITCH_X
+                y = array_y + r * PITCH_Y
+                line, tab = mim_unit(pen, k * PITCH_X, y, letter, gap_x)
+                lines[line, bottom] = max(lines.get((line, bottom), -1e9), y - 0.25)
+                if gap_x:
+                    gaps[gap_x, top] = max(gaps.get((gap_x, top), -1e9), tab)
+
+        # bottom plates: column lines straight down to the bus
+        for (x, net), high in lines.items():
+            track = track_y["bus", net]
+            pen.box("met1", x - STUB / 2, track - 0.16, x + STUB / 2, high + 0.16)
+            pen.square("via1", x, track, 0.15)
+            router.attach(side, "bus", net, x)
+            drops.add(x)
+
+        # top plates: gap lines, then a via stack under the array
+        for (x, net), high in gaps.items():
+            track = track_y["bus", net]
+            pen.box("met4", x - GAP_LINE / 2, stack_y - 0.25, x + GAP_LINE / 2, high)
+            pen.square("via3", x, stack_y, 0.2)
+            pen.square("met3", x, stack_y, 0.5)
+            pen.square("via2", x, stack_y, 0.2)
+            pen.box("met2", x - 0.185, stack_y - 0.14, x + 0.185, stack_y + 0.14)
+            pen.square("via1", x, stack_y, 0.15)
+            pen.box("met1", x - STUB / 2, track - 0.16, x + STUB / 2, stack_y + 0.16)
+            pen.square("via1", x, track, 0.15)
+            router.attach(side, "bus", net, x)
+            drops.add(x)
+
+    # jumpers between channels, outboard of the rows and clear of the drops
+    jumpers = {}
+    x = on_grid(reach + 1.0)
+    for net in spread:
+        while any(abs(x - other) < 0.6 for other in drops):
+            x = on_grid(x + 0.1)
+        jumpers[net] = x
+        x = on_grid(x + 0.6)
+    tap_end = max(jumpers.values()) + 0.5
+
+    # well and taps over both halves
+    center.box("nwell", -tap_end - 0.5, -widest["pfet"] - 0.18, tap_end + 0.5, 1.53)
+    tap_strip(center, "n", -tap_end, tap_end, 0.95, 1.35)
+    tap_strip(center, "p", -tap_end, tap_end, nmos_edge - 1.35, nmos_edge - 0.95)
+
+    for side in (-1, 1):
+        pen = pens[side]
+        for net, x in jumpers.items():
+            ys = [y for (_, name), y in track_y.items() if name == net]
+            top, low = max(ys) + 0.16, min(ys) - 0.16
+            if net == "vdd":
+                top = 1.15 + 0.145
+                pen.square("mcon", x, 1.15, CUT)
+            if net == "vss":
+                low = nmos_edge - 1.15 - 0.145
+                pen.square("mcon", x, nmos_edge - 1.15, CUT)
+            router.jumper(pen, net, x, top, low)
+
+    router.tracks(pens)
+
+    # labels: ports and the inner nets that benches probe
+    for channel, net in (("gatep", "preb"), ("gatep", "p2db"), ("gatep", "p2ab"), ("gaten", "pre"),
+                         ("gaten", "p2e"), ("gaten", "p2d"), ("gaten", "zrst"), ("sdp", "vdd"), ("sdn", "vss")):
+        center.label(net, 0.0, track_y[channel, net])
+    for side, names in HALVES.items():
+        for channel, net in (("sdp", "x"), ("sdp", "z"), ("sdp", "g"), ("sdp", "ct"), ("sdn", "cb"),
+                             ("sdp", "f1"), ("sdn", "f2")):
+            xs = router.ends[side, channel, net]
+            pens[side].label(names[net], (min(xs) + max(xs)) / 2, track_y[channel, net])
+    return layout, cell
+
+
+def png_with_source(path, data, source):
+    """Adds a tEXt chunk naming the script that drew the picture."""
+    text = b"Source\x00" + source.encode()
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    end = data.index(b"IHDR") + 4 + 13 + 4
+    path.write_bytes(data[:end] + chunk + data[end:])
+
+
+def picture(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    props = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if props.exists():
+        view.load_layer_props(str(props))
+    view.max_hier()
+    view.zoom_fit()
+    scratch = gds.with_suffix(".png")
+    view.save_image(str(scratch), 900, 900)
+    png_with_source(png, scratch.read_bytes(), "layout/reset_core.py")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draws the reset core.")
+    parser.add_argument("gds", nargs="?", default="build/layout/reset_core.gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+    layout, cell = build()
+    gds = pathlib.Path(args.gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    box = cell.dbbox()
+    print(f"reset_core: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    if args.png:
+        picture(gds, pathlib.Path(args.png))
+
+
+if __name__ == "__main__":
+    main()

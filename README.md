@@ -30,8 +30,8 @@ The blocks are hand-written SPICE subcircuits, one a file, in spice/.
 
 | Block | File | Contents |
 |---|---|---|
-| Bootstrapped reset switch | resetsw.spice | MPP 1/0.15 um, CC 2 pF, precharge and bootstrap switches |
-| Level-shift capacitors | battery.spice | C1 0.34 pF, C2 0.6 pF, far-plate and Z switches |
+| Bootstrapped reset switch | resetsw.spice | MPP 1/0.15 um, CC of 24 MIM units (2.04 pF), precharge and bootstrap switches |
+| Level-shift capacitors | battery.spice | C1 of 4 and C2 of 7 MIM units (0.34 and 0.59 pF), far-plate and Z switches |
 | Differential reset switch | diffsw.spice | MPC 0.5/0.15 um |
 | Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw |
 | Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en |
@@ -96,3 +96,41 @@ make test
 
 `make test` runs the measurement tests and then `signoff run signoff/renewsampler.toml`. `make thd` runs the THD
 bench at typical and prints its figures, and `make BENCH CORNER=ss` runs one bench at one corner.
+
+## 4. Reset core layout
+
+The reset core is drawn by layout/reset_core.py, a klayout.db script that `make layout` runs into
+build/layout/reset_core.gds. The two halves are mirror images about the axis of MPC. The switches sit in a PMOS
+and an NMOS row below the capacitor arrays, each with its tap strip, and every net runs on a met2 track reached by
+met1 stubs. The devices are placed from a table at the top of the script, so a new switch or a new width is an edit
+of that table and of its row's placement list.
+
+C1, C2 and CC are built from one MIM unit of 6.33 x 6.33 um (85 fF). Each half holds 35 units in 5 columns and
+7 rows, ringed by dummy units whose plates are both tied to vss, and the halves share the dummy column on the axis.
+The map below gives the P half, rows from the top and columns from the axis outward (c is CC, 1 is C1, 2 is C2).
+Each capacitor has its centroid at the centre of the map, so a = C2/(C1 + C2) = 7/11 holds under a linear gradient.
+
+```
+c c c c c
+c c 2 c c
+c 1 2 1 c
+c 2 2 2 c
+c 1 2 1 c
+c c 2 c c
+c c c c c
+```
+
+The schematics write C1, C2 and CC as repeated units, so that they match the layout after parallel units are
+merged, and no longer carry the estimated wire loads. The results of section 2 predate that change. The table gives
+the figures of `signoff run signoff/reset_core.toml --only drc,lvs,pex` on the drawn core.
+
+| Check | Result |
+|---|---|
+| drc | no violation in the kit's KLayout deck and in Magic's full rules |
+| lvs | 97 devices and 13 ports match |
+| pex | capacitance only, 698 fF of wiring |
+| Area | 10,195 um2 (100.9 x 101.0 um), of which 4,688 um2 is capm |
+
+![reset_core layout drawn by layout/reset_core.py](doc/reset_core_layout.png)
+
+*Reset core, drawn by layout/reset_core.py (`make layout-png`).*
