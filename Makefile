@@ -5,6 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 SAMPLES ?= 0
 CONFIG  := signoff/renewsampler.toml
+CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := thd conventional power stress wakeup powerdown loop startup floor
 
 .PHONY: all thd test unit signoff layout layout-png $(BENCHES)
@@ -15,14 +16,15 @@ all: thd
 thd:
 	signoff sim $(CONFIG) thd --corner $(CORNER) --samples $(SAMPLES)
 
-# measurement tests, then the whole sign-off
-test: unit signoff
+# measurement tests, the drawn core, then the whole sign-off
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, whole
+signoff: layout
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # drawn reset core, and its picture in doc/
 layout:

@@ -147,3 +147,40 @@ found without simulation. The table gives each with what was done.
      - pd must be high until the supply is in range, or the sequencer gets a
        power-on reset, tested in a top-level ramp.
      - Not built yet, listed in signoff/pending (sequencer)
+
+3. Findings on the first landing
+--------------------------------
+
+The first transistor-level stage was read as netlists and run at ss (thd
+bench, schematic, with the internal nodes of the P half saved). Two findings
+changed the plan. The table gives them with their fixes and the runs that
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At ss, 1.14 V and 0 C the switches that join Z, the far plate of C1
+       and the top plate of CC to X have their gates at ground and X, 0.95 to
+       1.0 V, on their sources. At the end of reset f1 is up to 105 mV below
+       X, Z is 8 to 30 mV above it, and Vb moves from 0.669 to 0.702 V with
+       the input. THD reads -46.0 dBc at ss.
+     - Blocks thd at ss
+     - The three X-side switches are 8 um wide in two fingers. A 3 um MPP,
+       which lifts X instead, was tried and dropped because it cut
+       thd_improvement to -3.8 dB (Design failures, section 3.3).
+     - thd bench at ss (vb_spread_mv), conventional bench at tt
+   * - R13
+     - In the same run X - Z at the falling edge of sample is 11 to 28 mV and
+       moves with the input. The op-amp's driver gate is held at VDD while
+       off, so at enable the output falls to 0.3 V, drags X 0.2 V below Z and
+       the loop overshoots.
+     - Blocks thd at ss
+     - The op-amp's turn-on is sized at ss (Design failures, section 4.2).
+     - thd bench at ss (settle_spread_mv)

@@ -69,6 +69,36 @@ attempts keep their best figure here and in signoff/pending.
    pull-down is now 2 um long, so Z falls over about 100 ns and the far plates
    reach ground first. The stress bench reads 0.21 V at ff.
 
+3.3 X-side switches too slow at ss
+   A run of the thd deck at ss cut to 24 cycles, with the P half's inner
+   nodes saved (schematic core, 2 um X-side switches), shows the cause at the
+   end of p2d. The far plate f1 rises from about 0.1 V to X through its 2 um
+   switch for most of p2d and pushes Z up through C1. With only X, 0.95 to
+   0.99 V, on their gates, the Z and f1 switches have about 0.2 V of
+   overdrive, so 2.5 ns before p2d falls Z is still 10 to 52 mV above X and f1
+   up to 44 mV below it, and ct lags by up to 25 mV. Each gap moves with the
+   input, so Vb, read as Z at the falling edges of sample, spreads over
+   33.3 mV. The attempts below are runs of the same cut deck, with Vb spread
+   as the figure.
+
+   ===============================================  ============  =========
+   Attempt                                          Vb spread     Kept
+   ===============================================  ============  =========
+   MPP 3 um, MPC 1.5 um (X resets 80 mV higher)     1.48 mV       no
+   MPP 2 um, MPC 1 um                               3.45 mV       no
+   Z, f1 and ct switches 4 um                       10.9 mV       no
+   Z, f1 and ct switches 8 um, two fingers          2.53 mV       yes
+   ===============================================  ============  =========
+
+   The wider MPP raises X and so the overdrive of every X-side switch, but
+   it also shrinks the reset drop of the conventional stage. The
+   conventional bench at tt (schematic) read -85.0 dBc for the stage against
+   -88.8 dBc for the conventional stage with the same 3 um MPP, an
+   improvement of -3.8 dB, so MPP stays at 1 um. With the 8 um switches the
+   whole thd bench at ss (extracted core) reads vb_spread_mv = 2.93 and THD
+   -57.4 dBc, and the wakeup bench at ss (extracted core) settles in 7 cycles
+   at 0.245 V against 11 cycles at 0.350 V before.
+
 4. Op-amp turn-on and THD at ss
 -------------------------------
 
@@ -77,15 +107,6 @@ attempts keep their best figure here and in signoff/pending.
    the output to vdd lifted d2 0.47 V above vdd through Cc, forward-biasing
    the drain junction of its PMOS load (stress bench, tt). d2 is now held at
    vdd with d1 while the op-amp is off.
-
-5. Bias start-up
-----------------
-
-5.1 Kick node below ground at the release of pd
-   The long start-up pull-up was switched by pd on its own gate. Its channel
-   charge pulled the kick node 0.54 V below ground at each release of pd, so
-   1.86 V stood across the device at tt. The long device now has its gate
-   tied low, and a minimum-size switch in its source gates it with pd.
 
 4.2 THD at ss, still missed
    At ss, 1.14 V and 0 C the thd bench reads -48.9 dBc against the limit of
@@ -118,6 +139,15 @@ attempts keep their best figure here and in signoff/pending.
    The next step is to match those time constants or to drive the X-side
    switches from the bootstrapped gate. The row stays in signoff/pending with
    its best figure.
+
+5. Bias start-up
+----------------
+
+5.1 Kick node below ground at the release of pd
+   The long start-up pull-up was switched by pd on its own gate. Its channel
+   charge pulled the kick node 0.54 V below ground at each release of pd, so
+   1.86 V stood across the device at tt. The long device now has its gate
+   tied low, and a minimum-size switch in its source gates it with pd.
 
 6. Clock generator
 ------------------
