@@ -7,14 +7,17 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* The gate line stays at the ib level in both phases and the mirror sources are
+* The gate line stays at the ib level in both phases and the tail source is
 * switched instead. A pass gate on the line cannot pass 0.71 V at ss (dead band
 * between the NMOS and PMOS thresholds) and recharging the line costs turn-on time.
+* The PMOS bias line pb is never switched. Clamped to vdd while off, it took
+* 20 ns at ss to turn XMq back on after each p1 edge. In power-down pb follows
+* the slow decay of ib, so XMq still carries about 60 nA at ff 2.5 us after pd
+* rises.
 XMb   ib   ib  vss  vss sky130_fd_pr__nfet_01v8     w=4   l=0.25        ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 5 uA diode, low overdrive
 XMt   tail ib  ts   vss sky130_fd_pr__nfet_01v8     w=40  l=0.25 nf=10  ad=11.6  as=11.6  pd=80.58  ps=80.58   $ tail 50 uA, 10 units, Vds near 0.12 V at ss
 XMts  ts   en  vss  vss sky130_fd_pr__nfet_01v8     w=20  l=0.15 nf=4   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ tail enable, 2 mV drop
-XMpb  pb   ib  ps   vss sky130_fd_pr__nfet_01v8     w=8   l=0.25 nf=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 10 uA into the PMOS bias diode
-XMps  ps   en  vss  vss sky130_fd_pr__nfet_01v8     w=2   l=0.15        ad=0.58  as=0.58  pd=4.58   ps=4.58    $ bias branch enable
+XMpb  pb   ib  vss  vss sky130_fd_pr__nfet_01v8     w=8   l=0.25 nf=2   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 10 uA into the PMOS bias diode
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -28,7 +31,7 @@ XMl2  d2   d1  vdd  vdd sky130_fd_pr__pfet_01v8     w=100 l=0.2  nf=10  ad=29   
 * Second stage
 * ------------------------------------------------------------------------------
 XMpd  pb   pb  vdd  vdd sky130_fd_pr__pfet_01v8     w=12  l=0.25 nf=2   ad=3.48  as=3.48  pd=24.58  ps=24.58   $ longest L that leaves pb above 0.15 V at ss
-XMq   out  pb  vdd  vdd sky130_fd_pr__pfet_01v8     w=130 l=0.25 nf=13  ad=37.7  as=37.7  pd=260.58 ps=260.58  $ 108 uA source
+XMq   out  pb  vdd  vdd sky130_fd_pr__pfet_01v8     w=130 l=0.25 nf=13  ad=37.7  as=37.7  pd=260.58 ps=260.58  $ 108 uA source, also holds out at vdd in p2
 XMn   out  d2  ns   vss sky130_fd_pr__nfet_01v8     w=60  l=0.4  nf=6   ad=17.4  as=17.4  pd=120.58 ps=120.58  $ gain device, sets d2 near 0.65 V
 XMe   ns   en  vss  vss sky130_fd_pr__nfet_01v8     w=40  l=0.15 nf=8   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ releases out when off
 
@@ -39,13 +42,20 @@ XRz   d2   cz  vss      sky130_fd_pr__res_high_po   w=1   l=14                  
 XCc   cz   out          sky130_fd_pr__cap_mim_m3_1  w=17.2 l=17.2                                              $ 0.60 pF
 
 * ------------------------------------------------------------------------------
-* Power-down clamps
+* Off-state levels
 * ------------------------------------------------------------------------------
-* d2 is held high with d1. Pulling it low while d1 is held high would let
-* current flow from d1 to d2 through the lvt pair, and left floating it was
-* lifted 0.47 V above vdd through Cc when the output was pulled up.
+* While the op-amp is off, d2 rests on a 1/20 copy of the second stage, so that
+* XMn starts near its working point at the p1 edge. Held at vdd with d1, d2
+* turned XMn fully on, the output fell from 1.10 to 0.30 V and X was dragged
+* 0.2 V below Z for 30 ns at ss.
+* d1 is still held at vdd. A small sink that left it near 0.5 V settled 5 ns
+* sooner at ss but cost 3 to 5 dB of THD at tt and ff.
+* In power-down ib collapses and the copy turns off, so d2 falls to about
+* 0.2 V on its diode. The lvt pair stays off because Z is grounded.
 XMu1  d1   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMu2  pb   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMu3  d2   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMc   d2   pb  cs   vdd sky130_fd_pr__pfet_01v8     w=6.5 l=0.25        ad=1.89  as=1.89  pd=13.58  ps=13.58   $ XMq / 20
+XMcs  cs   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=3   l=0.15        ad=0.87  as=0.87  pd=6.58   ps=6.58
+XMr   d2   d2  rs   vss sky130_fd_pr__nfet_01v8     w=3   l=0.4         ad=0.87  as=0.87  pd=6.58   ps=6.58    $ XMn / 20
+XMrs  rs   enb vss  vss sky130_fd_pr__nfet_01v8     w=2   l=0.15        ad=0.58  as=0.58  pd=4.58   ps=4.58    $ XMe / 20
 
 .ends opamp
