@@ -108,17 +108,17 @@ attempts keep their best figure here and in signoff/pending.
    the drain junction of its PMOS load (stress bench, tt). d2 is now held at
    vdd with d1 while the op-amp is off.
 
-4.2 THD at ss, still missed
-   At ss, 1.14 V and 0 C the thd bench reads -48.9 dBc against the limit of
-   -60 dBc, with the fundamental 20 degrees late, while tt and ff read -89 and
-   -93 dBc (schematic, scratch runs of the thd deck). Each attempt below was a
-   full thd run at ss.
+4.2 THD at ss
+   At ss, 1.14 V and 0 C the thd bench read -46.0 dBc against the limit of
+   -60 dBc in the last whole run before this change, while tt and ff read
+   -89 and -91 dBc (schematic). The attempts below were full thd runs at ss,
+   judged by THD alone.
 
    ============================================  ===========
    Attempt                                       THD at ss
    ============================================  ===========
    First cut, Z switch 0.5 um, C1 switch 1 um    -23.4 dBc
-   Z and C1 switches 2 um (kept)                 -48.9 dBc
+   Z and C1 switches 2 um                        -48.9 dBc
    Z and C1 switches 4 um, CC top switch 8 um    -45.1 dBc
    d2 held at the ib level while off             -42.1 dBc
    the same with wider clamp switches            -42.2 dBc
@@ -126,19 +126,57 @@ attempts keep their best figure here and in signoff/pending.
    input pair at a third of its width            -49.4 dBc
    ============================================  ===========
 
-   The op-amp's turn-on at ss is slow (the output falls to 0.3 V and X is
-   dragged 0.3 V below Z), but a faster and cleaner turn-on did not move the
-   figure, so the op-amp's settling is not the limit. The run shows Z, the far plate of C1
-   and G following X through switches whose gates see only X, about 0.95 V
-   at ss. X moves with the input through the whole reset phase, so each of
-   the three nodes lags it by its own time constant, and their differences,
-   nonlinear in X, remain in Vb at the end of p2. The residue is also static.
-   With a DC input of 0.25 V the wakeup bench settles at 0.350 V at ss against
-   0.2515 V at tt (whole run, schematic), so Z, f1 and G also fall short of
-   X within p2 at ss, which points at their settling as well as their lag.
-   The next step is to match those time constants or to drive the X-side
-   switches from the bootstrapped gate. The row stays in signoff/pending with
-   its best figure.
+   The conclusion first drawn from these runs, that the op-amp's settling
+   was not the limit, was wrong. The thd deck at ss with the P half's inner
+   nodes saved shows two separate limits. Vb, the level of Z at the falling
+   edges of sample, spread over 33.3 mV because the X-side switches were too
+   slow (section 3.3). X - Z at the same edges spread over 11.6 mV because
+   the op-amp's turn-on had not settled (section 4.3). Each attempt above
+   changed one of them while the other held THD down, and saving X and Z
+   alone moved the old design from -46.0 to -48.8 dBc, so those figures do
+   not rank the changes. The thd bench now prints both spreads
+   (vb_spread_mv and settle_spread_mv) in every run.
+
+   With the 8 um X-side switches alone the thd bench at ss (extracted core)
+   read -57.4 dBc, vb_spread_mv 2.93 and settle_spread_mv 13.0. With the
+   op-amp's new off-state levels as well it reads -69.2 dBc, gain -0.149 dB,
+   vb_spread_mv 3.26 and settle_spread_mv 11.2 at ss, and -107.7 dBc at tt
+   (thd bench, extracted core). The remaining settle spread is mostly the
+   loop's finite gain at the input frequency. It follows the input's slope
+   in quadrature, so it shows as phase and not as distortion.
+
+4.3 Output crash at the p1 edge at ss
+   A 24-cycle copy of the thd deck at ss (schematic core), read at the p1
+   edge of cycle 20, shows the cause. While the op-amp was off, d2 and the
+   PMOS bias line pb were clamped to vdd. At the p1 edge the driver XMn
+   turned fully on while the source XMq stayed off for about 15 ns as pb
+   recovered. The output fell from 1.05 to 0.29 V and X went 245 mV below Z,
+   which cut off one side of the input pair and held d1 at vdd until 25 ns.
+   The output then overshot to 1.00 V at 50 ns, and with a DC input X came
+   within 0.1 mV of its final value only at 84 ns, against a sample edge at
+   86 ns. The attempts below are runs of the same deck, with the spread of
+   X - Z over the record and its residue after the part that follows the
+   input's slope is fitted out.
+
+   ==================================================  =========  =========  ==========
+   Attempt                                             Spread     Residue    THD at ss
+   ==================================================  =========  =========  ==========
+   Old design                                          11.56 mV   0.278 mV   -48.8 dBc
+   2.5 uA tail kept on while off, pb biased            10.52 mV   0.061 mV   -42.1 dBc
+   pb biased in both phases                            10.42 mV   0.036 mV   -42.7 dBc
+   pb biased, XMq's source switched off in p2          11.12 mV   0.187 mV   -47.3 dBc
+   pb biased, d2 on a 1/20 copy of the second stage    10.45 mV   0.050 mV   -42.4 dBc
+   the same with a 1.25 uA sink on d1                  10.47 mV   0.063 mV   -42.1 dBc
+   ==================================================  =========  =========  ==========
+
+   These THD figures were taken with the 2 um X-side switches, whose Vb
+   spread still limited THD. The kept change biases pb in both phases and
+   rests d2 on a 1/20 copy of the second stage while the op-amp is off, so
+   X comes within 0.1 mV by 56 ns. The sink on d1 settled 5 ns sooner but
+   cost 3 to 5 dB at tt and ff and was not kept. With pb biased the output
+   source now holds the output near vdd through p2. Power-down current rose
+   from 0.030 to 0.171 uA at ff (powerdown bench, schematic core) because pb
+   follows the slow decay of ib.
 
 5. Bias start-up
 ----------------
@@ -163,3 +201,19 @@ attempts keep their best figure here and in signoff/pending.
    which cannot fit the 8 to 15 ns window. The RC now starts at the falling
    clock edge and drives a receiver with a long nfet and a wide pfet, so p2e
    reads 8.7 ns at ff and 13.7 ns at ss (scratch bench of the block alone).
+
+7. Reset core layout
+--------------------
+
+7.1 Jumpers at the edge of the capacitor array
+   The first drawing kept every jumper clear of every place where an array
+   line could run, drawn or not, so the jumpers landed at the array's edge
+   and the extraction read 765 fF of wiring. Drawing the array first and
+   keeping clear of the drawn lines alone gave 693 fF (reset_core pex,
+   capacitance only).
+
+7.2 No X track in the NMOS channel
+   A trial NMOS switch on X stopped the drawing script, because the NMOS
+   channel had no X track. The channels and their jumpers are now completed
+   from the device table, so a switch on any net can be added there.
+
