@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 SAMPLES ?= 0
 CONFIG  := signoff/renewsampler.toml
-BENCHES := thd conventional power stress wakeup powerdown loop startup floor
+BENCHES := thd conventional power stress wakeup powerdown loop startup floor clock
 
 .PHONY: all thd test unit signoff $(BENCHES)
 
