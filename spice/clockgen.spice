@@ -120,10 +120,12 @@ Xp2_off           p2e           p2d           p2_off                      vdd vs
 Xp1_allow         p2_off        p1_allow                                  vdd vss  clockgen_gap
 Xp1_n             clk_p         run           p1_allow      p1_n          vdd vss  clockgen_nand3
 
-* p1 delayed behind sample
+* p1 with a delayed fall, behind sample
+* Only the fall goes through the RC. Delaying the rise as well put 7.8 ns
+* between p2d and p1 at ss, near the 8 ns limit.
 Xp1_delay         p1_n          p1_ramp                                   vdd vss  clockgen_rcdelay  lres=9 wcap=3   $ sets sample lead
 Xp1_delayed_n     p1_ramp       p1_delayed_n                              vdd vss  clockgen_inv
-Xp1_delayed       p1_delayed_n  p1_delayed                                vdd vss  clockgen_inv      wn=0.84 wp=2.5  $ drives the output pair
+Xp1_delayed       p1_delayed_n  p1_n          p1_delayed                  vdd vss  clockgen_nand2    wn=1.26 wp=2.5  $ rises at once, falls after the delay
 Xp1_out           p1_delayed    p1            p1b                         vdd vss  clockgen_pair
 
 * sample
@@ -139,7 +141,13 @@ Xsample           sample_core_n sample                                    vdd vs
 Xrun_delay        run           run_ramp                                  vdd vss  clockgen_rcdelay  lres=25 wcap=5  $ holds zrst through a short en pulse
 Xrun_delayed      run_ramp      run_delayed                               vdd vss  clockgen_inv
 Xrun_late_n       run           run_delayed   run_late_n                  vdd vss  clockgen_nand2
-Xawake            run_late_n    p1_allow      awake                       vdd vss  clockgen_nand2
+
+* p1_allow two gates late
+* In power-down, pre and zrst follow p1_allow through two gates fewer than pre
+* does in a running cycle. Without this pair the power-down gap was 1.52 ns at ff.
+Xallow_late_n     p1_allow      allow_late_n                              vdd vss  clockgen_inv      nlength=0.6
+Xallow_late       allow_late_n  allow_late                                vdd vss  clockgen_inv
+Xawake            run_late_n    allow_late    awake                       vdd vss  clockgen_nand2
 
 * p1 with a stretched fall
 Xp1_lag           p1_n          p1_lag                                    vdd vss  clockgen_inv
@@ -152,7 +160,7 @@ Xpre_out          pre_core      pre           preb                        vdd vs
 * zrst, one gap after p1 and p2 open
 Xp1_low           p1            p1_low                                    vdd vss  clockgen_inv
 Xp1_released      p1_low        p1_released                               vdd vss  clockgen_gap
-Xreset_hold       run_late_n    p1_allow      p1_released   reset_hold    vdd vss  clockgen_nand3
+Xreset_hold       run_late_n    allow_late    p1_released   reset_hold    vdd vss  clockgen_nand3
 Xzrst_core        reset_hold    zrst_core                                 vdd vss  clockgen_inv
 Xzrst_out         zrst_core     zrst                                      vdd vss  clockgen_driver
 
@@ -166,11 +174,25 @@ Xp2_allow         p1_off        p2_allow                                        
 Xp2_n             clk_n         run           p2_allow      p2_n                        vdd vss  clockgen_nand3
 Xp2               p2_n          p2                                                      vdd vss  clockgen_inv
 
-* early part
-Xearly_delay      clk_p         early_ramp                                              vdd vss  clockgen_rcdelay  lres=112 wcap=8             $ early phase length
+* early part, from the clock edge
+* Timed from the falling clock edge, so the slow gates ahead of p2 come out of
+* p2e at ss. A later start took time from p2d there, which cost THD at ss.
+Xearly_delay      clk_p         early_ramp                                              vdd vss  clockgen_rcdelay  lres=113 wcap=8             $ early phase length
 Xearly_done_n     early_ramp    early_done_n                                            vdd vss  clockgen_inv      wn=0.84 nlength=1.0 wp=3.0  $ long nfet and wide pfet set the trip point and keep the p2e spread small
 Xearly_done       early_done_n  early_done                                              vdd vss  clockgen_inv
-Xp2e_n            p2            early_done_n  p2e_n                                     vdd vss  clockgen_nand2
+
+* early part, least length from p2
+* Fast passives against slow transistors cut the part above to 5.7 ns (ss,
+* low R and C), so p2e also lasts until an RC started by p2 itself runs out.
+Xleast_start      p2            least_start                                             vdd vss  clockgen_inv                                  $ keeps the load off p2_n
+Xleast_delay      least_start   least_ramp                                              vdd vss  clockgen_rcdelay  lres=52 wcap=8              $ least p2e
+Xleast_done_n     least_ramp    least_done_n                                            vdd vss  clockgen_inv      wn=0.84 nlength=1.0 wp=3.0
+Xleast_done       least_done_n  least_done                                              vdd vss  clockgen_inv
+Xearly_over_n     early_done    least_done    early_over_n                              vdd vss  clockgen_nand2
+Xearly_over       early_over_n  early_over                                              vdd vss  clockgen_inv
+
+* p2e
+Xp2e_n            p2            early_over_n  p2e_n                                     vdd vss  clockgen_nand2
 Xp2e_core         p2e_n         p2e_core                                                vdd vss  clockgen_inv
 Xp2e_out          p2e_core      p2e                                                     vdd vss  clockgen_driver
 
@@ -189,7 +211,7 @@ Xp2a_core_n       p2a_core      p2a_core_n                                      
 Xp2ab_out         p2a_core_n    p2ab                                                    vdd vss  clockgen_driver
 
 * p2d
-Xp2d_n            run           p2_stretch    early_done    p2d_allow     p2d_n         vdd vss  clockgen_nand4
+Xp2d_n            run           p2_stretch    early_over    p2d_allow     p2d_n         vdd vss  clockgen_nand4
 Xp2d_core         p2d_n         p2d_core                                                vdd vss  clockgen_inv
 Xp2d_core_n       p2d_core      p2d_core_n                                              vdd vss  clockgen_inv      wn=0.84 wp=2.5              $ drives the output pair
 Xp2d_out          p2d_core_n    p2db          p2d                                       vdd vss  clockgen_pair
