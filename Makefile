@@ -7,7 +7,12 @@ SAMPLES ?= 0
 CONFIG  := signoff/renewsampler.toml
 BENCHES := thd conventional power stress wakeup powerdown loop startup floor clock
 
-.PHONY: all thd test unit signoff $(BENCHES)
+# crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := crossings/crossings.toml
+CROSSED   := ss_1v26,ff_1v14,ss_rclow,ff_rchigh
+BLOCKS    := loop startup clock wakeup
+
+.PHONY: all thd test unit signoff crossings $(BENCHES)
 
 all: thd
 
@@ -27,3 +32,14 @@ signoff:
 # one bench at one corner: make stress CORNER=ss
 $(filter-out thd,$(BENCHES)):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+
+# shortest bench of each block at every crossing, then thd at ss with low R and C
+# Both runs go ahead and both tables print before a missed row fails the target.
+crossings:
+	@mkdir -p build/crossings
+	signoff sim $(CROSSINGS) $(BLOCKS) --corner $(CROSSED) --samples 0 -j 2 --out build/crossings/blocks; \
+	blocks=$$?; \
+	signoff sim $(CROSSINGS) thd --corner ss_rclow --samples 0 --out build/crossings/thd; \
+	thd=$$?; \
+	cat build/crossings/blocks/spec/table.md build/crossings/thd/spec/table.md && \
+	test $$blocks -eq 0 -a $$thd -eq 0
