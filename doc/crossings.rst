@@ -37,30 +37,31 @@ judge nothing there.
 2. Results
 ----------
 
-Every figure below comes from ``make crossings`` on schematic netlists, with
-the clock generator of section 3. The table gives each block's bench and
-figures at the four crossings.
+Every figure below comes from ``make crossings`` with the reset core
+extracted and the other blocks as schematics, on the design with the 8 um
+X-side switches and the op-amp's off-state levels (Design failures, sections
+3.3 and 4.3). The table gives each block's bench and figures at the four
+crossings.
 
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 Block            Bench    Figure              Limit        ss_1v26  ff_1v14  ss_rclow  ff_rchigh
 ===============  =======  ==================  ===========  =======  =======  ========  =========
-Op-amp           loop     phase margin (deg)  >= 60        80.7     73.5     66.4      86.2
+Op-amp           loop     phase margin (deg)  >= 60        83.2     76.2     69.5      88.3
+Op-amp           loop     DC gain (dB)                     54.7     50.2     53.1      51.3
 Bias             startup  start (ns)          <= 1000      46       36       82        28
-Clock generator  clock    smallest gap (ns)   >= 1.5       3.30     2.07     4.49      1.87
-Clock generator  clock    largest gap (ns)    <= 8         4.55     2.97     6.36      2.80
-Clock generator  clock    p2e (ns)            8 to 15      12.96    8.34     8.97      14.61
-Clock generator  clock    p2a lead (ns)       >= 2         5.29     2.87     4.87      3.75
-Clock generator  clock    sample lead (ns)    >= 0         1.43     1.11     1.81      1.01
-Reset core       wakeup   cycles              <= 20        5        2        12        2
-Reset core       wakeup   settled (V)                      0.244    0.240    0.397     0.245
-Stage            thd      THD (dBc)           <= -60                         -33.9
-Stage            thd      gain (dB)           -0.5 to 0.5                    -1.06
+Clock generator  clock    smallest gap (ns)   >= 1.5       3.32     2.09     4.53      1.90
+Clock generator  clock    largest gap (ns)    <= 8         4.55     2.96     6.41      2.79
+Clock generator  clock    p2e (ns)            8 to 15      12.96    8.35     8.97      14.61
+Clock generator  clock    p2a lead (ns)       >= 2         5.25     2.85     4.82      3.73
+Clock generator  clock    sample lead (ns)    >= 0         1.42     1.10     1.79      1.01
+Reset core       wakeup   cycles              <= 20        3        2        5         2
+Reset core       wakeup   settled (V)                      0.240    0.233    0.236     0.241
+Stage            thd      THD (dBc)           <= -60                         -68.3
+Stage            thd      gain (dB)           -0.5 to 0.5                    -0.17
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 
-The op-amp, the bias and the clock generator meet every row at every crossing.
-At ss_rclow the stage misses the thd and gain rows and settles 0.15 V away
-from its value at the other crossings (section 4). The wake-up stretch row (10
-cycles) is missed there too.
+Every block meets every row at every crossing, and the wake-up stretch row
+(10 cycles) holds there too.
 
 3. Clock generator
 ------------------
@@ -74,7 +75,8 @@ power-down, pre and zrst follow the release of p2 through two more gates than
 before.
 
 The table gives the clock bench at the sign-off corners and the crossings
-(``signoff sim`` of the clock bench, schematic). The gaps run from the later
+from the first crossing run, before the reset core was drawn (``signoff sim``
+of the clock bench, schematic). The gaps run from the later
 edge of one phase pair (true and complement) to the earlier edge of the next.
 
 =========  ====  =====  ====  ========  ===========  ============  ===========
@@ -127,15 +129,13 @@ nA of the stage's 31 nA (powerdown bench, same method).
 4. Reset core at ss with low R and C
 ------------------------------------
 
-At ss_rclow the wakeup row is met (12 cycles), but the output settles at
-0.397 V against 0.244 V at the other crossings, and the thd bench reads
--33.9 dBc and -1.06 dB. The case stands listed with the thd row at ss, which
-is already pending, since the fault lies in the reset core's switches on
-the X side.
-
-A short run of the thd deck at ss and ss_rclow with the inner nodes saved
-shows why. The table gives the P half at the fall of p2a, when Z is sampled,
-over the cycles 17 to 24 (worst of those cycles).
+Before the X-side switches were widened and the op-amp's off-state levels
+changed, ss_rclow was the worst case of the stage. The wakeup bench settled
+at 0.397 V against 0.244 V at the other crossings, and the thd bench read
+-33.9 dBc and -1.06 dB (schematic core). A short run of the thd deck at ss
+and ss_rclow with the inner nodes saved showed why. The table gives the P
+half at the fall of p2a, when Z is sampled, over the cycles 17 to 24 (worst
+of those cycles).
 
 ===================  ==========  ==========
 Node at p2a fall     ss          ss_rclow
@@ -146,29 +146,24 @@ X less Z             -30 mV      -28 mV
 G                    -58 mV      -86 mV
 ===================  ==========  ==========
 
-Low R1 and R2 draw more reset current through MPP, so X sits about 30 mV
-lower. The PMOS switch that joins the far plate of C1 to X then has even less
-overdrive than at ss, and f1 falls short of X by nearly twice as much,
-alternating with the input near Nyquist. This is the mechanism of the thd row
-at ss (Design failures, section 4.2), made worse. With the clock generator
-before the mend, whose p2e was 5.7 ns at ss_rclow and left 3 ns more to p2d,
-the same thd run read -38.4 dBc (scratch copy of the run deck), which also
-misses the row.
+Low R1 and R2 draw more reset current through MPP, so X sat about 30 mV
+lower and the 2 um switch that joins the far plate of C1 to X had even less
+overdrive than at ss. This is the mechanism of the thd row at ss (Design
+failures, section 3.3), made worse. With the present design the same
+crossing reads -68.3 dBc and settles at 0.236 V (section 2).
 
 5. Simulator floor at ss
 ------------------------
 
-In the wakeup bench at ss the sampled output wanders by 0.2 to 0.3 mV from
-cycle to cycle at the project's reltol of 1e-4, while the measurement asks the
-last four samples to agree within 0.1 mV. With reltol at 1e-5 the same deck
-holds within 0.02 mV and reads 11 cycles and 0.3436 V. The wander is therefore
-numerical. It decides by chance whether the wakeup figure at ss exists: the
-clock generator before the mend gave 11 cycles at ss and no figure at
-ss_rclow, and the present one gives no figure at ss and 12 cycles at ss_rclow.
-THD and gain at ss move by 2 to 3 dB and 0.1 dB between the two tolerances in
-the same way (section 3). Note that with the tighter tolerance the gain at ss
-reads -0.57 dB with either clock generator, beyond the limit of -0.5 dB that
-the sign-off run meets at -0.45 to -0.49 dB.
+On the design before the X-side switches were widened, the sampled output of
+the wakeup bench at ss wandered by 0.2 to 0.3 mV from cycle to cycle at the
+project's reltol of 1e-4, while the measurement asks the last four samples
+to agree within 0.1 mV. With reltol at 1e-5 the same deck held within 0.02 mV
+and read 11 cycles, so the wander was numerical, and it decided by chance
+whether the figure existed. The present design settles within the band at
+ss (5 cycles, wakeup bench, extracted core) and at every crossing. It was not
+run again at 1e-5, so the margin of the measurement over the simulator's
+floor is known only for the earlier design.
 
 6. Rows kept
 ------------
