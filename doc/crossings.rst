@@ -115,11 +115,12 @@ A first mend started the clock-edge timer at the fall of the p1 request
 and the gap 6.6 ns at ss, so p2d was 3.2 ns shorter there, and THD at ss fell
 from -46.0 to -40.0 dBc (``signoff sim`` of the thd bench, ss, schematic). The
 timer therefore stays on the clock edge and the gap on the common gap cell.
-The final clock generator reads -47.1 dBc and -0.49 dB at ss against -46.0 dBc
-and -0.45 dB before it (``signoff sim`` of the thd bench, ss, schematic). With
-reltol at 1e-5 the two read -49.1 and -49.0 dBc with gains of -0.58 and -0.57
-dB, so the clock generator leaves THD and gain at ss where they were (section
-5).
+On the reset core and op-amp of that time the final clock generator read
+-47.1 dBc and -0.49 dB at ss against -46.0 dBc and -0.45 dB before it
+(``signoff sim`` of the thd bench, ss, schematic). With reltol at 1e-5 the two
+read -49.1 and -49.0 dBc with gains of -0.58 and -0.57 dB, so the clock
+generator left THD and gain at ss where they were. The present design reads
+-69.2 dBc and -0.15 dB at ss with it (thd bench, extracted core).
 
 The clock generator draws 8.0 uA at tt while running, with its real loads
 (clock bench with the generator on its own supply source, scratch copy), 1.1
