@@ -184,3 +184,58 @@ cover them.
      - Blocks thd at ss
      - The op-amp's turn-on is sized at ss (Design failures, section 4.2).
      - thd bench at ss (settle_spread_mv)
+
+4. Review of the changes at ss
+------------------------------
+
+The 8 um X-side switches and the op-amp's new off-state levels were reviewed
+against the specification and the changed netlists alone, by runs of the
+benches and of scratch copies of their decks at ss, ff and the crossings
+(reset core extracted, the other blocks schematic). One finding costs margin
+and none blocks a row. The table gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - With pb no longer clamped, the output source XMq follows the slow
+       decay of ib after pd rises and feeds the output, R2 and R1 into the
+       input source. At ff, 1.26 V and 70 C with the clock stopped the supply
+       current is 6.6 uA 0.1 us after pd, 1.1 uA at 0.35 us and 0.18 uA in
+       the bench window 2.5 to 3.0 us after pd, where XMq carries 64% of it.
+       Without XMq the figure would be about 0.065 uA.
+     - Costs margin (0.18 of 1 uA at ff)
+     - A small PMOS from pb to VDD, driven by the bias block's inverted pd,
+       clamps pb in power-down only. Not made yet, so the margin stands at
+       5.5 times.
+     - powerdown bench at ff, and a 12 us copy of it with the XMq currents
+       saved
+
+The cases below were worked and held. Each figure comes from the run named
+beside it, with the reset core extracted.
+
+=====================================================  ================================  ==========================
+Case                                                   Result                            Run
+=====================================================  ================================  ==========================
+THD at ss, 1.14 V, 0 C                                 -69.2 dBc, Vb spread 3.3 mV       thd, ss
+THD, ss devices at 1.26 V and 0 C                      -73.6 dBc                         thd, ss, vdd 1.26 V
+THD, ff devices at 1.14 V and 70 C                     -88.4 dBc                         thd, ff, vdd 1.14 V
+Junctions on G, cb and f2                              0.139 V at ss, 0.167 V at ff      stress, ss and ff
+Power-down order entered from p2d                      pre and zrst one gap after p2d    stress, ss
+Op-amp turn-on at the p1 edge                          X never below Z, d2 at 0.68 V     stress, ss
+Charge injection of the Z switch onto Z                3.85 mV, 0.32 mV pp over X        thd record, ff, 1.14 V
+Capacitance of the three switches on X in p1           13.2 fF, X about 46 fF in all     AC copy of the thd deck, ss
+Leakage of the ct switch in power-down                 7.5 nA a half                     12 us powerdown copy, ff
+=====================================================  ================================  ==========================
+
+The device-voltage bound at both corners is set by stack nodes of the clock
+generator (-0.35 V and 1.48 V at ff), which the changes did not touch. The
+hd2_mismatch row, the loop, startup and floor benches, the stress bench at tt
+and at the crossings, and power-down with the clock stopped high were not run
+in this review.
