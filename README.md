@@ -26,14 +26,15 @@ circuit with improved linearity", Electronics Letters, 2001.
    pd          --> inverter --> clk_en   (stands in for the wake-up sequencer, not built yet)
 ```
 
-The blocks are hand-written SPICE subcircuits, one a file, in spice/.
+The blocks are hand-written SPICE subcircuits, one a file, in spice/. The reset core (resetsw, battery and diffsw
+of both halves) is drawn and extracted, and every bench that holds it simulates the extracted netlist.
 
 | Block | File | Contents |
 |---|---|---|
 | Bootstrapped reset switch | resetsw.spice | MPP 1/0.15 um, CC of 24 MIM units (2.04 pF), precharge and bootstrap switches |
 | Level-shift capacitors | battery.spice | C1 of 4 and C2 of 7 MIM units (0.34 and 0.59 pF), far-plate and Z switches |
 | Differential reset switch | diffsw.spice | MPC 0.5/0.15 um |
-| Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw |
+| Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw, drawn by layout/reset_core.py |
 | Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en |
 | Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down |
 | Clock generator | clockgen.spice | enable flip-flop, non-overlapping phases, power-down order |
@@ -41,72 +42,102 @@ The blocks are hand-written SPICE subcircuits, one a file, in spice/.
 | Top level | renewsampler.spice | stage and the pd inverter |
 | Conventional stage | conventional.spice | same op-amps and sizes, no bootstrap or cancellation |
 
-## 2. Results
+## 2. Design
 
-The table gives every row of the specification from the last whole `signoff run signoff/renewsampler.toml`, on
-schematic netlists with estimated wire loads (nothing is drawn or extracted yet). Each figure comes from the bench
-named beside it at the corners of the specification: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C) and ff
+In the reset phase p2 the bootstrapped MPP pulls X up to VDD less a drop of 0.1 to 0.2 V, and three PMOS switches
+join Z, the far plate of C1 and the top plate of CC to X. Their gates are at ground and their sources at X, about
+0.95 V at ss, so they have only 0.2 V of overdrive there. Each is 8 um wide in two fingers, which brings Z, f1 and
+ct to X within a few mV by the end of p2d at ss. A wider MPP would lift X instead, but it also shrinks the reset
+drop of the conventional stage, and at 3 um the improvement over it fell to -3.8 dB.
+
+While the op-amp is off, its PMOS bias line stays biased and the gate of its second-stage driver rests on a 1/20
+copy of the second stage, so both start near their working points at the p1 edge. The output source therefore holds
+the output near VDD through p2, beside the stage's pull-up. Held at VDD instead, the driver turned fully on at each
+p1 edge and the output fell to 0.3 V before the loop recovered.
+
+The thd bench prints two figures that follow these two mechanisms, without limits. vb_spread_mv is the spread of Z
+(Vb) over the 64 sample edges of the record, and settle_spread_mv the spread of X - Z there, both of the P half.
+Most of the settle spread is the loop's finite gain at the input frequency, which is linear and shows as phase. The
+design failure record (Design failures, sections 3.3 and 4.3) gives the runs behind both changes, and the Design
+review, sections 3 and 4, gives the review findings.
+
+## 3. Results
+
+The table gives every row of the specification and of the project's own configuration from the last whole `signoff
+run signoff/renewsampler.toml` (run in a clean clone by .ci/run). The reset core is extracted (capacitance only) in
+every bench that holds it, and the op-amp, bias and clock generator are schematics. Each figure comes from the
+bench named beside it at the corners of the specification: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C) and ff
 (1.26 V, 70 C, low R and C). The mismatch row is the worst of 16 fixed-seed samples at tt.
 
-| Row | tt | ss | ff | Limit | Bench | Netlist |
-|---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | -0.12 | -0.45 | -0.13 | -0.5 to 0.5 | thd | schematic |
-| thd (dBc) | -89.1 | **-46.0, missed** | -90.7 | at most -60 | thd | schematic |
-| thd_typical, stretch (dBc) | -89.1 | | | at most -70 | thd | schematic |
-| thd_improvement (dB) | 19.8 | | | at least 10 | conventional | schematic |
-| hd2_mismatch (dBc) | -73.1 (worst sample) | | | at most -62 | thd | schematic |
-| bootstrap_forward_bias (V) | 0.17 | 0.18 | 0.21 | at most 0.3 | stress | schematic |
-| device_voltage (V) | 1.78 | 1.74 | 1.84 | at most 1.95 | stress | schematic |
-| wakeup (cycles) | 4 | 11 | 2 | at most 20 | wakeup | schematic |
-| wakeup_fast, stretch (cycles) | 4 | **11, missed** | 2 | at most 10 | wakeup | schematic |
-| power (mW) | 0.183 | | | at most 0.6 | power | schematic |
-| powerdown_current (uA) | 0.0025 | 0.0019 | 0.030 | at most 1 | powerdown | schematic |
-| phase_margin (deg) | 76.6 | 76.1 | 75.9 | at least 60 | loop | schematic |
-| bias_startup (ns) | 43 | 76 | 25 | at most 1000 | startup | schematic |
-| model_agreement | not built | | | at most 4 dB | | |
-| sequencer and flow rows | not built | | | | | |
+| Row | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| gain_typical, gain (dB) | -0.11 | -0.15 | -0.12 | -0.5 to 0.5 | thd |
+| thd (dBc) | -106.9 | -69.2 | -87.8 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -106.9 | | | at most -70 | thd |
+| thd_improvement (dB) | 39.7 | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -66.8 (worst sample) | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.14 | 0.14 | 0.16 | at most 0.3 | stress |
+| device_voltage (V) | 1.78 | 1.74 | 1.81 | at most 1.95 | stress |
+| wakeup, wakeup_fast (cycles) | 3 | 5 | 2 | at most 20 (stretch 10) | wakeup |
+| power (mW) | 0.235 | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.099 | 0.080 | 0.183 | at most 1 | powerdown |
+| phase_margin (deg) | 79.1 | 78.7 | 78.6 | at least 60 | loop |
+| bias_startup (ns) | 43 | 76 | 25 | at most 1000 | startup |
+| clock_gap, smallest gap (ns) | 2.66 | 5.01 | 1.62 | at least 1.5 | clock |
+| clock_gap_max, largest gap (ns) | 3.72 | 6.90 | 2.33 | at most 8 | clock |
+| clock_p2e (ns) | 10.5 | 13.2 | 8.19 | 8 to 15 | clock |
+| clock_p2a_lead (ns) | 3.90 | 6.95 | 2.39 | at least 2 | clock |
+| clock_sample_lead (ns) | 1.27 | 2.00 | 0.88 | at least 0 | clock |
+| model_agreement | not built | | | at most 4 dB | |
+| sequencer and flow rows | not built | | | | |
 
-THD at ss is the one figure missed, and it stands in signoff/pending with the rows of the parts not built yet (the
-sequencer, the model, the reset core's layout, the planted faults and the datasheet). doc/failures.rst gives the
-attempts at ss and what the runs show of its cause. The conventional bench also reads -68.0 dBc for the
-conventional stage and -68.6 dBc for the letter's conventional circuit without MPC, against -87.8 dBc for the stage
-in the same run (tt, schematic). device_voltage is bounded from above by the largest difference between any two
-nodes at one instant, so it is never lower than the real worst device.
+The clock rows are the project's own budget for the clock generator, not rows of the specification. The thd bench
+also prints the two spreads of section 2, without limits, as the table gives them (same run).
 
-The clock generator samples clk_en at the rising edge of clk and clears its phases at once when clk_en falls, so
-a clk_en pulse that ends a few ns after the waking clock edge cuts the first p1 short. Its own scratch runs showed a
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vb_spread_mv | 4.36 | 3.25 | 5.00 |
+| settle_spread_mv | 7.39 | 11.17 | 4.67 |
+
+Every row of the specification that is built is met at every corner, and both stretch rows are met. The model, the
+wake-up sequencer with its flow, the datasheet and the last two planted faults are not built yet and stand in
+signoff/pending. The conventional bench reads -69.6 dBc for the conventional stage and -65.6 dBc for the letter's
+conventional circuit without MPC, against -109.3 dBc for the stage in the same run (tt, stage core extracted,
+conventional stages schematic). The wake-up count at ss is set by the reset level, not by the bias, which starts in
+76 ns there (startup bench). In the first p2d after the release Z reaches only 0.795 V of its 0.93 V reset level
+and it is settled by the second (wakeup bench at ss, extracted core, inner nodes read in a review run).
+device_voltage is bounded from above by the largest difference between any two nodes at one instant, so it is never
+lower than the real worst device. At ff that bound is set by stack nodes of the clock generator, not by the
+bootstrapped node. The power-down current at ff is taken 2.5 to 3 us after pd rises, while the op-amp's output
+source still follows the decay of the bias current (Design review, finding R14).
+
+Corner crossings, section 2, gives each block's shortest bench at the crossings that the specification's ranges
+allow (`make crossings`, outside CI), where every row is met too. Two planted faults are judged in CI. A pull-up of
+the P half driven by p1 in place of p2db (tests/faults/pullup_on_p1.patch) holds the output at VDD in power-down
+and is caught by powerdown_current, and a C1 unit of the drawn array joined to C2
+(tests/faults/c1_unit_on_c2.patch) is caught by LVS of the reset core.
+
+The clock generator samples clk_en at the rising edge of clk and clears its phases at once when clk_en falls, so a
+clk_en pulse that ends a few ns after the waking clock edge cuts the first p1 short. Its own scratch runs showed a
 1.2 ns p1 at ff for a 7 ns pulse, and none at tt or ss. A sequencer that moves clk_en only on clock edges never
 makes such a pulse.
 
-THD is a noiseless transient figure. A floor run of the same sources, source resistance, time step and record into a
-linear RC network (`make floor`, tt, configured netlists) reads -220 dBc, far below the -95 dBc that a THD figure
-needs before it is trusted. The whole run took 800 s on 8 cores, most of it in the conventional bench, which holds
-three stages in one transient.
-
-## 3. Set-up
-
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
-SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. The measurements are
-Python 3 with numpy, tested with pytest. They need nothing from scipy so far, so it is not installed.
-
-```
-python3 -m pip install -r requirements.txt
-make test
-```
-
-`make test` runs the measurement tests and then `signoff run signoff/renewsampler.toml`. `make thd` runs the THD
-bench at typical and prints its figures, and `make BENCH CORNER=ss` runs one bench at one corner.
+THD is a noiseless transient figure. A floor run of the same sources, source resistance, time step and record into
+a linear RC network (`make floor`, tt, configured netlists) reads -220 dBc, far below the -95 dBc that a THD figure
+needs before it is trusted. That run was made before the reset core was drawn and was not repeated. The whole of
+.ci/run took 22 minutes on 8 cores, most of it in the conventional bench, which holds three stages in one
+transient.
 
 ## 4. Reset core layout
 
 The reset core is drawn by layout/reset_core.py, a klayout.db script that `make layout` runs into
-build/layout/reset_core.gds. The two halves are mirror images about the axis of MPC. The switches sit in a PMOS
-and an NMOS row below the capacitor arrays, each with its tap strip, and every net runs on a met2 track reached by
-met1 stubs. The devices are placed from a table at the top of the script, so a new switch or a new width is an edit
-of that table and of its row's placement list.
+build/layout/reset_core.gds. The two halves are mirror images about the axis of MPC. The switches sit in a PMOS and
+an NMOS row below the capacitor arrays, each with its tap strip, and every net runs on a met2 track reached by met1
+stubs. The devices are placed from a table at the top of the script, so a new switch or a new width is an edit of
+that table and of its row's placement list.
 
-C1, C2 and CC are built from one MIM unit of 6.33 x 6.33 um (85 fF). Each half holds 35 units in 5 columns and
-7 rows, ringed by dummy units whose plates are both tied to vss, and the halves share the dummy column on the axis.
+C1, C2 and CC are built from one MIM unit of 6.33 x 6.33 um (85 fF). Each half holds 35 units in 5 columns and 7
+rows, ringed by dummy units whose plates are both tied to vss, and the halves share the dummy column on the axis.
 The map below gives the P half, rows from the top and columns from the axis outward (c is CC, 1 is C1, 2 is C2).
 Each capacitor has its centroid at the centre of the map, so a = C2/(C1 + C2) = 7/11 holds under a linear gradient.
 
@@ -121,16 +152,35 @@ c c c c c
 ```
 
 The schematics write C1, C2 and CC as repeated units, so that they match the layout after parallel units are
-merged, and no longer carry the estimated wire loads. The results of section 2 predate that change. The table gives
-the figures of `signoff run signoff/reset_core.toml --only drc,lvs,pex` on the drawn core.
+merged. The table gives the figures of the last whole `signoff run signoff/reset_core.toml` on the drawn core,
+whose verdict was SIGNOFF PASS. Its one row, core_stress.forward_bias_v, comes from the core_stress bench, which
+holds the extracted core in the schematic stage and enters power-down in mid-p1 and mid-p2 with the clock stopped.
 
 | Check | Result |
 |---|---|
 | drc | no violation in the kit's KLayout deck and in Magic's full rules |
-| lvs | 97 devices and 13 ports match |
-| pex | capacitance only, 698 fF of wiring |
-| Area | 10,195 um2 (100.9 x 101.0 um), of which 4,688 um2 is capm |
+| lvs | devices and 13 ports match |
+| pex | capacitance only, 724 fF of wiring |
+| Area | 10,397 um2 (100.9 x 103.0 um) |
+| core_stress.forward_bias_v (V) | 0.14 at tt, 0.14 at ss, 0.16 at ff |
 
 ![reset_core layout drawn by layout/reset_core.py](doc/reset_core_layout.png)
 
 *Reset core, drawn by layout/reset_core.py (`make layout-png`).*
+
+## 5. Set-up
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
+SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. The measurements and the
+layout script are Python 3 with numpy and the klayout package, and the measurements are tested with pytest. They
+need nothing from scipy so far, so it is not installed.
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+`make test` runs the measurement tests, draws the reset core (`make layout`) and then runs `signoff run`, whole, on
+each configuration in signoff/ (renewsampler.toml and reset_core.toml). `make thd` runs the THD bench at typical
+and prints its figures, `make BENCH CORNER=ss` runs one bench at one corner, and `make crossings` runs the
+crossings of Corner crossings, section 2.
