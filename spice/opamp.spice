@@ -50,8 +50,8 @@ XCc   cz   out          sky130_fd_pr__cap_mim_m3_1  w=17.2 l=17.2               
 * 0.2 V below Z for 30 ns at ss.
 * d1 is still held at vdd. A small sink that left it near 0.5 V settled 5 ns
 * sooner at ss but cost 3 to 5 dB of THD at tt and ff.
-* In power-down ib collapses and the copy turns off, so d2 falls to about
-* 0.2 V on its diode. The lvt pair stays off because Z is grounded.
+* In power-down ib collapses and the copy turns off, so d2 falls to 0.05 to
+* 0.12 V on its diode. The lvt pair stays off because Z is grounded.
 XMu1  d1   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMc   d2   pb  cs   vdd sky130_fd_pr__pfet_01v8     w=6.5 l=0.25        ad=1.89  as=1.89  pd=13.58  ps=13.58   $ XMq / 20
 XMcs  cs   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=3   l=0.15        ad=0.87  as=0.87  pd=6.58   ps=6.58
