@@ -13,7 +13,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSED   := ss_1v26,ff_1v14,ss_rclow,ff_rchigh
 BLOCKS    := loop startup clock wakeup
 
-.PHONY: all thd test unit signoff layout layout-png crossings $(BENCHES)
+.PHONY: all thd test unit signoff layout layout-png flow crossings $(BENCHES)
 
 all: thd
 
@@ -37,6 +37,10 @@ layout:
 
 layout-png:
 	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds --png doc/reset_core_layout.png
+
+# wake-up sequencer through the stock flow, in build/flow
+flow:
+	bash flow/sequencer.sh
 
 # one bench at one corner: make stress CORNER=ss
 $(filter-out thd,$(BENCHES)):
