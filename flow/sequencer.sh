@@ -19,8 +19,7 @@ mkdir -p "$work"
 export TMPDIR=/tmp
 
 # RTL to GDS, then the flow's KLayout DRC
-# The flow's own make lvs is left out, since its deck can't read a resistor of
-# the cells' netlist as installed.
+# The flow's own make lvs is left out because it fails as installed here.
 start=$(date +%s)
 for target in finish drc; do
   if ! (cd "$work" && nice make -f "$FLOW_HOME/Makefile" "$target" \
