@@ -1,0 +1,439 @@
+# ==============================================================================
+# model.py             model bench: block runs, model record, comparison
+# ==============================================================================
+"""Usage: python3 -m measure.model [--record-only] [--sweep FILE]
+
+Run by signoff as the command of bench model, in the project's root, with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Prints
+thd_dbc (model), transistor_thd_dbc and thd_error_db, and writes the model's
+parameters to model_parameters.txt in the run folder.
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from measure.record import MeasureError, read_table
+from measure import thd
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# Both halves run at the input offsets below, the P half at +offset and the
+# N half at -offset, so every offset gives two points of each curve.
+OFFSETS = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18)
+PERIOD = 200e-9
+SAMPLE_FALL = 102.4e-9      # sample edge after the rising clock edge
+CYCLES = 10                  # cycles of each level run, Vb settled
+TOLERANCE = ".option reltol=1e-6 abstol=1e-14 vntol=1e-8"
+ORDER = 5                   # of every fitted polynomial
+LEVELS = ("x2p", "x2n", "zp", "zn", "xp", "xn")
+
+# parts of stage_frame that the reset and op-amp runs hold
+FRAME_PARTS = ("XR1P", "XR2P", "XCFP", "XR1N", "XR2N", "XCFN", "Cwxp", "Cwxn", "Cwop", "Cwon")
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+def frame_lines(names=FRAME_PARTS):
+    """Device lines of stage_frame, as spice/stage.spice gives them."""
+    with open(os.path.join(ROOT, "spice", "stage.spice")) as handle:
+        text = handle.read()
+    body = text.split(".subckt stage_frame", 1)[1].split(".ends", 1)[0]
+    found = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0] in names:
+            found[fields[0]] = line.strip()
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"spice/stage.spice: stage_frame has no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def subcircuits(text):
+    """Body lines of every subcircuit, by name, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    bodies, name = {}, None
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1]
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(fields)
+    return bodies
+
+
+def capacitor_units(netlist_text):
+    """MIM units and wiring between the plates of C1, C2 and CC of the P half.
+
+    Returns {name: (units, width, length, wiring_farads)}. The extracted core
+    is flat and names the far plates xbatp_f1 and xbatp_f2; the schematic
+    holds them in battery and resetsw.
+    """
+    bodies = subcircuits(netlist_text)
+    if "reset_core" not in bodies:
+        raise MeasureError("the netlist has no reset_core")
+    core = bodies["reset_core"]
+    if any("cap_mim_m3_1" in " ".join(fields) for fields in core):
+        pairs = {"C1": ("zp", "xbatp_f1"), "C2": ("zp", "xbatp_f2"), "CC": ("cbp", "ctp")}
+        sources = {"C1": core, "C2": core, "CC": core}
+    else:
+        if "battery" not in bodies or "resetsw" not in bodies:
+            raise MeasureError("the schematic core has no battery or resetsw")
+        pairs = {"C1": ("z", "f1"), "C2": ("z", "f2"), "CC": ("cb", "ct")}
+        sources = {"C1": bodies["battery"], "C2": bodies["battery"], "CC": bodies["resetsw"]}
+    result = {}
+    for name, (top, bottom) in pairs.items():
+        units, size, wiring = 0, None, 0.0
+        for fields in sources[name]:
+            nodes = {fields[1].lower(), fields[2].lower()} if len(fields) > 2 else set()
+            if nodes != {top, bottom}:
+                continue
+            if "sky130_fd_pr__cap_mim_m3_1" in fields:
+                values = dict(field.split("=", 1) for field in fields[3:] if "=" in field)
+                shape = (float(values["w"]), float(values["l"]))
+                if size is not None and shape != size:
+                    raise MeasureError(f"{name}: units of two sizes")
+                size = shape
+                units += 1
+            elif fields[0].upper().startswith("C") and len(fields) == 4:
+                wiring += float(fields[3])
+        if units == 0:
+            raise MeasureError(f"{name}: no MIM unit between {top} and {bottom}")
+        result[name] = (units, size[0], size[1], wiring)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def deck_head(title, header, netlist):
+    return [title, f".include {header}", TOLERANCE, f".include {netlist}"]
+
+
+def passives_deck(header, netlist, width, length):
+    """Unit MIM capacitance and R1, R2 at the corner."""
+    resistors = [line for line in frame_lines(("XR1P", "XR2P"))]
+    r1 = resistors[0].split()
+    r2 = resistors[1].split()
+    return "\n".join(deck_head("renewsampler model: passives", header, netlist) + [
+        f"XCU  cu 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}",
+        "vcu  cu 0 pwl(0 0 1u 1)",
+        "vr1  r1 0 1",
+        f"XR1  r1 0 0 {' '.join(r1[4:])}",
+        "vr2  r2 0 1",
+        f"XR2  r2 0 0 {' '.join(r2[4:])}",
+        ".tran 1n 1u",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "meas tran unit_current avg i(vcu) from=0.4u to=0.6u",
+        "meas tran r1_current avg i(vr1) from=0.4u to=0.6u",
+        "meas tran r2_current avg i(vr2) from=0.4u to=0.6u",
+        "let unit = -unit_current * 1e-6",
+        "let r1 = -1 / r1_current",
+        "let r2 = -1 / r2_current",
+        'echo "unit_farads = $&unit"',
+        'echo "r1_ohms = $&r1"',
+        'echo "r2_ohms = $&r2"',
+        ".endc",
+        ".end", ""])
+
+
+def level_runs(vdd, offsets, cycles):
+    """Control lines that run the deck at each DC input offset and print the
+    levels at the end of the last reset and at the last sample edge."""
+    end = PERIOD / 2 + (cycles - 1) * PERIOD
+    lines = ["set numdgt=12"]
+    for index, offset in enumerate(offsets):
+        names = " ".join(f"{name}_{index}" for name in LEVELS)
+        lines += [
+            f"alter vinp dc = {vdd / 2 + offset}",
+            f"alter vinn dc = {vdd / 2 - offset}",
+            f"tran 0.1n {end + SAMPLE_FALL + 5e-9} 0 0.2n",
+            f"meas tran x2p_{index} find v(xp) at={end}",
+            f"meas tran x2n_{index} find v(xn) at={end}",
+            f"meas tran zp_{index} find v(zp) at={end + SAMPLE_FALL}",
+            f"meas tran zn_{index} find v(zn) at={end + SAMPLE_FALL}",
+            f"meas tran xp_{index} find v(xp) at={end + SAMPLE_FALL}",
+            f"meas tran xn_{index} find v(xn) at={end + SAMPLE_FALL}",
+            f"print {names}",
+        ]
+    return lines
+
+
+def levels_deck(title, header, netlist, vdd, body, offsets, cycles):
+    lines = deck_head(title, header, netlist) + [
+        f"vdd    vdd   0 {vdd}",
+        f"vclk   clkd  0 pulse(0 {vdd} {PERIOD / 2} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})",
+        "rclk   clkd  clk 1k",
+        f"vena   enad  0 {vdd}",
+        "rena   enad  clk_en 1k",
+        "vpd    pdd   0 0",
+        "rpd    pdd   bias_pd 1k",
+        f"vinp   inp   0 {vdd / 2}",
+        f"vinn   inn   0 {vdd / 2}",
+        "rsp    inp   vinp 200",
+        "rsn    inn   vinn 200",
+    ] + body + [".control", "set num_threads=1"] + level_runs(vdd, offsets, cycles)
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def reset_deck(header, netlist, vdd, vb_guess, offsets):
+    """Reset core, R1, R2 and the clock generator, with the op-amp outputs
+    driven to VDD in p2 and to 2 Vb - vin in p1, at each DC input offset."""
+    body = [
+        "xclock clk clk_en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd 0 clockgen",
+        "xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd 0 reset_core",
+    ] + frame_lines() + [
+        f"bop    voutn 0 v = v(p1)/{vdd}*({2 * vb_guess}-v(vinp)) + (1-v(p1)/{vdd})*{vdd}",
+        f"bon    voutp 0 v = v(p1)/{vdd}*({2 * vb_guess}-v(vinn)) + (1-v(p1)/{vdd})*{vdd}",
+    ]
+    return levels_deck("renewsampler model: reset run", header, netlist, vdd, body, offsets, CYCLES)
+
+
+def opamp_deck(header, netlist, vdd, offsets):
+    """The stage with the op-amps on, at each DC input offset, for X at the
+    sample edge against the level that the reset run leaves on Z."""
+    stage = os.path.join(ROOT, "spice", "stage.spice")
+    body = [
+        f".include {stage}",
+        "xdut   vinp vinn voutp voutn clk clk_en bias_pd sample vdd 0 stage",
+        "XCLP   voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
+        "XCLN   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
+        "XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
+    ]
+    text = levels_deck("renewsampler model: op-amp run", header, netlist, vdd, body, offsets, CYCLES)
+    for node in ("xp", "xn", "zp", "zn"):
+        text = text.replace(f"v({node})", f"v(xdut.{node})")
+    return text
+
+
+def record_deck(header, netlist):
+    """The thd bench's deck on the corner's netlists, at the model's tolerance."""
+    with open(os.path.join(ROOT, "bench", "thd.sp")) as handle:
+        lines = handle.read().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    stage = os.path.join(ROOT, "spice", "stage.spice")
+    return "\n".join([lines[0], f".include {header}", TOLERANCE, f".include {netlist}",
+                      f".include {stage}"] + body + [""])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def ngspice(folder, name, deck):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{name} run: ngspice exited with {result.returncode}, see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "tran" not in line.lower():
+            raise MeasureError(f"{name} run: {line.strip()}")
+    return result.stdout
+
+
+def printed(output, name):
+    match = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    if not match:
+        raise MeasureError(f"no figure {name} in the run's output")
+    return float(match.group(1))
+
+
+def levels(output, count):
+    """Rows of the printed levels, one per offset, columns as LEVELS."""
+    values = dict(re.findall(r"^(\w+_\d+) = (\S+)$", output, re.MULTILINE))
+    rows = []
+    for index in range(count):
+        try:
+            rows.append([float(values[f"{name}_{index}"]) for name in LEVELS])
+        except KeyError as missing:
+            raise MeasureError(f"level {index}: {missing} not printed")
+        except ValueError:
+            raise MeasureError(f"level {index}: unparsed value")
+    return np.array(rows)
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+def fit(x, y, order, centre):
+    """Polynomial coefficients, lowest order first, in (x - centre)."""
+    return list(np.polynomial.polynomial.polyfit(np.asarray(x) - centre, y, order))
+
+
+def halves(rows, vdd, offsets):
+    """Per point: source, X2, Z and X at the sample edge, both halves."""
+    offsets = np.asarray(offsets)
+    source = np.concatenate([vdd / 2 + offsets, vdd / 2 - offsets])
+    columns = {name: index for index, name in enumerate(LEVELS)}
+
+    def both(prefix):
+        return np.concatenate([rows[:, columns[prefix + "p"]], rows[:, columns[prefix + "n"]]])
+
+    return source, both("x2"), both("z"), both("x")
+
+
+def charge_level(x2, parameters, vdd):
+    """Steady Vb of the charge equations with the residue at X2."""
+    c1, c2, cc = parameters["C1"], parameters["C2"], parameters["CC"]
+    k = c2 / (cc + c2)
+    a = c2 / (c1 + c2)
+    residue = np.polynomial.polynomial.polyval(np.asarray(x2) - parameters["XREF"],
+                                               [parameters[f"RES{order}"] for order in range(ORDER + 1)])
+    return (vdd * a * (1 - k) + residue) / (1 - a * k)
+
+
+def reset_parameters(rows, vdd, offsets, r1, r2, c1, c2, cc):
+    """Ron(X) of the reset switch, and the Vb residue, from the reset run."""
+    source, x2, vb, _ = halves(rows, vdd, offsets)
+    switch = (x2 - source) / r1 - (vdd - x2) / r2
+    if np.any(switch <= 0):
+        raise MeasureError("reset run: no current through the reset switch at some level")
+    ron = (vdd - x2) / switch
+    centre = float(np.mean(x2))
+    k = c2 / (cc + c2)
+    a = c2 / (c1 + c2)
+    left = vb * (1 - a * k) - vdd * a * (1 - k)
+    return {"XREF": centre, **named("RON", fit(x2, ron, ORDER, centre)),
+            **named("RES", fit(x2, left, ORDER, centre))}
+
+
+def opamp_parameters(rows, vdd, offsets, parameters):
+    """Error of X at the sample edge against the level held on Z."""
+    source, x2, _, x = halves(rows, vdd, offsets)
+    error = charge_level(x2, parameters, vdd) - x
+    return {"VCM": vdd / 2, **named("ERR", fit(source, error, ORDER, vdd / 2))}
+
+
+def named(prefix, values):
+    return {f"{prefix}{index}": float(value) for index, value in enumerate(values)}
+
+
+# ------------------------------------------------------------------------------
+# Model record
+# ------------------------------------------------------------------------------
+def run_model(folder, parameters, record="model.dat", **bench):
+    sources = [os.path.join(ROOT, "rtl", "sequencer.sv"), os.path.join(ROOT, "model", "renewsampler.sv"),
+               os.path.join(ROOT, "model", "thd_tb.sv")]
+    settings = {**parameters, **bench, "RECORD": f'"{record}"'}
+    flags = [f"-Pthd_tb.{name}={value!r}" if not isinstance(value, str) else f"-Pthd_tb.{name}={value}"
+             for name, value in settings.items()]
+    image = os.path.join(folder, "thd_tb.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "thd_tb", "-o", image] + flags + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
+    ran = subprocess.run(["vvp", "-n", image, "-none"], cwd=folder, capture_output=True, text=True)
+    if ran.returncode != 0:
+        raise MeasureError(f"vvp: {ran.stdout.strip()[-300:]} {ran.stderr.strip()[-300:]}")
+    table = read_model_record(os.path.join(folder, record))
+    return table
+
+
+def read_model_record(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: the model wrote no record")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != ["index", "output", "input"]:
+            raise MeasureError(f"{path}: unexpected header {' '.join(header)}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            try:
+                rows.append([float(field) for field in line.split()])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed line")
+    if not rows:
+        raise MeasureError(f"{path}: empty record")
+    table = np.array(rows)
+    return {"output": table[:, 1], "input": table[:, 2]}
+
+
+def record_thd(output, cycles):
+    _, powers = thd.spectrum(np.asarray(output), cycles)
+    return thd.decibels(sum(powers.values()))
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def block_parameters(folder, header, netlist, vdd):
+    with open(netlist) as handle:
+        units = capacitor_units(handle.read())
+    _, width, length, _ = units["C1"]
+    output = ngspice(folder, "passives", passives_deck(header, netlist, width, length))
+    unit = printed(output, "unit_farads")
+    r1 = printed(output, "r1_ohms") + 200.0
+    r2 = printed(output, "r2_ohms")
+    c1, c2, cc = (units[name][0] * unit + units[name][3] for name in ("C1", "C2", "CC"))
+    parameters = {"R1": r1, "R2": r2, "C1": c1, "C2": c2, "CC": cc}
+
+    k = c2 / (cc + c2)
+    a = c2 / (c1 + c2)
+    vb_guess = vdd * a * (1 - k) / (1 - a * k)
+    output = ngspice(folder, "reset", reset_deck(header, netlist, vdd, vb_guess, OFFSETS))
+    parameters.update(reset_parameters(levels(output, len(OFFSETS)), vdd, OFFSETS, r1, r2, c1, c2, cc))
+
+    output = ngspice(folder, "opamp", opamp_deck(header, netlist, vdd, OFFSETS))
+    parameters.update(opamp_parameters(levels(output, len(OFFSETS)), vdd, OFFSETS, parameters))
+    return parameters
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        handle.write("# model parameters written by measure/model.py\n")
+        for name, value in parameters.items():
+            handle.write(f"{name:6s} {value:.9e}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench")
+    parser.parse_args(argv)
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"model: signoff's settings are missing ({missing})", file=sys.stderr)
+        return 1
+    try:
+        parameters = block_parameters(folder, header, netlist, vdd)
+        write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
+        model = run_model(folder, parameters, VDD=vdd)
+        model_thd = record_thd(model["output"], 31)
+
+        ngspice(folder, "record", record_deck(header, netlist))
+        transistors = thd.measure_file(os.path.join(folder, "thd.dat"))
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_dbc = {model_thd:.4f}")
+    print(f"transistor_thd_dbc = {transistors['thd_dbc']:.4f}")
+    print(f"thd_error_db = {abs(model_thd - transistors['thd_dbc']):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

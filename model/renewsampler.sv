@@ -1,0 +1,265 @@
+// =============================================================================
+// renewsampler.sv      real-number model of the sampling stage
+// =============================================================================
+// The defaults are the tt figures of the model bench (measure/model.py). That
+// bench overrides every parameter with the figures of its own corner.
+`timescale 1ns / 1ps
+
+// -----------------------------------------------------------------------------
+// One half
+// -----------------------------------------------------------------------------
+module sampler_half #(
+    // R1 with the 200 Ohm source, and R2 (resistor run)
+    parameter real R1   = 21.076e3,
+    parameter real R2   = 20.879e3,
+    // reset switch against X, MPP with MPC folded in (reset run)
+    parameter real XREF = 1.05,
+    parameter real RON0 = 2.0e3,
+    parameter real RON1 = 0.0,
+    parameter real RON2 = 0.0,
+    parameter real RON3 = 0.0,
+    parameter real RON4 = 0.0,
+    parameter real RON5 = 0.0,
+    // C1, C2 and CC with their wiring (extracted core)
+    parameter real C1   = 0.344e-12,
+    parameter real C2   = 0.602e-12,
+    parameter real CC   = 2.137e-12,
+    // Vb left by the X-side switches against X2 (reset run)
+    parameter real RES0 = 0.0,
+    parameter real RES1 = 0.0,
+    parameter real RES2 = 0.0,
+    parameter real RES3 = 0.0,
+    parameter real RES4 = 0.0,
+    parameter real RES5 = 0.0,
+    // op-amp error at the sample edge against the input (op-amp run)
+    parameter real VCM  = 0.6,
+    parameter real ERR0 = 0.0,
+    parameter real ERR1 = 0.0,
+    parameter real ERR2 = 0.0,
+    parameter real ERR3 = 0.0,
+    parameter real ERR4 = 0.0,
+    parameter real ERR5 = 0.0
+) (
+    input  real  vin,
+    input  real  vdd,
+    input  logic reset_end,  // end of p2, rising
+    input  logic sample,     // output taken, falling
+    input  logic reset_done, // a whole p2 since the clock generator woke
+    input  logic running,    // op-amp on and biased
+    input  logic powered,    // clock generator out of power-down
+    output real  vout
+);
+
+  real x2;     // reset level of X
+  real vboot;  // voltage on CC while it spans X and G
+  real vb;     // level held on Z
+
+  // MPP on-resistance
+  function automatic real ron(input real x);
+    real offset;
+    offset = x - XREF;
+    return RON0 + offset * (RON1 + offset * (RON2 + offset * (RON3 + offset * (RON4 + offset * RON5))));
+  endfunction
+
+  // Reset level, from (VDD - X)(1/Ron(X) + 1/R2) = (X - vin)/R1
+  // R2 sees VDD because the output is pulled up in p2d.
+  function automatic real reset_level(input real source, input real supply);
+    real x, step, mismatch, slope;
+    x = supply - 0.1;
+    for (int iteration = 0; iteration < 40; iteration++) begin
+      mismatch = (supply - x) * (1.0 / ron(x) + 1.0 / R2) - (x - source) / R1;
+      slope = ((supply - x - 1e-6) * (1.0 / ron(x + 1e-6) + 1.0 / R2) - (x + 1e-6 - source) / R1
+               - mismatch) / 1e-6;
+      step = mismatch / slope;
+      x = x - step;
+      if (step < 1e-12 && step > -1e-12) break;
+    end
+    return x;
+  endfunction
+
+  // Vb left by the X-side switches
+  function automatic real residue(input real x);
+    real offset;
+    offset = x - XREF;
+    return RES0 + offset * (RES1 + offset * (RES2 + offset * (RES3 + offset * (RES4 + offset * RES5))));
+  endfunction
+
+  // op-amp error at the sample edge
+  function automatic real error(input real source);
+    real offset;
+    offset = source - VCM;
+    return ERR0 + offset * (ERR1 + offset * (ERR2 + offset * (ERR3 + offset * (ERR4 + offset * ERR5))));
+  endfunction
+
+  // output swing between the rails
+  function automatic real clip(input real value, input real supply);
+    return value > supply ? supply : value < 0.0 ? 0.0 : value;
+  endfunction
+
+  initial begin
+    vb   = 0.0;
+    vout = 0.0;
+  end
+
+  // power-down: Z grounded, CC precharged
+  always @(negedge powered) vb = 0.0;
+
+  // end of reset
+  // CC (precharged to VDD) and C2 (Vb on Z, far plate at ground) share charge
+  // on G, then C1 and C2 bring Z back to Vb with their far plates at ground.
+  always @(posedge reset_end)
+    if (powered && reset_done) begin
+      x2    = reset_level(vin, vdd);
+      vboot = (CC * vdd + C2 * vb) / (CC + C2);
+      vb    = C2 * vboot / (C1 + C2) + residue(x2);
+    end
+
+  // output at the sample edge
+  // Released in power-down, so R1 and R2 carry no current and it rests at vin.
+  always @(negedge sample or negedge powered)
+    if (running) vout = clip(((R1 + R2) * (vb - error(vin)) - R2 * vin) / R1, vdd);
+    else if (!powered) vout = vin;
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Both halves, clock generator and bias
+// -----------------------------------------------------------------------------
+module sampler_stage #(
+    parameter real R1    = 21.076e3,
+    parameter real R2    = 20.879e3,
+    parameter real XREF  = 1.05,
+    parameter real RON0  = 2.0e3,
+    parameter real RON1  = 0.0,
+    parameter real RON2  = 0.0,
+    parameter real RON3  = 0.0,
+    parameter real RON4  = 0.0,
+    parameter real RON5  = 0.0,
+    parameter real C1    = 0.344e-12,
+    parameter real C2    = 0.602e-12,
+    parameter real CC    = 2.137e-12,
+    parameter real RES0  = 0.0,
+    parameter real RES1  = 0.0,
+    parameter real RES2  = 0.0,
+    parameter real RES3  = 0.0,
+    parameter real RES4  = 0.0,
+    parameter real RES5  = 0.0,
+    parameter real VCM   = 0.6,
+    parameter real ERR0  = 0.0,
+    parameter real ERR1  = 0.0,
+    parameter real ERR2  = 0.0,
+    parameter real ERR3  = 0.0,
+    parameter real ERR4  = 0.0,
+    parameter real ERR5  = 0.0,
+    // phase timing from the rising clock edge, ns (clock bench)
+    parameter real T_RISE = 10.8,
+    parameter real T_FALL = 102.4,
+    // bias start after bias_pd falls, ns (startup bench)
+    parameter real T_BIAS = 43.0
+) (
+    input  real  vinp,
+    input  real  vinn,
+    input  real  vdd,
+    input  logic clk,
+    input  logic clk_en,
+    input  logic bias_pd,
+    output real  voutp,
+    output real  voutn,
+    output logic sample
+);
+
+  logic powered;
+  logic biased;
+  logic reset_end;
+  logic reset_done;
+  logic running;
+
+  // bias
+  always @(bias_pd)
+    if (bias_pd) biased = 1'b0;
+    else biased <= #(T_BIAS) !bias_pd;
+
+  // Wakes on the rising clock edge with a whole p1, and enters power-down as
+  // soon as clk_en falls, whatever the clock does.
+  always @(posedge clk or negedge clk_en)
+    if (!clk_en) powered <= 1'b0;
+    else powered <= 1'b1;
+
+  assign running = powered && biased;
+
+  // a p2 seen since waking
+  always @(negedge clk or negedge powered)
+    if (!powered) reset_done <= 1'b0;
+    else reset_done <= 1'b1;
+
+  // phases
+  initial begin
+    powered    = 1'b0;
+    biased     = 1'b0;
+    reset_done = 1'b0;
+    reset_end  = 1'b0;
+    sample     = 1'b0;
+  end
+
+  always @(posedge clk) begin
+    reset_end = 1'b1;
+    #1 reset_end = 1'b0;
+  end
+
+  always @(posedge clk)
+    if (clk_en) begin
+      #(T_RISE) sample = powered;
+      #(T_FALL - T_RISE) sample = 1'b0;
+    end
+
+  always @(negedge powered) sample = 1'b0;
+
+  // halves, P drives voutn
+  sampler_half #(
+      .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
+      .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
+      .VCM(VCM), .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .ERR4(ERR4), .ERR5(ERR5)
+  ) half_p (
+      .vin(vinp), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
+      .running(running), .powered(powered), .vout(voutn)
+  );
+
+  sampler_half #(
+      .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
+      .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
+      .VCM(VCM), .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .ERR4(ERR4), .ERR5(ERR5)
+  ) half_n (
+      .vin(vinn), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
+      .running(running), .powered(powered), .vout(voutp)
+  );
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Top level, stage and wake-up sequencer
+// -----------------------------------------------------------------------------
+module renewsampler (
+    input  real  vinp,
+    input  real  vinn,
+    input  real  vdd,
+    input  logic clk,
+    input  logic pd,
+    output real  voutp,
+    output real  voutn,
+    output logic ready,
+    output logic sample
+);
+
+  logic bias_pd;
+  logic clk_en;
+
+  sequencer sequencer (
+      .clk(clk), .pd(pd), .bias_pd(bias_pd), .clk_en(clk_en), .ready(ready)
+  );
+
+  sampler_stage stage (
+      .vinp(vinp), .vinn(vinn), .vdd(vdd), .clk(clk), .clk_en(clk_en), .bias_pd(bias_pd),
+      .voutp(voutp), .voutn(voutn), .sample(sample)
+  );
+
+endmodule
