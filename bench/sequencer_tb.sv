@@ -118,8 +118,8 @@ module sequencer_tb;
     #(30 * PERIOD);
     settled   = voutp - voutn;
     reference = 1'b1;
-    if (settled < DIFF - 0.01 || settled > DIFF + 0.01)
-      fail($sformatf("settled output %.6f V, input %.3f V", settled, DIFF));
+    if (settled < DIFF * 10 ** (-0.5 / 20) || settled > DIFF * 10 ** (0.5 / 20))
+      fail($sformatf("settled output %.6f V, input %.3f V, outside 0.5 dB", settled, DIFF));
 
     // long pd pulse, then short pulses
     assert_pd;

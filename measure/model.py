@@ -25,9 +25,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Both halves run at the input offsets below, the P half at +offset and the
 # N half at -offset, so every offset gives two points of each curve.
 OFFSETS = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18)
+OPAMP_OFFSETS = (0.0, 0.075, 0.15)
 PERIOD = 200e-9
-SAMPLE_FALL = 102.4e-9      # sample edge after the rising clock edge
-CYCLES = 10                  # cycles of each level run, Vb settled
+SAMPLE_FALL = 102.27e-9     # sample edge after the rising clock edge
+START = 6                   # cycles before the first step
+HOLD = 4                    # cycles of each step of the input
 TOLERANCE = ".option reltol=1e-6 abstol=1e-14 vntol=1e-8"
 ORDER = 5                   # of every fitted polynomial
 LEVELS = ("x2p", "x2n", "zp", "zn", "xp", "xn")
@@ -156,29 +158,40 @@ def passives_deck(header, netlist, width, length):
         ".end", ""])
 
 
-def level_runs(vdd, offsets, cycles):
-    """Control lines that run the deck at each DC input offset and print the
-    levels at the end of the last reset and at the last sample edge."""
-    end = PERIOD / 2 + (cycles - 1) * PERIOD
-    lines = ["set numdgt=12"]
-    for index, offset in enumerate(offsets):
+def level_runs(vdd, offsets):
+    """Control lines that step the DC input through the offsets, one step
+    after a sample edge every HOLD cycles, and print the levels at the end of
+    the last reset of each step and at its last sample edge."""
+    lines = ["set numdgt=12", f"tran 0.1n {level_time(len(offsets)) + 5e-9} 0 0.2n"]
+    for index in range(len(offsets)):
+        edge = level_time(index + 1) - SAMPLE_FALL
         names = " ".join(f"{name}_{index}" for name in LEVELS)
         lines += [
-            f"alter vinp dc = {vdd / 2 + offset}",
-            f"alter vinn dc = {vdd / 2 - offset}",
-            f"tran 0.1n {end + SAMPLE_FALL + 5e-9} 0 0.2n",
-            f"meas tran x2p_{index} find v(xp) at={end}",
-            f"meas tran x2n_{index} find v(xn) at={end}",
-            f"meas tran zp_{index} find v(zp) at={end + SAMPLE_FALL}",
-            f"meas tran zn_{index} find v(zn) at={end + SAMPLE_FALL}",
-            f"meas tran xp_{index} find v(xp) at={end + SAMPLE_FALL}",
-            f"meas tran xn_{index} find v(xn) at={end + SAMPLE_FALL}",
+            f"meas tran x2p_{index} find v(xp) at={edge}",
+            f"meas tran x2n_{index} find v(xn) at={edge}",
+            f"meas tran zp_{index} find v(zp) at={edge + SAMPLE_FALL}",
+            f"meas tran zn_{index} find v(zn) at={edge + SAMPLE_FALL}",
+            f"meas tran xp_{index} find v(xp) at={edge + SAMPLE_FALL}",
+            f"meas tran xn_{index} find v(xn) at={edge + SAMPLE_FALL}",
             f"print {names}",
         ]
     return lines
 
 
-def levels_deck(title, header, netlist, vdd, body, offsets, cycles):
+def level_time(step):
+    """Sample edge that ends step (counted from one), rising edges at PERIOD/2 + n PERIOD."""
+    return PERIOD / 2 + (START + step * HOLD - 1) * PERIOD + SAMPLE_FALL
+
+
+def level_source(centre, sign, offsets):
+    points = [(0.0, centre + sign * offsets[0])]
+    for index in range(1, len(offsets)):
+        step = level_time(index) + 5e-9
+        points += [(step, centre + sign * offsets[index - 1]), (step + 1e-9, centre + sign * offsets[index])]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
+
+
+def levels_deck(title, header, netlist, vdd, body, offsets):
     lines = deck_head(title, header, netlist) + [
         f"vdd    vdd   0 {vdd}",
         f"vclk   clkd  0 pulse(0 {vdd} {PERIOD / 2} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})",
@@ -187,11 +200,11 @@ def levels_deck(title, header, netlist, vdd, body, offsets, cycles):
         "rena   enad  clk_en 1k",
         "vpd    pdd   0 0",
         "rpd    pdd   bias_pd 1k",
-        f"vinp   inp   0 {vdd / 2}",
-        f"vinn   inn   0 {vdd / 2}",
+        f"vinp   inp   0 {level_source(vdd / 2, 1, offsets)}",
+        f"vinn   inn   0 {level_source(vdd / 2, -1, offsets)}",
         "rsp    inp   vinp 200",
         "rsn    inn   vinn 200",
-    ] + body + [".control", "set num_threads=1"] + level_runs(vdd, offsets, cycles)
+    ] + body + [".control", "set num_threads=1"] + level_runs(vdd, offsets)
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -205,7 +218,7 @@ def reset_deck(header, netlist, vdd, vb_guess, offsets):
         f"bop    voutn 0 v = v(p1)/{vdd}*({2 * vb_guess}-v(vinp)) + (1-v(p1)/{vdd})*{vdd}",
         f"bon    voutp 0 v = v(p1)/{vdd}*({2 * vb_guess}-v(vinn)) + (1-v(p1)/{vdd})*{vdd}",
     ]
-    return levels_deck("renewsampler model: reset run", header, netlist, vdd, body, offsets, CYCLES)
+    return levels_deck("renewsampler model: reset run", header, netlist, vdd, body, offsets)
 
 
 def opamp_deck(header, netlist, vdd, offsets):
@@ -219,7 +232,7 @@ def opamp_deck(header, netlist, vdd, offsets):
         "XCLN   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
         "XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
     ]
-    text = levels_deck("renewsampler model: op-amp run", header, netlist, vdd, body, offsets, CYCLES)
+    text = levels_deck("renewsampler model: op-amp run", header, netlist, vdd, body, offsets)
     for node in ("xp", "xn", "zp", "zn"):
         text = text.replace(f"v({node})", f"v(xdut.{node})")
     return text
@@ -238,19 +251,32 @@ def record_deck(header, netlist):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def ngspice(folder, name, deck):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
+def start(folder, name, deck):
+    """Write a deck and start ngspice on it in the run folder."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"{name} run: ngspice exited with {result.returncode}, see {name}.log")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "tran" not in line.lower():
+    log = open(os.path.join(folder, f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, text=True)
+    return name, process, log
+
+
+def finish(folder, run):
+    name, process, log = run
+    code = process.wait()
+    log.close()
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        output = handle.read()
+    if code != 0:
+        raise MeasureError(f"{name} run: ngspice exited with {code}, see {name}.log")
+    for line in output.splitlines():
+        if re.match(r"\s*error", line, re.IGNORECASE):
             raise MeasureError(f"{name} run: {line.strip()}")
-    return result.stdout
+    return output
+
+
+def ngspice(folder, name, deck):
+    return finish(folder, start(folder, name, deck))
 
 
 def printed(output, name):
@@ -320,10 +346,11 @@ def reset_parameters(rows, vdd, offsets, r1, r2, c1, c2, cc):
 
 
 def opamp_parameters(rows, vdd, offsets, parameters):
-    """Error of X at the sample edge against the level held on Z."""
+    """Error of X at the sample edge against the level held on Z, linear in
+    the input: finite gain and what the turn-on leaves on Z."""
     source, x2, _, x = halves(rows, vdd, offsets)
     error = charge_level(x2, parameters, vdd) - x
-    return {"VCM": vdd / 2, **named("ERR", fit(source, error, ORDER, vdd / 2))}
+    return named("ERR", fit(source, error, 1, vdd / 2))
 
 
 def named(prefix, values):
@@ -334,21 +361,22 @@ def named(prefix, values):
 # Model record
 # ------------------------------------------------------------------------------
 def run_model(folder, parameters, record="model.dat", **bench):
+    """The model in Icarus on the thd bench's input, or on the one that bench
+    gives (BINS, CYCLES, PEAK), read back as its record."""
     sources = [os.path.join(ROOT, "rtl", "sequencer.sv"), os.path.join(ROOT, "model", "renewsampler.sv"),
                os.path.join(ROOT, "model", "thd_tb.sv")]
-    settings = {**parameters, **bench, "RECORD": f'"{record}"'}
-    flags = [f"-Pthd_tb.{name}={value!r}" if not isinstance(value, str) else f"-Pthd_tb.{name}={value}"
-             for name, value in settings.items()]
+    settings = {**parameters, **bench}
+    flags = [f"-Pthd_tb.{name}={value!r}" for name, value in settings.items()]
+    flags.append(f'-Pthd_tb.RECORD="{record}"')
     image = os.path.join(folder, "thd_tb.vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "thd_tb", "-o", image] + flags + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
     ran = subprocess.run(["vvp", "-n", image, "-none"], cwd=folder, capture_output=True, text=True)
-    if ran.returncode != 0:
+    if ran.returncode != 0 or "FATAL" in ran.stdout.upper():
         raise MeasureError(f"vvp: {ran.stdout.strip()[-300:]} {ran.stderr.strip()[-300:]}")
-    table = read_model_record(os.path.join(folder, record))
-    return table
+    return read_model_record(os.path.join(folder, record))
 
 
 def read_model_record(path):
@@ -378,7 +406,9 @@ def record_thd(output, cycles):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def block_parameters(folder, header, netlist, vdd):
+def run_blocks(folder, header, netlist, vdd):
+    """Block runs and the transistor record. The three long runs go side by
+    side, one ngspice each."""
     with open(netlist) as handle:
         units = capacitor_units(handle.read())
     _, width, length, _ = units["C1"]
@@ -392,17 +422,23 @@ def block_parameters(folder, header, netlist, vdd):
     k = c2 / (cc + c2)
     a = c2 / (c1 + c2)
     vb_guess = vdd * a * (1 - k) / (1 - a * k)
-    output = ngspice(folder, "reset", reset_deck(header, netlist, vdd, vb_guess, OFFSETS))
-    parameters.update(reset_parameters(levels(output, len(OFFSETS)), vdd, OFFSETS, r1, r2, c1, c2, cc))
-
-    output = ngspice(folder, "opamp", opamp_deck(header, netlist, vdd, OFFSETS))
-    parameters.update(opamp_parameters(levels(output, len(OFFSETS)), vdd, OFFSETS, parameters))
+    runs = [start(folder, "reset", reset_deck(header, netlist, vdd, vb_guess, OFFSETS)),
+            start(folder, "opamp", opamp_deck(header, netlist, vdd, OPAMP_OFFSETS)),
+            start(folder, "record", record_deck(header, netlist))]
+    try:
+        outputs = [finish(folder, run) for run in runs]
+    finally:
+        for _, process, _ in runs:
+            if process.poll() is None:
+                process.kill()
+    parameters.update(reset_parameters(levels(outputs[0], len(OFFSETS)), vdd, OFFSETS, r1, r2, c1, c2, cc))
+    parameters.update(opamp_parameters(levels(outputs[1], len(OPAMP_OFFSETS)), vdd, OPAMP_OFFSETS, parameters))
     return parameters
 
 
 def write_parameters(path, parameters):
     with open(path, "w") as handle:
-        handle.write("# model parameters written by measure/model.py\n")
+        handle.write("# model parameters, written by measure/model.py from the block runs\n")
         for name, value in parameters.items():
             handle.write(f"{name:6s} {value:.9e}\n")
 
@@ -419,12 +455,12 @@ def main(argv=None):
         print(f"model: signoff's settings are missing ({missing})", file=sys.stderr)
         return 1
     try:
-        parameters = block_parameters(folder, header, netlist, vdd)
+        parameters = run_blocks(folder, header, netlist, vdd)
         write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
         model = run_model(folder, parameters, VDD=vdd)
         model_thd = record_thd(model["output"], 31)
-
-        ngspice(folder, "record", record_deck(header, netlist))
+        fundamental, _ = thd.spectrum(model["output"], 31)
+        model_gain = 20 * math.log10(2 * abs(fundamental) / 0.3)
         transistors = thd.measure_file(os.path.join(folder, "thd.dat"))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -432,6 +468,13 @@ def main(argv=None):
     print(f"thd_dbc = {model_thd:.4f}")
     print(f"transistor_thd_dbc = {transistors['thd_dbc']:.4f}")
     print(f"thd_error_db = {abs(model_thd - transistors['thd_dbc']):.4f}")
+    print(f"gain_db = {model_gain:.4f}")
+    print(f"transistor_gain_db = {transistors['gain_db']:.4f}")
+    print(f"r1_kohm = {parameters['R1'] / 1e3:.4f}")
+    print(f"r2_kohm = {parameters['R2'] / 1e3:.4f}")
+    print(f"ron_kohm = {parameters['RON0'] / 1e3:.4f}")
+    for name in ("C1", "C2", "CC"):
+        print(f"{name.lower()}_ff = {parameters[name] * 1e15:.2f}")
     return 0
 
 

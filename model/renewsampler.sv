@@ -10,35 +10,33 @@
 // -----------------------------------------------------------------------------
 module sampler_half #(
     // R1 with the 200 Ohm source, and R2 (resistor run)
-    parameter real R1   = 21.076e3,
-    parameter real R2   = 20.879e3,
+    parameter real R1   = 20.2318e3,
+    parameter real R2   = 20.2267e3,
     // reset switch against X, MPP with MPC folded in (reset run)
-    parameter real XREF = 1.05,
-    parameter real RON0 = 2.0e3,
-    parameter real RON1 = 0.0,
-    parameter real RON2 = 0.0,
-    parameter real RON3 = 0.0,
-    parameter real RON4 = 0.0,
-    parameter real RON5 = 0.0,
+    parameter real XREF = 1.065872,
+    parameter real RON0 = 8.203017e+03,
+    parameter real RON1 = 5.563506e+04,
+    parameter real RON2 = 7.011155e+05,
+    parameter real RON3 = 1.097704e+07,
+    parameter real RON4 = 1.811957e+08,
+    parameter real RON5 = 1.867773e+09,
     // C1, C2 and CC with their wiring (extracted core)
-    parameter real C1   = 0.344e-12,
-    parameter real C2   = 0.602e-12,
-    parameter real CC   = 2.137e-12,
+    parameter real C1   = 0.3543e-12,
+    parameter real C2   = 0.6173e-12,
+    parameter real CC   = 2.1111e-12,
     // Vb left by the X-side switches against X2 (reset run)
-    parameter real RES0 = 0.0,
-    parameter real RES1 = 0.0,
-    parameter real RES2 = 0.0,
-    parameter real RES3 = 0.0,
-    parameter real RES4 = 0.0,
-    parameter real RES5 = 0.0,
-    // op-amp error at the sample edge against the input (op-amp run)
-    parameter real VCM  = 0.6,
-    parameter real ERR0 = 0.0,
-    parameter real ERR1 = 0.0,
-    parameter real ERR2 = 0.0,
-    parameter real ERR3 = 0.0,
-    parameter real ERR4 = 0.0,
-    parameter real ERR5 = 0.0
+    parameter real RES0 = 1.168057e-02,
+    parameter real RES1 = 3.089891e-02,
+    parameter real RES2 = 1.150987e-03,
+    parameter real RES3 = 4.309666e-02,
+    parameter real RES4 = -5.111819e-02,
+    parameter real RES5 = -4.680838e+01,
+    // error of X at the sample edge, linear in the input from mid-rail:
+    // finite gain and what the op-amp's turn-on leaves on Z (op-amp run)
+    parameter real ERR0 = -1.413714e-02,
+    parameter real ERR1 = -1.947954e-02,
+    // far plates of C1 and C2 at VDD and ground in reset, MPP unbootstrapped
+    parameter bit    CONVENTIONAL = 1'b0
 ) (
     input  real  vin,
     input  real  vdd,
@@ -86,9 +84,7 @@ module sampler_half #(
 
   // op-amp error at the sample edge
   function automatic real error(input real source);
-    real offset;
-    offset = source - VCM;
-    return ERR0 + offset * (ERR1 + offset * (ERR2 + offset * (ERR3 + offset * (ERR4 + offset * ERR5))));
+    return ERR0 + ERR1 * source;
   endfunction
 
   // output swing between the rails
@@ -97,8 +93,8 @@ module sampler_half #(
   endfunction
 
   initial begin
-    vb   = 0.0;
-    vout = 0.0;
+    vb    = 0.0;
+    vout  = 0.0;
   end
 
   // power-down: Z grounded, CC precharged
@@ -109,15 +105,18 @@ module sampler_half #(
   // on G, then C1 and C2 bring Z back to Vb with their far plates at ground.
   always @(posedge reset_end)
     if (powered && reset_done) begin
-      x2    = reset_level(vin, vdd);
-      vboot = (CC * vdd + C2 * vb) / (CC + C2);
-      vb    = C2 * vboot / (C1 + C2) + residue(x2);
+      x2 = reset_level(vin, vdd);
+      if (CONVENTIONAL) vb = x2 - C1 * vdd / (C1 + C2) + residue(x2);
+      else begin
+        vboot = (CC * vdd + C2 * vb) / (CC + C2);
+        vb    = C2 * vboot / (C1 + C2) + residue(x2);
+      end
     end
 
   // output at the sample edge
   // Released in power-down, so R1 and R2 carry no current and it rests at vin.
   always @(negedge sample or negedge powered)
-    if (running) vout = clip(((R1 + R2) * (vb - error(vin)) - R2 * vin) / R1, vdd);
+    if (running) vout = clip(((R1 + R2) * (vb - error(vin - vdd / 2)) - R2 * vin) / R1, vdd);
     else if (!powered) vout = vin;
 
 endmodule
@@ -126,36 +125,32 @@ endmodule
 // Both halves, clock generator and bias
 // -----------------------------------------------------------------------------
 module sampler_stage #(
-    parameter real R1    = 21.076e3,
-    parameter real R2    = 20.879e3,
-    parameter real XREF  = 1.05,
-    parameter real RON0  = 2.0e3,
-    parameter real RON1  = 0.0,
-    parameter real RON2  = 0.0,
-    parameter real RON3  = 0.0,
-    parameter real RON4  = 0.0,
-    parameter real RON5  = 0.0,
-    parameter real C1    = 0.344e-12,
-    parameter real C2    = 0.602e-12,
-    parameter real CC    = 2.137e-12,
-    parameter real RES0  = 0.0,
-    parameter real RES1  = 0.0,
-    parameter real RES2  = 0.0,
-    parameter real RES3  = 0.0,
-    parameter real RES4  = 0.0,
-    parameter real RES5  = 0.0,
-    parameter real VCM   = 0.6,
-    parameter real ERR0  = 0.0,
-    parameter real ERR1  = 0.0,
-    parameter real ERR2  = 0.0,
-    parameter real ERR3  = 0.0,
-    parameter real ERR4  = 0.0,
-    parameter real ERR5  = 0.0,
+    parameter real R1    = 20.2318e3,
+    parameter real R2    = 20.2267e3,
+    parameter real XREF  = 1.065872,
+    parameter real RON0  = 8.203017e+03,
+    parameter real RON1  = 5.563506e+04,
+    parameter real RON2  = 7.011155e+05,
+    parameter real RON3  = 1.097704e+07,
+    parameter real RON4  = 1.811957e+08,
+    parameter real RON5  = 1.867773e+09,
+    parameter real C1    = 0.3543e-12,
+    parameter real C2    = 0.6173e-12,
+    parameter real CC    = 2.1111e-12,
+    parameter real RES0  = 1.168057e-02,
+    parameter real RES1  = 3.089891e-02,
+    parameter real RES2  = 1.150987e-03,
+    parameter real RES3  = 4.309666e-02,
+    parameter real RES4  = -5.111819e-02,
+    parameter real RES5  = -4.680838e+01,
+    parameter real ERR0  = -1.413714e-02,
+    parameter real ERR1  = -1.947954e-02,
     // phase timing from the rising clock edge, ns (clock bench)
     parameter real T_RISE = 10.8,
-    parameter real T_FALL = 102.4,
+    parameter real T_FALL = 102.27,
     // bias start after bias_pd falls, ns (startup bench)
-    parameter real T_BIAS = 43.0
+    parameter real T_BIAS = 43.0,
+    parameter bit  CONVENTIONAL = 1'b0
 ) (
     input  real  vinp,
     input  real  vinn,
@@ -218,7 +213,7 @@ module sampler_stage #(
   sampler_half #(
       .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
       .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .VCM(VCM), .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .ERR4(ERR4), .ERR5(ERR5)
+      .ERR0(ERR0), .ERR1(ERR1), .CONVENTIONAL(CONVENTIONAL)
   ) half_p (
       .vin(vinp), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
       .running(running), .powered(powered), .vout(voutn)
@@ -227,7 +222,7 @@ module sampler_stage #(
   sampler_half #(
       .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
       .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .VCM(VCM), .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .ERR4(ERR4), .ERR5(ERR5)
+      .ERR0(ERR0), .ERR1(ERR1), .CONVENTIONAL(CONVENTIONAL)
   ) half_n (
       .vin(vinn), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
       .running(running), .powered(powered), .vout(voutp)

@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_model.py        tests of the model bench's measurements
+# ==============================================================================
+import numpy as np
+import pytest
+
+from measure import model, model_sweep
+from measure.record import MeasureError
+
+EXTRACTED = """* extracted
+.subckt reset_core xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd vss
+X0 cbp ctp sky130_fd_pr__cap_mim_m3_1 l=6.33 w=6.33
+X1 ctp cbp sky130_fd_pr__cap_mim_m3_1 l=6.33 w=6.33
+X2 zp xbatp_f1 sky130_fd_pr__cap_mim_m3_1 l=6.33 w=6.33
+X3 zp xbatp_f2 sky130_fd_pr__cap_mim_m3_1 l=6.33 w=6.33
+X4 xbatp_f2 zp sky130_fd_pr__cap_mim_m3_1 l=6.33 w=6.33
+X5 xp p2ab zp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+Cw1 cbp ctp 2e-15
+Cw2 zp xbatp_f2 1e-15
+Cw3 zp vss 5e-15
+.ends reset_core
+"""
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+def test_capacitor_units_counts_units_and_wiring():
+    units = model.capacitor_units(EXTRACTED)
+    assert units["CC"] == (2, 6.33, 6.33, pytest.approx(2e-15))
+    assert units["C1"] == (1, 6.33, 6.33, 0.0)
+    assert units["C2"] == (2, 6.33, 6.33, pytest.approx(1e-15))
+
+
+def test_capacitor_units_fails_without_a_capacitor():
+    with pytest.raises(MeasureError):
+        model.capacitor_units(EXTRACTED.replace("X2 zp xbatp_f1", "X2 zp vss"))
+
+
+def test_capacitor_units_fails_without_the_core():
+    with pytest.raises(MeasureError):
+        model.capacitor_units(EXTRACTED.replace("reset_core", "other_core"))
+
+
+def test_frame_lines_reads_the_stage():
+    lines = model.frame_lines(("XR1P", "XR2P"))
+    assert lines[0].startswith("XR1P") and "res_high_po" in lines[0]
+    assert lines[1].startswith("XR2P")
+
+
+# ------------------------------------------------------------------------------
+# Printed levels
+# ------------------------------------------------------------------------------
+def printed_levels(count):
+    lines = []
+    for index in range(count):
+        for column, name in enumerate(model.LEVELS):
+            lines.append(f"{name}_{index} = {index + column / 10:.6e}")
+    return "\n".join(lines)
+
+
+def test_levels_reads_every_offset_in_order():
+    rows = model.levels(printed_levels(3), 3)
+    assert rows.shape == (3, len(model.LEVELS))
+    assert rows[2, 1] == pytest.approx(2.1)
+    assert rows[0, 5] == pytest.approx(0.5)
+
+
+def test_levels_fails_on_a_missing_value():
+    with pytest.raises(MeasureError):
+        model.levels(printed_levels(2), 3)
+
+
+def test_levels_fails_on_a_garbled_value():
+    with pytest.raises(MeasureError):
+        model.levels(printed_levels(1).replace("1.000000e-01", "nan?"), 1)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def test_reset_parameters_recover_a_known_switch():
+    vdd, r1, r2 = 1.2, 20e3, 20e3
+    ron = lambda x: 8e3 + 5e4 * (x - 1.06)
+    offsets = np.array(model.OFFSETS)
+    rows = []
+    for offset in offsets:
+        levels = []
+        for source in (vdd / 2 + offset, vdd / 2 - offset):
+            x = 1.06
+            for _ in range(60):
+                x = (vdd * (1 / ron(x) + 1 / r2) + source / r1) / (1 / ron(x) + 1 / r2 + 1 / r1)
+            levels.append(x)
+        rows.append([levels[0], levels[1], 0.7, 0.7, 0.7, 0.7])
+    fitted = model.reset_parameters(np.array(rows), vdd, offsets, r1, r2, 0.35e-12, 0.6e-12, 2.1e-12)
+    centre = fitted["XREF"]
+    assert fitted["RON0"] == pytest.approx(ron(centre), rel=1e-6)
+    assert fitted["RON1"] == pytest.approx(5e4, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Model record
+# ------------------------------------------------------------------------------
+def test_record_thd_reads_a_known_harmonic(tmp_path):
+    index = np.arange(64)
+    phase = 2 * np.pi * 31 * index / 64
+    output = 0.3 * np.sin(phase) + 0.3e-4 * np.sin(3 * phase)
+    assert model.record_thd(output, 31) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_model_record_fails_on_a_garbled_line(tmp_path):
+    path = tmp_path / "model.dat"
+    path.write_text("index output input\n0 0.1 0.1\n1 x 0.2\n")
+    with pytest.raises(MeasureError):
+        model.read_model_record(str(path))
+
+
+def test_model_record_fails_when_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_model_record(str(tmp_path / "none.dat"))
+
+
+def test_sweep_fails_without_parameters(tmp_path):
+    with pytest.raises(MeasureError):
+        model_sweep.read_parameters(str(tmp_path))
