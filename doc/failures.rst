@@ -217,3 +217,45 @@ attempts keep their best figure here and in signoff/pending.
    channel had no X track. The channels and their jumpers are now completed
    from the device table, so a switch on any net can be added there.
 
+
+8. Real-number model
+--------------------
+
+8.1 Model THD against the transistors at tt
+   The transistors' THD at tt is small enough that the simulator's own error
+   sets part of it. Scratch copies of the thd deck at tt (extracted core) read
+   the non-harmonic bins of the record at about -114 dBc at reltol 1e-4 and
+   1e-5, and at about -140 dBc at 1e-6, where THD is -106.4 dBc (HD3 -111.1,
+   HD5 -109.3, HD7 -116.3 dBc). The model bench therefore takes its own
+   transistor record at reltol 1e-6, and its block runs too.
+
+   One half of that record shows the mechanism. X at the sample edge carries
+   0.4 uV of third harmonic, while Z carries 3.9 uV and X - Z 3.8 uV in
+   opposite phase, so the input pair's charge moves Z with X and most of the
+   op-amp's error never reaches the output. Each attempt below is a dev run
+   of measure/model.py at tt on the extracted core, the transistors reading
+   -105.4 dBc in the same runs.
+
+   1. Op-amp error from the op-amp alone with Z on a source, fitted to third
+      order in the input: model -92.1 dBc, 13.3 dB off. The cubic of the
+      static error is real, but Z on a source cannot follow X.
+   2. Error of X at the sample edge from the whole stage at seven DC inputs:
+      model -85.8 dBc, 19.6 dB off. At DC the input at the end of reset and
+      at the sample edge are the same, while at 31/64 of fs they lie 87
+      degrees apart, so the DC cubic does not cancel as it does in the record.
+   3. Error surface over the input at the end of reset and at the sample
+      edge, fourth order in each, from a 5 x 5 grid of the stage with the
+      input stepped at the start of p1: model -81.5 dBc, 23.9 dB off. The fit
+      left 4.1 uV rms, ten times the harmonics it had to give.
+
+   The model now keeps the op-amp linear (offset and gain error from the
+   stage at three DC inputs) and takes its nonlinearity from the reset level
+   and the Vb residue of the reset run. The model bench at tt reads -104.4
+   dBc against -106.5 dBc, 2.1 dB apart (bench model, tt, extracted core).
+   The agreement is in the figure, not in the spectrum. The model's THD is
+   HD3 from the reset path, while the transistors' HD5 is as large as their
+   HD3 and comes from the op-amp in p1, which the model leaves linear. The
+   fit order of the reset curves also moves the model. With the same block
+   runs, third order reads -100.8 dBc, fourth -100.4 dBc and fifth (the
+   bench's) -104.5 dBc, so the model's THD at tt holds to about 4 dB and no
+   better.
