@@ -8,12 +8,19 @@ CONFIG  := signoff/renewsampler.toml
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := thd conventional power stress wakeup powerdown loop startup floor clock
 
+# wake-up sequencer in the kit's cells, for the top-level benches
+CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY   := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(CELLS)/spice/sky130_fd_sc_hd.spice
+SEQUENCER := build/sequencer/sequencer.spice
+TOP_BENCHES := power stress wakeup powerdown
+
 # crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := crossings/crossings.toml
 CROSSED   := ss_1v26,ff_1v14,ss_rclow,ff_rchigh
 BLOCKS    := loop startup clock wakeup
 
-.PHONY: all thd test unit signoff layout layout-png crossings $(BENCHES)
+.PHONY: all thd test unit signoff layout layout-png sequencer crossings $(BENCHES)
 
 all: thd
 
@@ -28,7 +35,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: layout
+signoff: layout sequencer
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # drawn reset core, and its picture in doc/
@@ -37,6 +44,23 @@ layout:
 
 layout-png:
 	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds --png doc/reset_core_layout.png
+
+# sequencer mapped by Yosys, then written as a SPICE subcircuit with the cells it uses
+# The lpflow cells are kept out, since they belong to power-gated domains.
+sequencer: $(SEQUENCER)
+
+SYNTHESIS := read_verilog -sv rtl/sequencer.sv; synth -top sequencer; \
+             dfflibmap -liberty $(LIBERTY); opt_merge; abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean; \
+             tee -o build/sequencer/stat.txt stat -liberty $(LIBERTY); \
+             write_verilog -noattr build/sequencer/sequencer.v; write_json build/sequencer/sequencer.json
+
+$(SEQUENCER): rtl/sequencer.sv synth/spice_netlist.py
+	@test -f $(LIBERTY) -a -f $(KIT_SPICE) || { echo "sequencer: no sky130_fd_sc_hd Liberty or SPICE under PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -p '$(SYNTHESIS)'
+	$(PYTHON) synth/spice_netlist.py $(@D)/sequencer.json $(KIT_SPICE) $@
+
+$(TOP_BENCHES) crossings: sequencer
 
 # one bench at one corner: make stress CORNER=ss
 $(filter-out thd,$(BENCHES)):
