@@ -11,6 +11,7 @@ renewsampler power: average supply power at 5 MS/s
 .include ../spice/reset_core.spice
 .include ../spice/stage.spice
 .include ../spice/renewsampler.spice
+.include ../build/sequencer/sequencer.spice
 
 .param period  = 200n
 .param fin     = {31/(64*period)}

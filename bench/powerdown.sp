@@ -11,15 +11,17 @@ renewsampler powerdown: supply current with the clock stopped
 .include ../spice/reset_core.spice
 .include ../spice/stage.spice
 .include ../spice/renewsampler.spice
+.include ../build/sequencer/sequencer.spice
 
 .param period = 200n
 
 * supply
 vdd    vdd   0 {vdd}
 
-* 10 cycles running, then clock stopped low and pd raised mid-p2
+* pd released before the first clock edge, 10 cycles running, then clock stopped
+* low and pd raised mid-p2
 vclk   clkd  0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period} 10)
-vpd    pdd   0 pwl(0 0 2.05u 0 2.051u {vdd})
+vpd    pdd   0 pwl(0 {vdd} 0.03u {vdd} 0.031u 0 2.05u 0 2.051u {vdd})
 rclk   clkd  clk 1k
 rpd    pdd   pd  1k
 

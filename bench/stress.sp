@@ -11,6 +11,7 @@ renewsampler stress: forward bias of G and device voltages
 .include ../spice/reset_core.spice
 .include ../spice/stage.spice
 .include ../spice/renewsampler.spice
+.include ../build/sequencer/sequencer.spice
 
 .param period = 200n
 .param fin    = {31/(64*period)}
@@ -19,14 +20,20 @@ renewsampler stress: forward bias of G and device voltages
 * ------------------------------------------------------------------------------
 * Timeline
 * ------------------------------------------------------------------------------
-* 0 to 2 us       supply ramp with pd low, clock running, full scale
+* 0 to 2 us       supply ramp with pd following it, clock running, full scale
+* 2.03 us         pd low, stage running from 2.9 us
 * 4.15 us         clock stopped high (mid-p1), pd raised 10 ns later
-* 5.25 us         pd low, clock running, 120% of full scale from here on
+* 5.25 us         pd low, clock running, 120% of full scale from here on,
+*                 stage running from 6.1 us
 * 9.05 us         clock stopped low (mid-p2), pd raised 10 ns later
-* 10.05 us        pd low, clock running
+* 10.05 us        pd low at 10 us, clock running, stage running from 10.9 us
 * 13.15 us        clock stopped high for 2 us, pd low
 * 17.05 us        clock stopped low for 2 us, pd low
 * 20 us           end
+*
+* clk_en rises at the fourth falling clock edge after pd falls, two in the
+* release synchroniser and two of the bias count, and the stage starts at the
+* rising edge after it.
 
 * supply
 vdd    vdd   0 pwl(0 0 2u {vdd})
@@ -39,8 +46,11 @@ vhold  hold  0 pwl(0 0 4.1u 0 4.101u 1 5.2u 1 5.201u 0 13.1u 0 13.101u 1 15.2u 1
 bclk   clkd  0 v = v(vdd) * (v(run) * v(sq) + (1 - v(run)) * v(hold))
 rclk   clkd  clk 1k
 
-* power-down
-vpd    pdd   0 pwl(0 0 4.16u 0 4.161u {vdd} 5.2u {vdd} 5.201u 0 9.06u 0 9.061u {vdd} 10u {vdd} 10.001u 0)
+* power-down, high with the supply through the ramp
+* pd falls at 5.25 us, after the stopped clock has fallen at 5.2 us, so that the
+* release does not meet a clock edge.
+vhigh  high  0 pwl(0 1 2.03u 1 2.031u 0 4.16u 0 4.161u 1 5.25u 1 5.251u 0 9.06u 0 9.061u 1 10u 1 10.001u 0)
+bpd    pdd   0 v = v(vdd) * v(high)
 rpd    pdd   pd  1k
 
 * input, full scale then 120%, through 200 Ohm a side

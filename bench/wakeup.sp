@@ -1,6 +1,6 @@
 renewsampler wakeup: output settling after power-down release
 * ==============================================================================
-* wakeup.sp            cycles from pd release to the output within 1 mV
+* wakeup.sp            supply ramp, pd release, settling and ready
 * ==============================================================================
 .include ../spice/resetsw.spice
 .include ../spice/battery.spice
@@ -11,23 +11,28 @@ renewsampler wakeup: output settling after power-down release
 .include ../spice/reset_core.spice
 .include ../spice/stage.spice
 .include ../spice/renewsampler.spice
+.include ../build/sequencer/sequencer.spice
 
 .param period  = 200n
-.param release = 1.03u
+.param ramp    = 2u
+.param release = 3.03u
 .param vd      = 0.25
 
-* supply
-vdd    vdd   0 {vdd}
+* supply ramp
+vdd    vdd   0 pwl(0 0 {ramp} {vdd})
 
-* clock running throughout, pd released mid-p2 through 1 kOhm
-vclk   clkd  0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
-vpd    pdd   0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
+* clock running throughout, pd high through the ramp and released mid-p2
+* Both follow the supply, so that no input is driven above it.
+vsq    sq    0 pulse(0 1 {period/2} 1n 1n {period/2-1n} {period})
+vhigh  high  0 pwl(0 1 {release} 1 {release+1n} 0)
+bclk   clkd  0 v = v(vdd) * v(sq)
+bpd    pdd   0 v = v(vdd) * v(high)
 rclk   clkd  clk 1k
 rpd    pdd   pd  1k
 
-* DC input of 0.25 V differential through 200 Ohm a side
-vinp   inp   0 {vdd/2 + vd/2}
-vinn   inn   0 {vdd/2 - vd/2}
+* DC input of 0.25 V differential about mid-rail through 200 Ohm a side
+binp   inp   0 v = v(vdd)/2 + {vd/2}
+binn   inn   0 v = v(vdd)/2 - {vd/2}
 rsp    inp   vinp 200
 rsn    inn   vinn 200
 
@@ -42,14 +47,16 @@ XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 .control
 set num_threads=1
-save v(sample) v(voutp) v(voutn) v(pd)
+save v(sample) v(voutp) v(voutn) v(pd) v(clk) v(ready)
 run
 let sample = v(sample)
 let outp = v(voutp)
 let outn = v(voutn)
 let pd = v(pd)
+let clk = v(clk)
+let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.dat sample outp outn pd
+wrdata wakeup.dat sample outp outn pd clk ready
 .endc
 .end
