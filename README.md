@@ -21,13 +21,16 @@ circuit with improved linearity", Electronics Letters, 2001.
            resetsw N, battery N
    vinn --[R1]--+-- XN ...
 
-   clk, clk_en --> clockgen --> p1 p1b pre preb p2e p2d p2db p2ab zrst sample
-   bias_pd     --> bias     --> ibp, ibn (5 uA into each op-amp)
-   pd          --> inverter --> clk_en   (stands in for the wake-up sequencer, not built yet)
+   clk, clk_en --> clockgen  --> p1 p1b pre preb p2e p2d p2db p2ab zrst sample
+   bias_pd     --> bias      --> ibp, ibn (5 uA into each op-amp)
+   clk, pd     --> sequencer --> bias_pd, clk_en, ready
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, in spice/. The reset core (resetsw, battery and diffsw
-of both halves) is drawn and extracted, and every bench that holds it simulates the extracted netlist.
+of both halves) is drawn and extracted, and every bench that holds it simulates the extracted netlist. The wake-up
+sequencer (rtl/sequencer.sv) is mapped by Yosys to the kit's sky130_fd_sc_hd cells, and `make sequencer` writes it
+with the cells' transistors into build/sequencer/sequencer.spice. The benches of the top level (wakeup, power,
+stress and powerdown) include that netlist, and the other benches hold the stage alone.
 
 | Block | File | Contents |
 |---|---|---|
@@ -39,7 +42,7 @@ of both halves) is drawn and extracted, and every bench that holds it simulates 
 | Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down |
 | Clock generator | clockgen.spice | enable flip-flop, non-overlapping phases, power-down order |
 | Stage | stage.spice | blocks above, R1 = R2 = 20 kOhm, Cff 70 fF, output pull-ups |
-| Top level | renewsampler.spice | stage and the pd inverter |
+| Top level | renewsampler.spice | stage and the wake-up sequencer |
 | Conventional stage | conventional.spice | same op-amps and sizes, no bootstrap or cancellation |
 
 ## 2. Design
@@ -170,17 +173,17 @@ holds the extracted core in the schematic stage and enters power-down in mid-p1 
 
 ## 5. Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
-SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. The measurements and the
-layout script are Python 3 with numpy and the klayout package, and the measurements are tested with pytest. They
-need nothing from scipy so far, so it is not installed.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45, Yosys and
+the SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. The measurements and
+the layout script are Python 3 with numpy and the klayout package, and the measurements are tested with pytest.
+They need nothing from scipy so far, so it is not installed.
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the measurement tests, draws the reset core (`make layout`) and then runs `signoff run`, whole, on
-each configuration in signoff/ (renewsampler.toml and reset_core.toml). `make thd` runs the THD bench at typical
-and prints its figures, `make BENCH CORNER=ss` runs one bench at one corner, and `make crossings` runs the
-crossings of Corner crossings, section 2.
+`make test` runs the measurement tests, draws the reset core (`make layout`), builds the sequencer's netlist (`make
+sequencer`) and then runs `signoff run`, whole, on each configuration in signoff/ (renewsampler.toml and
+reset_core.toml). `make thd` runs the THD bench at typical and prints its figures, `make BENCH CORNER=ss` runs one
+bench at one corner, and `make crossings` runs the crossings of Corner crossings, section 2.
