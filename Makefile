@@ -46,7 +46,8 @@ layout-png:
 	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds --png doc/reset_core_layout.png
 
 # sequencer mapped by Yosys, then written as a SPICE subcircuit with the cells it uses
-# The lpflow cells are kept out, since they belong to power-gated domains.
+# The lpflow cells are kept out, since they belong to power-gated domains. Every cell
+# used must be extracted from the kit's layout in the configuration.
 sequencer: $(SEQUENCER)
 
 SYNTHESIS := read_verilog -sv rtl/sequencer.sv; synth -top sequencer; \
@@ -54,11 +55,11 @@ SYNTHESIS := read_verilog -sv rtl/sequencer.sv; synth -top sequencer; \
              tee -o build/sequencer/stat.txt stat -liberty $(LIBERTY); \
              write_verilog -noattr build/sequencer/sequencer.v; write_json build/sequencer/sequencer.json
 
-$(SEQUENCER): rtl/sequencer.sv synth/spice_netlist.py
+$(SEQUENCER): rtl/sequencer.sv synth/spice_netlist.py $(CONFIG)
 	@test -f $(LIBERTY) -a -f $(KIT_SPICE) || { echo "sequencer: no sky130_fd_sc_hd Liberty or SPICE under PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/yosys.log -p '$(SYNTHESIS)'
-	$(PYTHON) synth/spice_netlist.py $(@D)/sequencer.json $(KIT_SPICE) $@
+	$(PYTHON) synth/spice_netlist.py $(@D)/sequencer.json $(KIT_SPICE) $@ --config $(CONFIG)
 
 $(TOP_BENCHES) crossings: sequencer
 

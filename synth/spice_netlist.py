@@ -1,15 +1,18 @@
 # ==============================================================================
 # spice_netlist.py     SPICE netlist of a cell-mapped Yosys design
 # ==============================================================================
-"""Usage: python3 synth/spice_netlist.py DESIGN.json KIT.spice OUT.spice [--top NAME]
+"""Usage: python3 synth/spice_netlist.py DESIGN.json KIT.spice OUT.spice [--top NAME] [--config TOML]
 
 Writes .subckt TOP with the design's ports, then vdd and vss, and after it the
-kit's subcircuits of every cell that the design uses.
+kit's subcircuits of every cell that the design uses. With --config, every
+cell used must have a [[cell]] entry there that sign-off simulates from a
+layout or a given netlist.
 """
 import argparse
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
@@ -86,17 +89,28 @@ def netlist(design, kit, top):
     return "\n".join(lines) + "\n\n" + "\n\n".join(cells) + "\n", used
 
 
+def unextracted(used, config):
+    """The used cells that the sign-off configuration would simulate from the kit's SPICE."""
+    entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    extracted = {entry.get("name") for entry in entries
+                 if any(key in entry for key in ("layout", "parasitics", "extracted", "netlist"))}
+    return sorted(set(used) - extracted)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SPICE netlist of a mapped design")
     parser.add_argument("design")
     parser.add_argument("kit")
     parser.add_argument("out")
     parser.add_argument("--top", default="sequencer")
+    parser.add_argument("--config")
     args = parser.parse_args(argv)
     try:
         design = json.loads(Path(args.design).read_text())
         kit = kit_cells(Path(args.kit).read_text())
         text, used = netlist(design, kit, args.top)
+        if args.config and (missing := unextracted(used, args.config)):
+            raise NetlistError(f"{args.config} gives no extracted [[cell]] for {', '.join(missing)}")
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"spice_netlist: {error}", file=sys.stderr)
         return 1

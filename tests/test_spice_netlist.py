@@ -71,3 +71,12 @@ def test_undriven_bit_fails(tmp_path, capsys):
     cells = dict(CELLS, **{"$a": {"type": "kit__inv_1", "connections": {"A": ["x"], "Y": [6]}}})
     assert spice_netlist.main(write(tmp_path, cells)) == 1
     assert "undriven" in capsys.readouterr().err
+
+
+def test_cell_simulated_from_kit_spice_fails(tmp_path, capsys):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "kit__inv_1"\nparasitics = "c"\n\n[[cell]]\nname = "kit__dff_1"\n')
+    assert spice_netlist.main(write(tmp_path, CELLS) + ["--config", str(config)]) == 1
+    assert "no extracted [[cell]] for kit__dff_1" in capsys.readouterr().err
+    config.write_text('[[cell]]\nname = "kit__inv_1"\nparasitics = "c"\n\n[[cell]]\nname = "kit__dff_1"\nparasitics = "c"\n')
+    assert spice_netlist.main(write(tmp_path, CELLS) + ["--config", str(config)]) == 0
