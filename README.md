@@ -30,7 +30,9 @@ The blocks are hand-written SPICE subcircuits, one a file, in spice/. The reset 
 of both halves) is drawn and extracted, and every bench that holds it simulates the extracted netlist. The wake-up
 sequencer (rtl/sequencer.sv) is mapped by Yosys to the kit's sky130_fd_sc_hd cells, and `make sequencer` writes it
 with the cells' transistors into build/sequencer/sequencer.spice. The benches of the top level (wakeup, power,
-stress and powerdown) include that netlist, and the other benches hold the stage alone.
+stress and powerdown) include that netlist, and the other benches hold the stage alone. The kit's SPICE netlist of
+the cells gives no junction areas, so sign-off simulates each of them from the kit's layout, extracted with
+capacitance.
 
 | Block | File | Contents |
 |---|---|---|
