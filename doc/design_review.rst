@@ -239,3 +239,80 @@ generator (-0.35 V and 1.48 V at ff), which the changes did not touch. The
 hd2_mismatch row, the loop, startup and floor benches, the stress bench at tt
 and at the crossings, and power-down with the clock stopped high were not run
 in this review.
+
+5. Status of the findings
+-------------------------
+
+The table gives every finding with the run that now covers it and whether it
+is closed. A finding is closed when the run named beside it meets its row at
+every corner of the specification in the last whole sign-off run, with the
+reset core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 10
+
+   * - ID
+     - Covered by
+     - Status
+   * - R1
+     - powerdown bench, every corner, sequencer as cells
+     - Closed
+   * - R2
+     - conventional bench at tt (thd_improvement)
+     - Closed
+   * - R3
+     - conventional, thd and stress benches
+     - Closed
+   * - R4
+     - thd and loop benches at ss
+     - Closed
+   * - R5
+     - loop bench, every corner
+     - Closed
+   * - R6
+     - stress bench (pd in mid-p1 and mid-p2 with the clock stopped),
+       powerdown bench, sequencer reset test and sequencer bench
+     - Closed
+   * - R7
+     - startup bench, every corner
+     - Closed
+   * - R8
+     - flow bench (slack at the kit's slow and fast corners), and the wakeup
+       bench at ss, 1.14 V and 0 C with the sequencer as cells
+     - Closed
+   * - R9
+     - datasheet noise estimate (``make noise``, outside CI)
+     - Closed
+   * - R10
+     - CI wall time, recorded in the README
+     - Closed
+   * - R11
+     - loop and thd benches at ss
+     - Closed
+   * - R12
+     - thd bench at ss, and the thd bench at the crossing ss_rclow
+     - Closed
+   * - R13
+     - thd bench at ss (settle_spread_mv printed beside THD)
+     - Closed
+   * - R14
+     - powerdown bench at ff. The clamp on pb is not made, so the finding
+       stands as lost margin
+     - Open
+   * - S1
+     - The thd row of the stage configuration is judged at every corner with
+       the reset core extracted in the same run, in place of a THD row in the
+       core's own configuration
+     - Closed
+   * - S2
+     - wakeup bench, ready_margin row, every corner
+     - Closed
+   * - S3
+     - startup bench, every corner
+     - Closed
+   * - S4
+     - Interface rule of the datasheet (pd held high until the supply is in
+       range), and the supply ramps of the wakeup and stress benches with pd
+       following the supply
+     - Closed
