@@ -20,7 +20,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSED   := ss_1v26,ff_1v14,ss_rclow,ff_rchigh
 BLOCKS    := loop startup clock wakeup
 
-.PHONY: all thd test unit signoff layout layout-png flow sequencer crossings $(BENCHES)
+.PHONY: all thd test unit signoff layout layout-png flow sequencer model-sweep crossings $(BENCHES)
 
 all: thd
 
@@ -66,6 +66,15 @@ $(SEQUENCER): rtl/sequencer.sv synth/spice_netlist.py $(CONFIG)
 	$(PYTHON) synth/spice_netlist.py $(@D)/sequencer.json $(KIT_SPICE) $@ --config $(CONFIG)
 
 $(TOP_BENCHES) crossings: sequencer
+
+# model THD against frequency and amplitude, both stages, outside CI
+# The model bench's run at tt gives the parameters and the transistor point.
+MODEL_RUN := build/datasheet/model/spec/model/tt
+
+model-sweep:
+	test -f $(MODEL_RUN)/model_parameters.txt || signoff sim $(CONFIG) model --corner tt --samples 0 --out build/datasheet/model
+	@mkdir -p doc/data
+	$(PYTHON) -m measure.model_sweep $(MODEL_RUN) doc/data/model_sweep.csv
 
 # one bench at one corner: make stress CORNER=ss
 $(filter-out thd,$(BENCHES)):

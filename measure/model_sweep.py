@@ -52,6 +52,7 @@ def conventional_deck(header, netlist, vdd, vb_guess):
     deck = deck.replace("xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd 0 reset_core",
                         "xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd 0 conventional_core")
     lines = deck.splitlines()
+    lines[0] = "renewsampler model: conventional reset run"
     return "\n".join(lines[:4] + includes + lines[4:]) + "\n"
 
 
@@ -89,6 +90,7 @@ def main(argv=None):
     parser.add_argument("--conventional", help="folder of a conventional bench run at tt")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
+    args.run = os.path.abspath(args.run)
     try:
         parameters = read_parameters(args.run)
         conventional = conventional_parameters(args.run, parameters, args.vdd)
