@@ -52,3 +52,45 @@ crossings:
 	thd=$$?; \
 	cat build/crossings/blocks/spec/table.md build/crossings/thd/spec/table.md && \
 	test $$blocks -eq 0 -a $$thd -eq 0
+
+# ------------------------------------------------------------------------------
+# Datasheet runs, outside CI
+# ------------------------------------------------------------------------------
+# Each run leaves its folder under build/datasheet/ and records its figures in
+# doc/data/. A missed row is a result here, so the sweeps and the mismatch
+# draw are recorded whatever signoff says of their rows.
+DATASHEET := build/datasheet
+SHEET     := datasheet/datasheet.toml
+RECORD    := $(PYTHON) -m measure.datasheet
+SUPPLIES  := 1.14,1.17,1.20,1.23,1.26
+TEMPS     := 0,27,45,70
+DRAWN     := 100
+JOBS      ?= 1
+
+.PHONY: spectrum sweeps mismatch noise power-split plots
+
+spectrum: layout
+	signoff sim $(CONFIG) thd --corner tt --samples 0 --out $(DATASHEET)/thd_tt
+	$(RECORD) spectrum $(DATASHEET)/thd_tt doc/data/spectrum.csv
+
+sweeps: layout
+	-signoff sim $(CONFIG) thd --corner tt --at vdd=$(SUPPLIES) --samples 0 -j $(JOBS) --out $(DATASHEET)/sweep_vdd
+	$(RECORD) sweep $(DATASHEET)/sweep_vdd doc/data/sweep_vdd.csv --target sweeps
+	-signoff sim $(CONFIG) thd --corner tt --at temp=$(TEMPS) --samples 0 -j $(JOBS) --out $(DATASHEET)/sweep_temp
+	$(RECORD) sweep $(DATASHEET)/sweep_temp doc/data/sweep_temp.csv --target sweeps
+
+# about 500 CPU-minutes
+mismatch: layout
+	-signoff sim $(CONFIG) thd --corner tt --samples $(DRAWN) -j 3 --out $(DATASHEET)/mismatch
+	$(RECORD) mismatch $(DATASHEET)/mismatch doc/data/mismatch.csv --samples $(DRAWN)
+
+noise: layout
+	signoff sim $(SHEET) noise --corner tt --samples 0 --out $(DATASHEET)/noise
+	$(RECORD) noise $(DATASHEET)/noise doc/data/noise.csv --density doc/data/noise_density.csv
+
+power-split: layout
+	signoff sim $(SHEET) power_split --corner tt --samples 0 --out $(DATASHEET)/power_split
+	$(RECORD) power $(DATASHEET)/power_split doc/data/power_split.csv --target power-split
+
+plots:
+	$(PYTHON) -m measure.plots --data doc/data --out doc
