@@ -164,8 +164,10 @@ def record_sweep(run, out, target):
     if not rows:
         raise MeasureError(f"{run}: no sweep points")
     rows.sort(key=lambda row: (float(row[0]), float(row[1])))
-    swept = "supply" if len({row[0] for row in rows}) > 1 else "temperature"
-    where = f"corner tt (process {process}), {swept} swept"
+    if len({row[0] for row in rows}) > 1:
+        where = f"corner tt ({process}, {rows[0][1]} C), supply {rows[0][0]} to {rows[-1][0]} V"
+    else:
+        where = f"corner tt ({process}, {float(rows[0][0]):g} V), temperature {rows[0][1]} to {rows[-1][1]} C"
     write(out, target, "thd", run, where, "; ".join(sorted(nets)), ["vdd_v", "temp_c"] + THD_FIGURES, rows)
     for row in rows:
         print("sweep: " + ", ".join(f"{name} = {value}" for name, value in zip(["vdd_v", "temp_c"] + THD_FIGURES, row)))

@@ -87,7 +87,7 @@ def sweep(data, out, name, variable, label):
     values = column(rows, variable)
     for figure_name, title, style in (("thd_dbc", "THD", "o-"), ("hd2_dbc", "HD2", "s--"), ("hd3_dbc", "HD3", "^:")):
         axes.plot(values, column(rows, figure_name), style, label=title, markersize=4)
-    axes.axhline(THD_LIMIT, color="tab:red", linewidth=1)
+    axes.axhline(THD_LIMIT, color="tab:red", linewidth=1, label=f"THD limit {THD_LIMIT} dBc")
     axes.set_xlabel(label)
     axes.set_ylabel("level (dBc)")
     axes.grid(alpha=0.3)
@@ -98,6 +98,7 @@ def sweep(data, out, name, variable, label):
     extra = gain.get_legend_handles_labels()
     axes.legend(lines[0] + extra[0], lines[1] + extra[1], fontsize=7, loc="best")
     axes.set_title(f"THD, HD2, HD3 and gain against {label.split(' (')[0].lower()}", fontsize=10)
+    plot.subplots_adjust(right=0.84)
     save(plot, out / f"{name}.png")
 
 
