@@ -237,7 +237,7 @@ def record_power(run, out, target):
     if missing:
         raise MeasureError(f"{folder}: no {', '.join(missing)}")
     rows = [[title, number(values[name], 2)] for name, title in POWER_ROWS]
-    rows.append([SEQUENCER_ROW, ""])
+    rows.append([SEQUENCER_ROW, number(values.get("sequencer_uw"), 2)])
     rows.append(["sum of the blocks", number(values["sum_uw"], 2)])
     rows.append(["supply", number(values["total_uw"], 2)])
     corner = conditions(folder)
