@@ -172,8 +172,8 @@ holds the extracted core in the schematic stage and enters power-down in mid-p1 
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the
 SKY130 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. The measurements and the
-layout script are Python 3 with numpy and the klayout package, and the measurements are tested with pytest. They
-need nothing from scipy so far, so it is not installed.
+layout script are Python 3 with numpy and the klayout package, the datasheet plots use matplotlib, and the
+measurements are tested with pytest. They need nothing from scipy so far, so it is not installed.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -183,4 +183,6 @@ make test
 `make test` runs the measurement tests, draws the reset core (`make layout`) and then runs `signoff run`, whole, on
 each configuration in signoff/ (renewsampler.toml and reset_core.toml). `make thd` runs the THD bench at typical
 and prints its figures, `make BENCH CORNER=ss` runs one bench at one corner, and `make crossings` runs the
-crossings of Corner crossings, section 2.
+crossings of Corner crossings, section 2. `make spectrum`,
+`make sweeps`, `make mismatch`, `make noise` and `make power-split` run the curves of Datasheet curves outside CI and
+record them in doc/data/, and `make plots` draws their figures in doc/.
