@@ -181,8 +181,8 @@ make test
 ```
 
 `make test` runs the measurement tests, draws the reset core (`make layout`) and then runs `signoff run`, whole, on
-each configuration in signoff/ (renewsampler.toml and reset_core.toml). `make thd` runs the THD bench at typical
-and prints its figures, `make BENCH CORNER=ss` runs one bench at one corner, and `make crossings` runs the
-crossings of Corner crossings, section 2. `make spectrum`,
-`make sweeps`, `make mismatch`, `make noise` and `make power-split` run the curves of Datasheet curves outside CI and
-record them in doc/data/, and `make plots` draws their figures in doc/.
+each configuration in signoff/ (renewsampler.toml and reset_core.toml). `make thd` runs the THD bench at typical and
+prints its figures, `make BENCH CORNER=ss` runs one bench at one corner, and `make crossings` runs the crossings of
+Corner crossings, section 2. `make spectrum`, `make sweeps`, `make mismatch`, `make noise` and `make power-split`
+run the curves of Datasheet curves outside CI and record them in doc/data/, and `make plots` draws their figures in
+doc/.
