@@ -17,6 +17,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 SIZE = (6, 4)
 DPI  = 100
@@ -119,6 +120,7 @@ def mismatch(data, out):
         axes.axvline(limit, color="tab:red", linewidth=1.5)
         axes.set_xlabel(f"{title} (dBc)")
         axes.set_ylabel("samples")
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
         axes.set_title(f"{title}, limit {limit} dBc", fontsize=10)
         axes.grid(alpha=0.3)
     plot.subplots_adjust(wspace=0.35, left=0.1, right=0.97)
