@@ -105,7 +105,12 @@ TEMPS     := 0,27,45,70
 DRAWN     := 100
 JOBS      ?= 1
 
-.PHONY: spectrum sweeps mismatch noise power-split plots
+.PHONY: spectrum sweeps mismatch noise power-split wakeup-curve plots
+
+# wake-up waveform with ready, sequencer as cells
+wakeup-curve: layout sequencer
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0 --out $(DATASHEET)/wakeup
+	$(RECORD) wakeup $(DATASHEET)/wakeup doc/data/wakeup.csv --target wakeup-curve
 
 spectrum: layout
 	signoff sim $(CONFIG) thd --corner tt --samples 0 --out $(DATASHEET)/thd_tt

@@ -1,46 +1,148 @@
 .. ============================================================================
-.. datasheet.rst       typical curves, mismatch, noise and power
+.. datasheet.rst       renewsampler product datasheet
 .. ============================================================================
 
-Datasheet curves
-================
+renewsampler
+============
 
-1. Runs
+1.2 V pseudo-differential input sampling stage, 5 MS/s, SKY130
+
+1. Description
+--------------
+
+renewsampler is the input sampling stage of a monitor ADC. It takes a
+pseudo-differential signal of 0.6 Vppd about mid-rail from a 1.2 V supply and
+presents it, inverted per half and in phase differentially, on two outputs
+that the next stage samples at the falling edge of sample. Each half is a
+switched-opamp, unity-gain-reset stage with no switch in the signal path. The
+input reaches the virtual-ground node X through R1, and R2 closes the loop
+from the output. In the reset phase a small PMOS switch pulls X up to VDD,
+and in the amplification phase the op-amp holds X at the level Vb stored on
+the level-shift capacitors C1 and C2.
+
+The reset switch is bootstrapped by a capacitor precharged to VDD, and X and
+the bootstrapped gate, rather than VDD and ground, are sampled onto C1 and C2,
+so the residue of the reset switch cancels in Vb. A differential reset switch
+of half size joins the halves. The technique follows D. Chang and U. Moon,
+"1V input sampling circuit with improved linearity", Electronics Letters,
+2001. A beta-multiplier bias, a non-overlapping clock generator and a wake-up
+sequencer complete the stage, so it needs only a clock, a power-down input
+and the supply.
+
+2. Features
+-----------
+
+- THD -106.5 dBc at typical and at most -69.2 dBc over the sign-off corners,
+  0.6 Vppd at 31/64 of 5 MS/s (section 5)
+- 39.7 dB lower THD than the conventional stage of the same sizes, at typical
+- 0.236 mW at 5 MS/s, bias, clocks and sequencer included
+- Under 0.2 uA in power-down at ff and 70 C
+- Output settled within 1 mV in 6 to 9 cycles of the release of pd, and a
+  ready flag after a fixed count of 12 cycles
+- No clock boosting and no device above 1.95 V
+- Reset core drawn in 10,397 um2 with its capacitors in common centroid
+
+3. Pins
 -------
 
-The curves below come from runs too long for CI. Each is a make target that
-leaves its run folder under build/datasheet/ and records its figures in a CSV
-under doc/data/, whose first line names the target, bench, corner and
-netlist. ``make plots`` draws the figures in doc/ from those CSV files alone
-(measure/plots.py). In every thd run the reset core is extracted (capacitance
-only) and the op-amp, bias and clock generator are schematics. The noise and
-power_split benches are not part of the sign-off. They are listed in
-datasheet/datasheet.toml, which includes the sign-off configuration, so CI
-never runs them.
+The table gives the pins of the top level (spice/renewsampler.spice).
 
-The table gives each target with its run.
+========  ======  ===========================================================
+Pin       Type    Function
+========  ======  ===========================================================
+vinp      in      Positive input, mid-rail common mode, 0.3 Vpp
+vinn      in      Negative input, mid-rail common mode, 0.3 Vpp
+voutp     out     Output of the N half, valid at the falling edge of sample
+voutn     out     Output of the P half, valid at the falling edge of sample
+clk       in      Master clock, 5 MHz, 50% duty
+pd        in      Power-down, active high, asynchronous
+ready     out     High once the output has settled after the release of pd
+sample    out     Falls when voutp and voutn are valid
+vdd       supply  1.14 to 1.26 V
+vss       supply  Ground
+========  ======  ===========================================================
 
-===============  ===========  ===================================  ==================  ===============
-Target           Bench        Corner                               Length              Record
-===============  ===========  ===================================  ==================  ===============
-spectrum         thd          tt, 1.2 V, 27 C                      5 CPU-minutes       spectrum.csv
-sweeps           thd          tt, 1.14 to 1.26 V and 0 to 70 C     45 CPU-minutes      sweep_vdd.csv,
-                                                                                       sweep_temp.csv
-mismatch         thd          tt, 100 fixed-seed samples           500 CPU-minutes     mismatch.csv
-noise            noise        tt, 1.2 V, 27 C                      seconds             noise.csv,
-                                                                                       noise_density.csv
-power-split      power_split  tt, 1.2 V, 27 C                      4 CPU-minutes       power_split.csv
-===============  ===========  ===================================  ==================  ===============
+The digital pins (clk, pd, ready, sample) swing between vss and vdd. The
+differential output voutp - voutn follows vinp - vinn with a gain of one.
 
-THD is a noiseless transient figure throughout, since ngspice devices are
-silent in a transient. The noise of section 5 is given beside it and never
-added to it.
+4. Interface rules
+------------------
 
-2. Spectrum at typical
-----------------------
+Power-up
+   pd must be held high until the supply is in range. The stage has no
+   power-on reset, and pd sets or clears every flip-flop of the sequencer at
+   once. While the supply is below about 0.75 V, ready can rise to 0.5 V
+   before pd takes effect (wakeup bench, tt, ss and ff), so ready is valid
+   only once the supply is in range with pd high.
 
-The spectrum is that of the 64-point record of the thd bench, taken exactly as
-measure/thd.py takes it. The input is at 31/64 of the 5 MS/s clock, so the
+Power-down
+   pd acts at once and needs no clock. It powers the bias down, stops the
+   clock generator and clears ready. The clock generator opens the reset
+   switches first and enters its power-down state from its own delays, so
+   the clock may stop at either level before, during or after pd.
+
+Wake-up
+   The fall of pd passes a two-flop synchroniser on the falling edges of
+   clk. The bias starts two falling edges after it, the clock generator is
+   enabled two edges later and starts with a whole amplification phase at
+   the next rising edge, and ready rises eight edges after that, twelve
+   falling edges after the release. The clock must run for the release to
+   take effect.
+
+ready
+   ready changes on the falling edge of clk, within a few ns of the falling
+   edge of sample. It must therefore be read at the rising edge of clk, and
+   the samples from the next falling edge of sample on are valid.
+
+Sample edge
+   voutp and voutn are valid at the falling edge of sample, 102 ns after the
+   rising edge of clk at typical. The op-amps are powered off in the other
+   half of the cycle and the outputs are pulled to VDD.
+
+Source
+   The inputs are driven through 200 Ohm a side. R2 is longer than R1 by
+   that resistance, so that the gain from the source is one. Another source
+   resistance Rs changes the gain by about 20 log((20.03 kOhm + 200 Ohm) /
+   (20.03 kOhm + Rs)).
+
+Load
+   Up to 1 pF on each output and 50 fF on sample.
+
+Input common mode
+   VDD/2. The design is held to it by the reset level of X and the level Vb
+   on C1 and C2, which are set from VDD.
+
+5. Electrical characteristics
+-----------------------------
+
+The table gives every row of the specification and of the project's own
+configuration at the three sign-off corners, tt (1.2 V, 27 C), ss (1.14 V,
+0 C, high R and C) and ff (1.26 V, 70 C, low R and C). Each figure comes from
+the last whole `signoff run signoff/renewsampler.toml` of the README, with
+the reset core extracted (capacitance only), the sequencer as the kit's
+cells extracted from their layouts where the bench holds it, and the op-amp,
+bias and clock generator as schematics. The margin is that of the worst
+corner.
+
+@ELECTRICAL@
+
+The model row compares the real-number model with a transistor record that
+the model bench takes at reltol 1e-6 (section 10). The flow and sequencer rows
+come from runs that do not depend on the analog corner and are given at tt.
+
+6. Typical performance curves
+-----------------------------
+
+Each curve is drawn by ``make plots`` (measure/plots.py) from a CSV in
+doc/data/ that the make target named under it wrote. The first line of each
+CSV names the target, bench, corner and netlist, and each figure carries it
+as its caption. None of these runs is part of CI.
+
+6.1 Spectrum
+~~~~~~~~~~~~
+
+The spectrum is that of the 64-point record of the thd bench at typical, taken
+exactly as measure/thd.py takes it. The input is at 31/64 of the clock, so the
 fundamental is in bin 31 and the harmonics fold onto the bins in the table.
 
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
@@ -50,20 +152,21 @@ Bin        2     29    4     27    6     25    8     23    10
 dBc        -146  -114  -143  -108  -139  -119  -152  -121  -140
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-THD is -106.9 dBc, set by HD5 and HD3, and the gain is -0.11 dB.
+THD is -106.9 dBc and the gain -0.11 dB. At reltol 1e-4, as in sign-off, the
+bins between the harmonics lie near -125 dBc, so the smaller harmonics are
+close to the simulator's own error. At reltol 1e-6 the same record reads
+-106.5 dBc (model bench, tt).
 
 .. figure:: spectrum.png
 
    Spectrum of one record (``make spectrum``: thd bench, tt, 1.2 V, 27 C,
-   reset core extracted, other blocks schematic). Harmonics 2 to 10 are red
-   and numbered.
+   reset core extracted, other blocks schematic).
 
-3. Supply and temperature
--------------------------
+6.2 Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply is swept at tt and 27 C, and the temperature at tt and 1.2 V.
-measure/datasheet.py checks that the run deck of every point holds its
-supply and temperature. The table gives THD, HD2, HD3 and gain at each point.
+The supply is swept at tt and 27 C, and the temperature at tt and 1.2 V, with
+``signoff sim --at``. The table gives THD, HD2, HD3 and gain at each point.
 
 ======  ====  =========  =========  =========  =========
 Supply  Temp  THD (dBc)  HD2 (dBc)  HD3 (dBc)  Gain (dB)
@@ -78,10 +181,11 @@ Supply  Temp  THD (dBc)  HD2 (dBc)  HD3 (dBc)  Gain (dB)
 1.20 V  70 C  -93.4      -193.3     -93.5      -0.08
 ======  ====  =========  =========  =========  =========
 
-Every point meets the THD row (-60 dBc). The typical point sits in a deep
-null of HD3 that a 30 mV or 27 C step leaves, and HD3 then sets THD between
--66 and -93 dBc. The stretch row thd_typical (-70 dBc) is met at tt itself
-but not at 1.17 V or at 0 C. The gain moves by 0.04 dB over both sweeps.
+Every point meets the THD row of -60 dBc. The typical point sits in a deep
+null of HD3, which a step of 30 mV or 27 C leaves, and HD3 then sets THD
+between -66 and -93 dBc. The stretch row thd_typical (-70 dBc) is met at tt
+itself but not at 1.17 V or at 0 C, so -66 dBc is the figure to design with at
+typical. The gain moves by 0.04 dB over both sweeps.
 
 .. figure:: sweep_vdd.png
 
@@ -93,46 +197,82 @@ but not at 1.17 V or at 0 C. The gain moves by 0.04 dB over both sweeps.
    THD, HD2, HD3 and gain against temperature (``make sweeps``: thd bench,
    tt, 1.2 V, reset core extracted, other blocks schematic).
 
-4. Mismatch
+6.3 Input frequency and amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Records of 1024 points are too long for transistor runs, so THD against input
+frequency (17/1024 to 497/1024 of fs at 0.6 Vppd) and against amplitude (-20
+to 0 dB of 0.6 Vppd near 31/64 of fs) comes from the real-number model, with
+its parameters from the model bench's block runs at tt (``make model-sweep``).
+The conventional stage is modelled with the same op-amp, its own reset run,
+and C1 and C2 sampling VDD and ground. The transistor point is the model
+bench's own record at 31/64 of fs and 0 dB.
+
+@MODELSWEEP@
+
+.. figure:: model_sweep.png
+
+   THD of the model against input frequency and amplitude, both stages, with
+   the transistor point (``make model-sweep``: model bench at tt, reset core
+   extracted, model in Icarus).
+
+6.4 Wake-up
+~~~~~~~~~~~
+
+The wakeup bench ramps the supply with pd high, releases pd with the clock
+running and a DC input of 0.25 V differential, and records the output and
+ready. The figure shows the output, its value at each falling edge of sample,
+pd and ready.
+
+.. figure:: wakeup.png
+
+   Wake-up from power-down (``make wakeup-curve``: wakeup bench, tt, 1.2 V,
+   27 C, reset core and sequencer cells extracted, other blocks schematic).
+
+6.5 Reset core
+~~~~~~~~~~~~~~
+
+.. figure:: reset_core_layout.png
+
+   Reset core, 100.9 x 103.0 um, drawn by layout/reset_core.py (``make
+   layout-png``).
+
+7. Mismatch
 -----------
 
-``make mismatch`` draws 100 fixed-seed mismatch samples at tt. Sample k runs
-with seed k, as in the sign-off, so its first 16 samples are the 16 of the
-hd2_mismatch row in CI. Their worst HD2 is -66.8 dBc (sample 14), the figure
-of the last whole sign-off run.
+``make mismatch`` draws 100 fixed-seed mismatch samples of the thd bench at
+typical. Sample k runs with seed k, as in sign-off, so its first 16 samples
+are the 16 of the hd2_mismatch row in CI.
+
+@MISMATCH@
 
 .. figure:: mismatch.png
 
-   HD2 and THD over the recorded mismatch samples, limits in red (``make
-   mismatch``: thd bench, tt, 1.2 V, 27 C, reset core extracted, other
-   blocks schematic). The caption line of the figure counts the samples
-   outside each limit.
+   HD2 and THD over the mismatch samples, limits in red (``make mismatch``:
+   thd bench, tt, 1.2 V, 27 C, reset core extracted, other blocks
+   schematic). The caption counts the samples outside each limit.
 
-5. Noise
+8. Noise
 --------
 
-ngspice has no periodic noise analysis, so the noise is an estimate. The
-noise bench holds one half in p1 with the op-amp on, R1, R2, Cff, the 200 Ohm
-source, the estimated X-node capacitance of the loop bench and the next
-stage's 1 pF, and fed from the bias block. Z is held by a source, because its
-sampled charge is counted below as kT/C. The output density is integrated
-from 78.125 kHz, one bin of the record, to 1 GHz. The sampled output folds
-the whole band, and 1 GHz lies well above the closing frequency of the loop.
-From 1 Hz to 78.125 kHz the output noise is 27 uV, mostly flicker, and falls
-in the DC bin of a record. Above 1 GHz less than 0.1% is added.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so THD throughout this datasheet is a noiseless figure and the
+noise is an estimate. The noise bench holds one half in p1 with the op-amp
+on, R1, R2, Cff, the 200 Ohm source, the X-node capacitance of the loop bench
+and the next stage's 1 pF, fed from the bias block. Z is held by a source,
+because its sampled charge is counted as kT/C. The output density is
+integrated from 78.125 kHz, one bin of the record, to 1 GHz, because the
+sampled output folds the whole band and 1 GHz lies well above the closing
+frequency of the loop.
 
-To the integral of one half are added the kT/C of the sampled nodes,
-referred to the output of that half. Z holds the kT/C of C1 + C2 (0.93 pF)
-at the end of p2, which the loop multiplies by its noise gain of 1.99. CC
-(2.04 pF) is precharged to VDD and shares its charge with C2 in p2d, so
-C2/(C1 + C2) x CC/(CC + C2) of its kT/C reaches Z. The same sharing puts Vb
-at 0.57 VDD, near the 0.58 VDD that the loop bench assumes. The next stage
-samples the output onto 1 pF. The bias core feeds both halves alike and
-moves both outputs together, so its share leaves the differential output.
-Everything else is uncorrelated between the halves.
-
-The table gives the budget of one half at its output and the differential
-result.
+To the integral of one half are added the kT/C of the sampled nodes, referred
+to the output of that half. Z holds the kT/C of C1 + C2 (0.93 pF) at the end
+of p2, which the loop multiplies by its noise gain of 1.99. CC (2.04 pF) is
+precharged to VDD and shares its charge with C2 in p2d, so C2/(C1 + C2) x
+CC/(CC + C2) of its kT/C reaches Z. The next stage samples the output onto
+1 pF. The bias core feeds both halves alike and moves both outputs together,
+so its share leaves the differential output. Everything else is uncorrelated
+between the halves. The table gives the estimate.
 
 ==================================================  =========
 Term                                                Value
@@ -148,60 +288,132 @@ SNR at 0.6 Vppd                                     46.6 dB
 Harmonic bins of one 64-point record                -52.1 dBc
 ==================================================  =========
 
-The own noise of a half is 682 uV. Of this, 500 uV come from the op-amp's
-bias lines (XMb, XMpb, XMpd and the tail), whose current noise is mirrored
-about twentyfold into the second-stage source XMq, and 244 uV from the bias
-block's output branch of that half. The input pair and its loads give 285
-uV, R1, R2 and the source 215 uV, the second stage 128 uV and the
-compensation resistor 111 uV. The density falls to 36 nV/rtHz near 1 MHz and peaks at 66 nV/rtHz near 100 MHz, where the noise gain of the
-op-amp rises with the X-node capacitance over Cff.
+Of the 682 uV of a half, 500 uV come from the op-amp's bias lines (XMb, XMpb,
+XMpd and the tail), whose current noise is mirrored about twentyfold into the
+second-stage source XMq, and 244 uV from the bias block's output branch of
+that half. The input pair and its loads give 285 uV, R1, R2 and the source
+215 uV, the second stage 128 uV and the compensation resistor 111 uV. The
+density peaks at 66 nV/rtHz near 100 MHz, where the noise gain rises with the
+X-node capacitance over Cff.
 
-The plan estimated 447 uV differential, which fills the harmonic bins to
-about -59 dBc. R1, R2, the source and kT/C alone give 374 uV. The difference
-is the op-amp and its bias, mostly the bias lines, and the peak near the
-closing frequency. The estimate therefore fills the harmonic bins of one
-record to -52.1 dBc, above the THD row of -60 dBc, so a single measured
-record is noise-limited and THD in use needs averaged records. Were the bias
-core not cancelled between the halves, the result would be 1206 uV.
-
-The resistor check in the same deck puts R1's poly resistor alone on an
-ideal 1 pF. Its integrated noise reads 64.3 uV against 64.4 uV of kT/C, so
-the poly resistors make noise in .noise.
+The plan of the stage estimated 447 uV. R1, R2, the source and kT/C alone
+give 374 uV, and the rest is the op-amp and its bias. The estimate fills the
+harmonic bins of one 64-point record to -52.1 dBc, above the THD row, so a
+single measured record is noise-limited and THD in use needs averaged
+records. A check in the same deck puts R1's poly resistor alone on an ideal
+1 pF and reads 64.3 uV against 64.4 uV of kT/C, so the poly resistors make
+noise in .noise.
 
 .. figure:: noise.png
 
    Output noise density of one half in p1, whole, shared with the other half
-   through the bias core, and own. The integrated band is shaded (``make
+   through the bias core, and own, with the integrated band shaded (``make
    noise``: noise bench, tt, 1.2 V, 27 C, op-amp and bias schematic).
 
-6. Power by block
+9. Power by block
 -----------------
 
-The power_split bench holds the blocks of stage_frame, the reset core and
-the top level's pd inverter, each on its own 0 V ammeter, with the devices
-and sizes of the stage (tests/test_power_split.py compares them). It wakes
-up for 20 cycles and averages over the next 20 cycles of the thd input, as
-the power bench does. The table gives each block's average power.
+The power_split bench holds the blocks of the stage each on its own 0 V
+ammeter, with the devices and sizes of the stage (tests/test_power_split.py
+compares them). It wakes up for 20 cycles and averages over the next 20
+cycles of the thd input, as the power bench does. The table gives each
+block's average power at typical.
 
-===========================================  ==========
-Block                                        Power (uW)
-===========================================  ==========
-Op-amps, both halves                         179.4
-Bias                                         20.9
-Clock generator                              10.0
-Reset core                                   24.0
-Output pull-ups, with R1 and R2              0.7
-pd inverter, stands in for the sequencer     0.0
-Sequencer cells                              not built
-Sum of the blocks                            234.9
-===========================================  ==========
-
-The sum equals the supply current of the same run and the 0.235 mW of the
-power bench. The current that the op-amps drive through R2 and R1 in p1 is
-in the op-amp row. The sequencer's row is filled by a later run, once its
-cells are in the deck on their own ammeter (printed as sequencer_uw).
+@POWER@
 
 .. figure:: power_split.png
 
    Average power by block (``make power-split``: power_split bench, tt,
    1.2 V, 27 C, reset core extracted, other blocks schematic).
+
+10. Real-number model
+---------------------
+
+model/renewsampler.sv holds one module for a half (sampler_half), one that
+joins the halves with the clock generator's timing and the bias
+(sampler_stage), and the top level (renewsampler) with the sequencer. Each
+half follows the equations below at the phase edges.
+
+::
+
+   (VDD - X2) (1/Ron(X2) + 1/R2) = (X2 - vin)/R1     reset level of X
+   Vboot = (CC VDD + C2 Vb) / (CC + C2)              CC and C2 share G
+   Vb'   = C2 Vboot / (C1 + C2) + r(X2)              next level on Z
+   vout  = ((R1 + R2)(Vb - e(vin)) - R2 vin) / R1    at the sample edge
+
+The model bench (command measure/model.py, at the corner) gives every
+parameter. The table gives each with the run that measures it.
+
+=============================  ===========================================
+Parameter                      Block run
+=============================  ===========================================
+R1 (with the source), R2       The stage's resistors alone, 1 V across
+C1, C2, CC                     MIM units and wiring of the extracted core,
+                               with the unit's capacitance from a run
+Ron(X), fifth order            Reset core, clock generator, R1 and R2 at
+                               seven DC inputs, the op-amp outputs driven
+                               to VDD in p2 and to 2 Vb - vin in p1
+r(X2), fifth order             Same run, Vb on Z against the reset level
+e(vin), linear                 The stage at three DC inputs, X at the
+                               sample edge against Vb
+=============================  ===========================================
+
+Ron(X) is MPP with MPC folded in, since both halves run with opposite
+inputs. The op-amp is linear in the model, because every nonlinear form of
+its error that the block runs gave made the model's THD 13 to 24 dB worse
+than the transistors' (Design failures, section 8.1). At tt the model reads
+-104.4 dBc against -106.5 dBc for the transistors (model bench, tt, extracted
+core). The two figures agree, but the spectra do not. The model's THD is HD3
+from the reset path, while the transistors' HD5 is as large as their HD3. The
+fit order of the reset curves moves the model by about 4 dB, so the model
+serves for trends and for records too long for transistors, not for figures
+below about -100 dBc. Its gain is -0.35 dB against -0.11 dB for the
+transistors.
+
+11. Wake-up sequencer
+---------------------
+
+rtl/sequencer.sv is synthesised by Yosys to 26 cells of the kit's
+sky130_fd_sc_hd library (302.8 um2, 343 transistors). Every flip-flop
+changes on the falling edge of clk, so clk_en is half a period old when the
+clock generator samples it on the rising edge. The table gives its outputs.
+
+=========  ==================  ===================================================
+Output     Set by pd           After the release of pd
+=========  ==================  ===================================================
+bias_pd    high at once        low at the second falling edge of clk
+clk_en     low at once         high at the fourth falling edge
+ready      low at once         high at the twelfth falling edge
+=========  ==================  ===================================================
+
+The bias count is two cycles, against a bias start-up of at most 76 ns
+(startup bench, ss), and the settle count is eight cycles, against at most
+five cycles from clk_en to a settled output over the corners (wakeup bench).
+The sequencer bench runs Icarus twice. The reset test starts from unknown
+flip-flops and fails on any unknown output after pd is asserted, with the
+clock running and stopped. The self-checking bench wraps the sequencer around
+the model and checks pd pulses of 0.5 ns, 2 ns and 10 cycles, pd asserted and
+released at eight points of the clock period, a release during the settle
+count, a stopped clock, and that every sample flagged ready lies within 1 mV
+of the settled output.
+
+flow/sequencer.sh takes the sequencer through the kit's stock OpenROAD flow
+on sky130hd, timed at the kit's slow (ss, 1.28 V, -40 C) and fast (ff, 1.56 V,
+-40 C) Liberty with a 5% derate, the nearest the kit offers to the stage's
+supplies. The transistor benches at ss, 1.14 V and 0 C show that the cells
+work at the real supply. The flow's own LVS fails as installed and is left
+out.
+
+12. Status
+----------
+
+Every row of the specification is met at every corner in the last whole run.
+The items below are known and open.
+
+- The power-down current at ff is taken while the op-amp's output source
+  still follows the slow decay of the bias current (Design review, finding
+  R14). The clamp that would remove it is not made.
+- THD at typical lies in a null of HD3 (section 6.2).
+- One measured record is noise-limited (section 8).
+- The model agrees with the transistors on THD at tt, not on the spectrum
+  (section 10).

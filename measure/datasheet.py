@@ -3,7 +3,7 @@
 # ==============================================================================
 """Usage: python3 -m measure.datasheet KIND RUN OUT [--target NAME]
 
-KIND is spectrum, sweep, mismatch, noise or power. RUN is the folder that
+KIND is spectrum, sweep, mismatch, noise, power or wakeup. RUN is the folder that
 `signoff sim --out` filled, and OUT the CSV to write. The first lines of the
 CSV name the make target, bench, corner and netlist of the run.
 """
@@ -247,9 +247,33 @@ def record_power(run, out, target):
         print(f"power: {row[0]} = {row[1] or 'not built'}")
 
 
+def record_wakeup(run, out, target, step=5e-9, period=200e-9):
+    folder = Path(run) / "spec" / "wakeup" / "tt"
+    table = read_table(str(folder / "wakeup.dat"), ["time", "sample", "outp", "outn", "pd", "ready"])
+    time, output = table["time"], table["outp"] - table["outn"]
+    releases = falling_edges(time, table["pd"], 0.5 * float(np.max(table["pd"])))
+    if len(releases) != 1:
+        raise MeasureError(f"{len(releases)} falls of pd, one expected")
+    start = releases[0] - 2 * period
+    grid = np.arange(start, time[-1], step)
+    edges = falling_edges(time, table["sample"], 0.5 * float(np.max(table["sample"])))
+    edges = edges[edges > start]
+    rows = [[f"{(moment - releases[0]) * 1e6:.4f}", f"{value:.6f}", f"{pd:.4f}", f"{ready:.4f}", ""]
+            for moment, value, pd, ready in zip(grid, np.interp(grid, time, output),
+                                                np.interp(grid, time, table["pd"]),
+                                                np.interp(grid, time, table["ready"]))]
+    rows += [[f"{(moment - releases[0]) * 1e6:.4f}", "", "", "", f"{value:.6f}"]
+             for moment, value in zip(edges, sampled(time, output, edges))]
+    corner = conditions(folder)
+    where = f"corner tt ({describe(corner)}), DC input of 0.25 V differential, time from the fall of pd"
+    write(out, target, "wakeup", run, where, netlist(folder),
+          ["time_us", "output_v", "pd_v", "ready_v", "sampled_v"], rows)
+    print(f"wakeup: {len(grid)} points, {len(edges)} samples")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded results of the datasheet runs")
-    parser.add_argument("kind", choices=["spectrum", "sweep", "mismatch", "noise", "power"])
+    parser.add_argument("kind", choices=["spectrum", "sweep", "mismatch", "noise", "power", "wakeup"])
     parser.add_argument("run")
     parser.add_argument("out")
     parser.add_argument("--target", help="make target named in the header")
@@ -266,6 +290,8 @@ def main(argv=None):
             record_mismatch(args.run, args.out, target, args.samples)
         elif args.kind == "noise":
             record_noise(args.run, args.out, target, args.density)
+        elif args.kind == "wakeup":
+            record_wakeup(args.run, args.out, target)
         else:
             record_power(args.run, args.out, target)
     except (MeasureError, OSError) as error:

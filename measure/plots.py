@@ -167,6 +167,62 @@ def power(data, out):
     save(plot, out / "power_split.png")
 
 
+def wakeup(data, out):
+    caption, rows = read(data / "wakeup.csv")
+    trace = [row for row in rows if row["output_v"]]
+    samples = [row for row in rows if row["sampled_v"]]
+    plot = figure(caption, bottom=0.2)
+    upper = plot.add_axes([0.12, 0.72, 0.76, 0.2])
+    lower = plot.add_axes([0.12, 0.3, 0.76, 0.38], sharex=upper)
+    time = column(trace, "time_us")
+    upper.plot(time, column(trace, "pd_v"), label="pd")
+    upper.plot(time, column(trace, "ready_v"), label="ready")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=7, loc="center right")
+    upper.set_title("Wake-up from power-down", fontsize=10)
+    upper.tick_params(labelbottom=False)
+    lower.plot(time, column(trace, "output_v"), color="0.6", linewidth=0.7, label="voutp - voutn")
+    lower.plot(column(samples, "time_us"), column(samples, "sampled_v"), "o", markersize=3,
+               color="tab:red", label="at the fall of sample")
+    settled = column(samples, "sampled_v")[-1]
+    lower.set_ylim(settled - 0.02, settled + 0.02)
+    lower.set_xlabel("time from the fall of pd (us)")
+    lower.set_ylabel("output (V)")
+    lower.legend(fontsize=7, loc="lower right")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    save(plot, out / "wakeup.png")
+
+
+def model_sweep(data, out):
+    caption, rows = read(data / "model_sweep.csv")
+    plot = figure(caption, bottom=0.24)
+    transistors = [row for row in rows if row["sweep"] == "transistors"]
+    for index, (sweep, variable, label) in enumerate((("frequency", "fin_over_fs", "fin / fs"),
+                                                      ("amplitude", "level_db", "level (dB of 0.6 Vppd)"))):
+        axes = plot.add_subplot(1, 2, index + 1)
+        points = [row for row in rows if row["sweep"] == sweep]
+        axes.plot(column(points, variable), column(points, "stage_model_dbc"), "o-", markersize=3,
+                  label="stage, model")
+        axes.plot(column(points, variable), column(points, "conventional_model_dbc"), "s-", markersize=3,
+                  label="conventional, model")
+        for row in transistors:
+            where = float(row[variable])
+            axes.plot([where], [float(row["stage_model_dbc"])], "*", color="tab:red", markersize=9,
+                      label="stage, transistors")
+            if row["conventional_model_dbc"] not in ("", "nan"):
+                axes.plot([where], [float(row["conventional_model_dbc"])], "*", color="tab:purple",
+                          markersize=9, label="conventional, transistors")
+        axes.axhline(THD_LIMIT, color="tab:red", linewidth=1)
+        axes.set_xlabel(label)
+        axes.set_ylabel("THD (dBc)")
+        axes.grid(alpha=0.3)
+        if index == 0:
+            axes.legend(fontsize=6)
+    plot.subplots_adjust(wspace=0.35, left=0.1, right=0.97)
+    save(plot, out / "model_sweep.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet figures from the recorded results")
     parser.add_argument("--data", default="doc/data")
@@ -180,6 +236,8 @@ def main(argv=None):
         ("mismatch.csv", lambda: mismatch(data, out)),
         ("noise_density.csv", lambda: noise(data, out)),
         ("power_split.csv", lambda: power(data, out)),
+        ("wakeup.csv", lambda: wakeup(data, out)),
+        ("model_sweep.csv", lambda: model_sweep(data, out)),
     ]
     for name, draw in drawings:
         if (data / name).is_file():
