@@ -111,8 +111,9 @@ conventional circuit without MPC, against -109.3 dBc for the stage in the same r
 conventional stages schematic). The wake-up count at ss is set by the reset level, not by the bias, which starts in
 76 ns there (startup bench). In the first p2d after the release Z reaches only 0.795 V of its 0.93 V reset level
 and it is settled by the second (wakeup bench at ss, extracted core, inner nodes read in a review run).
-device_voltage is bounded from above by the largest difference between any two nodes at one instant, so it is never
-lower than the real worst device. At ff that bound is set by stack nodes of the clock generator, not by the
+device_voltage is the largest voltage between any two terminals of one device at one instant, taken over every MOS,
+capacitor, resistor and diode of the flattened deck that was simulated.
+At ff that bound is set by stack nodes of the clock generator, not by the
 bootstrapped node. The power-down current at ff is taken 2.5 to 3 us after pd rises, while the op-amp's output
 source still follows the decay of the bias current (Design review, finding R14).
 
