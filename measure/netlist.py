@@ -15,10 +15,10 @@ from dataclasses import dataclass, field
 
 from measure.record import MeasureError
 
-GROUND = "0"
-GROUND_NAMES = {"0", "gnd"}
-DEVICE_NODES = {"m": 4, "r": 2, "c": 2, "d": 2}
-SOURCES = set("vibefgh")
+GROUND        = "0"
+GROUND_NAMES  = {"0", "gnd"}
+DEVICE_NODES  = {"m": 4, "r": 2, "c": 2, "d": 2}
+SOURCES       = set("vibefgh")
 IGNORED_CARDS = {
     ".param", ".option", ".options", ".temp", ".tran", ".ac", ".dc", ".op", ".noise", ".title",
     ".save", ".ic", ".nodeset", ".meas", ".measure", ".print", ".plot", ".probe", ".func",
