@@ -26,7 +26,7 @@ Target           Bench        Corner                               Length       
 spectrum         thd          tt, 1.2 V, 27 C                      5 CPU-minutes       spectrum.csv
 sweeps           thd          tt, 1.14 to 1.26 V and 0 to 70 C     45 CPU-minutes      sweep_vdd.csv,
                                                                                        sweep_temp.csv
-mismatch         thd          tt, 100 fixed-seed samples           500 CPU-minutes     mismatch.csv
+mismatch         thd          tt, 100 fixed-seed samples           470 CPU-minutes     mismatch.csv
 noise            noise        tt, 1.2 V, 27 C                      seconds             noise.csv,
                                                                                        noise_density.csv
 power-split      power_split  tt, 1.2 V, 27 C                      4 CPU-minutes       power_split.csv
@@ -101,12 +101,28 @@ with seed k, as in the sign-off, so its first 16 samples are the 16 of the
 hd2_mismatch row in CI. Their worst HD2 is -66.8 dBc (sample 14), the figure
 of the last whole sign-off run.
 
+The table gives the spread of the 100 samples.
+
+======  ======  =========  =============  =====================
+Figure  Median  Worst      Limit          Samples outside limit
+======  ======  =========  =============  =====================
+HD2     -81.5   -60.7      at most -62    1 (sample 54)
+THD     -79.1   -60.3      at most -60    0
+Gain    -0.11   -0.16      -0.5 to 0.5    0
+======  ======  =========  =============  =====================
+
+HD2 and THD are in dBc and the gain in dB. Sample 54 misses the
+hd2_mismatch row by 1.3 dB, and its THD of -60.3 dBc holds the thd row by
+0.3 dB. Samples 17 and 71 come within 1 dB of the HD2 limit as well. None of
+the three is among the 16 samples of CI, so the row passes there. THD is
+above the stretch figure of -70 dBc in 17 of the 100 samples.
+
 .. figure:: mismatch.png
 
-   HD2 and THD over the recorded mismatch samples, limits in red (``make
-   mismatch``: thd bench, tt, 1.2 V, 27 C, reset core extracted, other
-   blocks schematic). The caption line of the figure counts the samples
-   outside each limit.
+   HD2 and THD over 100 mismatch samples, limits in red (``make mismatch``:
+   thd bench, tt, 1.2 V, 27 C, reset core extracted, other blocks
+   schematic). HD2 is above -62 dBc in 1 of the 100 samples, THD above -60
+   dBc in none.
 
 5. Noise
 --------
