@@ -131,7 +131,7 @@ noise: layout
 	signoff sim $(SHEET) noise --corner tt --samples 0 --out $(DATASHEET)/noise
 	$(RECORD) noise $(DATASHEET)/noise doc/data/noise.csv --density doc/data/noise_density.csv
 
-power-split: layout
+power-split: layout sequencer
 	signoff sim $(SHEET) power_split --corner tt --samples 0 --out $(DATASHEET)/power_split
 	$(RECORD) power $(DATASHEET)/power_split doc/data/power_split.csv --target power-split
 

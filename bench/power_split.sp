@@ -9,6 +9,7 @@ renewsampler power split: average supply current of each block at 5 MS/s
 .include ../spice/bias.spice
 .include ../spice/clockgen.spice
 .include ../spice/reset_core.spice
+.include ../build/sequencer/sequencer.spice
 
 .param period  = 200n
 .param fin     = {31/(64*period)}
@@ -29,7 +30,7 @@ vminv  vdd   vdd_control 0
 vclk   clkd  0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
 vpd    pdd   0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 rclk   clkd  clk     1k
-rpd    pdd   bias_pd 1k
+rpd    pdd   pd 1k
 
 * thd input through 200 Ohm a side
 vinp   inp   0 sin({vdd/2} {peak}  {fin})
@@ -44,8 +45,8 @@ vto    tto   0 {start + 20*period}
 * ------------------------------------------------------------------------------
 * Stage, one block a supply
 * ------------------------------------------------------------------------------
-* The lines are those of stage_frame and of the top level's pd inverter, with
-* only the supply nets renamed. The sequencer will replace the inverter.
+* The lines are those of stage_frame and of the top level's sequencer, with
+* only the supply nets renamed.
 
 * clocks and bias
 xclock clk clk_en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd_clock 0 clockgen
@@ -74,10 +75,8 @@ Cwon   voutn 0    15f
 * reset core
 xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd_core 0 reset_core
 
-* pd to clk_en
-XMENP  clk_en bias_pd vdd_control vdd_control sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMENN  clk_en bias_pd 0           0           sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRDY  ready  vdd_control 0       0           sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wake-up sequencer
+xsequencer  clk pd bias_pd clk_en ready vdd_control 0 sequencer
 
 * next stage
 XCLP   voutp  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -175,3 +175,22 @@ clock_sample_lead), judged on the clock bench at every sign-off corner in CI.
 They hold at the crossings too. Their narrowest margins are on p2e, 8.20 ns
 at ff and 14.61 ns at ff_rchigh. No crossing corner is added to
 CI, since each would rerun every bench of the stage.
+
+7. Wake-up sequencer at the crossings
+-------------------------------------
+
+The wakeup and powerdown benches were run again at the four crossings with
+the sequencer as the kit's cells extracted from their layouts (``signoff sim
+crossings/crossings.toml wakeup powerdown --corner
+ss_1v26,ff_1v14,ss_rclow,ff_rchigh --samples 0``, reset core extracted, other
+blocks schematic). Every row is met. The table gives the figures, the wake-up
+figures in clock cycles from the release of pd.
+
+=========  ======  =====  ============  ============  ========
+Corner     Settle  Ready  Ready margin  Ready early   idd (uA)
+=========  ======  =====  ============  ============  ========
+ss_1v26    7       13     6             0             0.085
+ff_1v14    6       12     6             0             0.163
+ss_rclow   9       13     4             0             0.081
+ff_rchigh  6       12     6             0             0.176
+=========  ======  =====  ============  ============  ========

@@ -124,7 +124,42 @@ cells extracted from their layouts where the bench holds it, and the op-amp,
 bias and clock generator as schematics. The margin is that of the worst
 corner.
 
-@ELECTRICAL@
+The figures come from single-bench runs of the final netlists (``signoff
+sim`` of the named bench at each corner, no mismatch) and from the last whole
+run where a bench was not changed since. The README gives the whole run of CI.
+
+=======================  ========  ========  ========  ==============  =========  ============
+Row                      tt        ss        ff        Limit           Margin     Bench
+=======================  ========  ========  ========  ==============  =========  ============
+gain (dB)                -0.11     -0.15     -0.12     -0.5 to 0.5     0.35       thd
+thd (dBc)                -106.9    -69.2     -87.8     at most -60     9.2        thd
+thd_typical (dBc)        -106.9                        at most -70     36.9       thd, stretch
+thd_improvement (dB)     39.7                          at least 10     29.7       conventional
+hd2_mismatch (dBc)       -66.8                         at most -62     4.8        thd, 16 samples
+bootstrap_forward_bias   0.14 V    0.14 V    0.16 V    at most 0.3 V   0.14 V     stress
+device_voltage           1.71 V    1.62 V    1.78 V    at most 1.95 V  0.17 V     stress
+wakeup (cycles)          7         9         6         at most 20      11         wakeup
+wakeup_fast (cycles)     7         9         6         at most 10      1          wakeup, stretch
+ready_margin (cycles)    5         4         6         at least 0      4          wakeup
+ready_cycles             12        13        12        at most 20      7          wakeup
+power (mW)               0.236                         at most 0.6     0.364      power
+powerdown_current (uA)   0.100     0.081     0.178     at most 1       0.82       powerdown
+phase_margin (deg)       79.1      78.7      78.6      at least 60     18.6       loop
+bias_startup (ns)        43        76        25        at most 1000    924        startup
+model_agreement (dB)     2.1                           at most 4       1.9        model
+sequencer_bench          0                             0               0          sequencer
+sequencer_reset          0                             0               0          sequencer
+flow_violations          0                             0               0          flow
+flow_setup_slack (ns)    15.79                         at least 0      15.79      flow
+flow_hold_slack (ns)     0.20                          at least 0      0.20       flow
+=======================  ========  ========  ========  ==============  =========  ============
+
+Figures at tt, ss and ff: thd, gain, loop and startup from the last whole run
+of the README before the sequencer was added (these benches hold the stage
+alone, which did not change); stress, wakeup, power and powerdown from runs
+with the sequencer as extracted cells; model, sequencer and flow from their
+own benches. The conventional bench's -69.6 dBc for the conventional stage
+and -109.3 dBc for the stage give the improvement.
 
 The model row compares the real-number model with a transistor record that
 the model bench takes at reltol 1e-6 (section 10). The flow and sequencer rows
@@ -208,7 +243,25 @@ The conventional stage is modelled with the same op-amp, its own reset run,
 and C1 and C2 sampling VDD and ground. The transistor point is the model
 bench's own record at 31/64 of fs and 0 dB.
 
-@MODELSWEEP@
+The table gives the model's THD at a few points. The stage model stays
+between -101.9 and -104.4 dBc over frequency, and the conventional model
+between -66.5 and -70.8 dBc, both at 0 dB. Over amplitude both fall by about
+2 dB per dB, as third-order distortion does.
+
+==================  ============  ==================
+Point               Stage (dBc)   Conventional (dBc)
+==================  ============  ==================
+17/1024 fs, 0 dB    -101.9        -66.5
+329/1024 fs, 0 dB   -101.9        -69.2
+497/1024 fs, 0 dB   -104.4        -70.8
+495/1024 fs, -10 dB -122.2        -86.8
+495/1024 fs, -20 dB -142.0        -106.4
+==================  ============  ==================
+
+Every point of both models meets -60 dBc. The transistor point of the stage
+reads -106.5 dBc. The model's limits of section 10 hold here too, and the
+null of HD3 that the transistors show at typical (section 6.2) is not in the
+model.
 
 .. figure:: model_sweep.png
 
@@ -244,7 +297,20 @@ pd and ready.
 typical. Sample k runs with seed k, as in sign-off, so its first 16 samples
 are the 16 of the hd2_mismatch row in CI.
 
-@MISMATCH@
+The table gives the statistics of the 100 samples.
+
+==========  ======  ======  ==============  ======
+Figure      Median  Worst   Limit           Misses
+==========  ======  ======  ==============  ======
+HD2 (dBc)   -81.3   -60.7   at most -62     1
+THD (dBc)   -79.1   -60.3   at most -60     0
+==========  ======  ======  ==============  ======
+
+The worst of the first 16 samples, those of the row in CI, is -66.8 dBc
+(sample 14). Sample 54 misses the hd2_mismatch row at -60.7 dBc and reads
+-60.3 dBc of THD, so about one die in a hundred would miss the row at
+typical. This miss is recorded here and in the README. It is not judged in
+CI, which holds the 16 samples of the row.
 
 .. figure:: mismatch.png
 
@@ -319,7 +385,10 @@ compares them). It wakes up for 20 cycles and averages over the next 20
 cycles of the thd input, as the power bench does. The table gives each
 block's average power at typical.
 
-@POWER@
+The table is given by doc/data/power_split.csv. The op-amps take about
+three quarters of the total, 179 uW, and the bias 21 uW. The sum of the
+blocks equals the supply current of the same run and the power bench's
+0.236 mW.
 
 .. figure:: power_split.png
 
@@ -407,8 +476,8 @@ out.
 12. Status
 ----------
 
-Every row of the specification is met at every corner in the last whole run.
-The items below are known and open.
+Every row of the specification is met at every corner in the runs of
+section 5. The items below are known and open.
 
 - The power-down current at ff is taken while the op-amp's output source
   still follows the slow decay of the bias current (Design review, finding
@@ -417,3 +486,4 @@ The items below are known and open.
 - One measured record is noise-limited (section 8).
 - The model agrees with the transistors on THD at tt, not on the spectrum
   (section 10).
+- One of 100 mismatch samples at typical misses the HD2 row (section 7).

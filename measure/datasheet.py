@@ -31,9 +31,8 @@ POWER_ROWS = [
     ("clock_uw",   "clock generator"),
     ("core_uw",    "reset core"),
     ("pullup_uw",  "output pull-ups, with R1 and R2"),
-    ("control_uw", "pd inverter, stands in for the sequencer"),
+    ("control_uw", "sequencer cells"),
 ]
-SEQUENCER_ROW = "sequencer cells"
 
 
 # ------------------------------------------------------------------------------
@@ -237,7 +236,6 @@ def record_power(run, out, target):
     if missing:
         raise MeasureError(f"{folder}: no {', '.join(missing)}")
     rows = [[title, number(values[name], 2)] for name, title in POWER_ROWS]
-    rows.append([SEQUENCER_ROW, number(values.get("sequencer_uw"), 2)])
     rows.append(["sum of the blocks", number(values["sum_uw"], 2)])
     rows.append(["supply", number(values["total_uw"], 2)])
     corner = conditions(folder)

@@ -27,7 +27,7 @@ def test_blocks_match_the_stage():
     deck = devices("bench/power_split.sp", nets=supplies)
     stage = devices("spice/stage.spice", "stage_frame")
     stage["xcore"] = devices("spice/stage.spice", "stage")["xcore"]
-    top = devices("spice/renewsampler.spice", "renewsampler", nets={"pd": "bias_pd"})
+    top = devices("spice/renewsampler.spice", "renewsampler")
     for name, words in (stage | top).items():
         assert deck.get(name) == words, name
 

@@ -68,9 +68,13 @@ review, sections 3 and 4, gives the review findings.
 
 ## 3. Results
 
-The table gives every row of the specification and of the project's own configuration from the last whole `signoff
-run signoff/renewsampler.toml` (run in a clean clone by .ci/run). The reset core is extracted (capacitance only) in
-every bench that holds it, and the op-amp, bias and clock generator are schematics. Each figure comes from the
+The table gives every row of the specification and of the project's own configuration. The rows of the thd,
+conventional, loop, startup and clock benches come from the last whole `signoff run signoff/renewsampler.toml` before
+the sequencer was added (run in a clean clone by .ci/run), since those benches hold the stage alone, which has not
+changed since. The rows of the stress, wakeup, power and powerdown benches come from single-bench runs (`signoff sim`)
+with the sequencer as the kit's cells extracted from their layouts, and the model, sequencer and flow rows from
+single runs of their own benches. The reset core is extracted (capacitance only) in every bench that holds it, and
+the op-amp, bias and clock generator are schematics. Each figure comes from the
 bench named beside it at the corners of the specification: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C) and ff
 (1.26 V, 70 C, low R and C). The mismatch row is the worst of 16 fixed-seed samples at tt.
 
@@ -82,10 +86,13 @@ bench named beside it at the corners of the specification: tt (1.2 V, 27 C), ss 
 | thd_improvement (dB) | 39.7 | | | at least 10 | conventional |
 | hd2_mismatch (dBc) | -66.8 (worst sample) | | | at most -62 | thd |
 | bootstrap_forward_bias (V) | 0.14 | 0.14 | 0.16 | at most 0.3 | stress |
-| device_voltage (V) | 1.78 | 1.74 | 1.81 | at most 1.95 | stress |
-| wakeup, wakeup_fast (cycles) | 3 | 5 | 2 | at most 20 (stretch 10) | wakeup |
-| power (mW) | 0.235 | | | at most 0.6 | power |
-| powerdown_current (uA) | 0.099 | 0.080 | 0.183 | at most 1 | powerdown |
+| device_voltage (V) | 1.71 | 1.62 | 1.78 | at most 1.95 | stress |
+| wakeup, wakeup_fast (cycles) | 7 | 9 | 6 | at most 20 (stretch 10) | wakeup |
+| ready_margin (cycles) | 5 | 4 | 6 | at least 0 | wakeup |
+| ready_cycles | 12 | 13 | 12 | at most 20 | wakeup |
+| ready_before_release | 0 | 0 | 0 | at most 0 | wakeup |
+| power (mW) | 0.236 | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.100 | 0.081 | 0.178 | at most 1 | powerdown |
 | phase_margin (deg) | 79.1 | 78.7 | 78.6 | at least 60 | loop |
 | bias_startup (ns) | 43 | 76 | 25 | at most 1000 | startup |
 | clock_gap, smallest gap (ns) | 2.66 | 5.01 | 1.62 | at least 1.5 | clock |
@@ -93,8 +100,10 @@ bench named beside it at the corners of the specification: tt (1.2 V, 27 C), ss 
 | clock_p2e (ns) | 10.5 | 13.2 | 8.19 | 8 to 15 | clock |
 | clock_p2a_lead (ns) | 3.90 | 6.95 | 2.39 | at least 2 | clock |
 | clock_sample_lead (ns) | 1.27 | 2.00 | 0.88 | at least 0 | clock |
-| model_agreement | not built | | | at most 4 dB | |
-| sequencer and flow rows | not built | | | | |
+| model_agreement (dB) | 2.1 | | | at most 4 | model |
+| sequencer_bench, sequencer_reset (count) | 0, 0 | | | 0 | sequencer |
+| flow_violations (count) | 0 | | | 0 | flow |
+| flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | at least 0 | flow |
 
 The clock rows are the project's own budget for the clock generator, not rows of the specification. The thd bench
 also prints the two spreads of section 2, without limits, as the table gives them (same run).
@@ -104,35 +113,42 @@ also prints the two spreads of section 2, without limits, as the table gives the
 | vb_spread_mv | 4.36 | 3.25 | 5.00 |
 | settle_spread_mv | 7.39 | 11.17 | 4.67 |
 
-Every row of the specification that is built is met at every corner, and both stretch rows are met. The model, the
-wake-up sequencer with its flow, the datasheet and the last two planted faults are not built yet and stand in
-signoff/pending. The conventional bench reads -69.6 dBc for the conventional stage and -65.6 dBc for the letter's
+Every row of the specification is met at every corner, and both stretch rows are met. The model bench compares the
+real-number model with its own transistor record at reltol 1e-6 and reads -104.4 against -106.5 dBc at tt. The two
+agree on THD but not on the spectrum, and the model moves by about 4 dB with the fit order of its reset curves
+(Design failures, section 8.1, and the datasheet, section 10). The 100-sample mismatch draw of the datasheet (`make
+mismatch`, outside CI) has one miss of the hd2_mismatch row, sample 54 at -60.7 dBc, which the 16 samples in CI do
+not hold. The datasheet (doc/datasheet.rst) gives these results with the typical curves, the noise estimate and the
+power by block. The conventional bench reads -69.6 dBc for the conventional stage and -65.6 dBc for the letter's
 conventional circuit without MPC, against -109.3 dBc for the stage in the same run (tt, stage core extracted,
 conventional stages schematic). The wake-up count at ss is set by the reset level, not by the bias, which starts in
 76 ns there (startup bench). In the first p2d after the release Z reaches only 0.795 V of its 0.93 V reset level
 and it is settled by the second (wakeup bench at ss, extracted core, inner nodes read in a review run).
 device_voltage is the largest voltage between any two terminals of one device at one instant, taken over every MOS,
-capacitor, resistor and diode of the flattened deck that was simulated.
-At ff that bound is set by stack nodes of the clock generator, not by the
-bootstrapped node. The power-down current at ff is taken 2.5 to 3 us after pd rises, while the op-amp's output
+capacitor, resistor and diode of the flattened deck that was simulated. At every corner the worst device is the
+bias block's kick transistor at the release of pd. The power-down current at ff is taken 2.5 to 3 us after pd rises, while the op-amp's output
 source still follows the decay of the bias current (Design review, finding R14).
 
 Corner crossings, section 2, gives each block's shortest bench at the crossings that the specification's ranges
-allow (`make crossings`, outside CI), where every row is met too. Two planted faults are judged in CI. A pull-up of
+allow (`make crossings`, outside CI), where every row is met too. The wakeup and powerdown benches with the
+sequencer's cells were run again at the four crossings and meet every row there (section 3 of that document). Four
+planted faults are judged in CI. A pull-up of
 the P half driven by p1 in place of p2db (tests/faults/pullup_on_p1.patch) holds the output at VDD in power-down
 and is caught by powerdown_current, and a C1 unit of the drawn array joined to C2
-(tests/faults/c1_unit_on_c2.patch) is caught by LVS of the reset core.
+(tests/faults/c1_unit_on_c2.patch) is caught by LVS of the reset core. R2 of the P half with one wrong digit
+(tests/faults/r2_digit.patch) moves the model bench's R2 and is caught by the gain row, and a ready that compares the
+count with one less than its last value (tests/faults/ready_early.patch) is caught by the sequencer bench.
 
 The clock generator samples clk_en at the rising edge of clk and clears its phases at once when clk_en falls, so a
 clk_en pulse that ends a few ns after the waking clock edge cuts the first p1 short. Its own scratch runs showed a
-1.2 ns p1 at ff for a 7 ns pulse, and none at tt or ss. A sequencer that moves clk_en only on clock edges never
-makes such a pulse.
+1.2 ns p1 at ff for a 7 ns pulse, and none at tt or ss. The sequencer moves clk_en only on falling clock edges, so
+it never makes such a pulse.
 
 THD is a noiseless transient figure. A floor run of the same sources, source resistance, time step and record into
 a linear RC network (`make floor`, tt, configured netlists) reads -220 dBc, far below the -95 dBc that a THD figure
-needs before it is trusted. That run was made before the reset core was drawn and was not repeated. The whole of
-.ci/run took 22 minutes on 8 cores, most of it in the conventional bench, which holds three stages in one
-transient.
+needs before it is trusted. That run was made before the reset core was drawn and was not repeated. At reltol 1e-4
+the bins of the thd record between the harmonics lie near -125 dBc at tt, so the smallest harmonics there are close
+to the simulator's own error (datasheet, section 6.1).
 
 ## 4. Reset core layout
 
