@@ -6,7 +6,7 @@ CORNER  ?= tt
 SAMPLES ?= 0
 CONFIG  := signoff/renewsampler.toml
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := thd conventional power stress wakeup powerdown loop startup floor clock
+BENCHES := thd conventional dcgain power stress wakeup powerdown loop startup floor clock
 
 # wake-up sequencer in the kit's cells, for the top-level benches
 CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -105,7 +105,7 @@ TEMPS     := 0,27,45,70
 DRAWN     := 100
 JOBS      ?= 1
 
-.PHONY: spectrum sweeps mismatch noise power-split wakeup-curve plots
+.PHONY: spectrum sweeps box mismatch noise power-split wakeup-curve letter plots
 
 # wake-up waveform with ready, sequencer as cells
 wakeup-curve: layout sequencer
@@ -122,14 +122,28 @@ sweeps: layout
 	-signoff sim $(CONFIG) thd --corner tt --at temp=$(TEMPS) --samples 0 -j $(JOBS) --out $(DATASHEET)/sweep_temp
 	$(RECORD) sweep $(DATASHEET)/sweep_temp doc/data/sweep_temp.csv --target sweeps
 
+# thd at 45 points: five processes, three supplies, three temperatures
+# About 250 CPU-minutes.
+PROCESSES := tt,ss,ff,sf,fs
+BOX_VDD   := 1.14,1.20,1.26
+BOX_TEMPS := 0,27,70
+
+box: layout
+	-signoff sim $(SHEET) thd --corner $(PROCESSES) --at vdd=$(BOX_VDD) --at temp=$(BOX_TEMPS) --samples 0 -j $(JOBS) --out $(DATASHEET)/box
+	$(RECORD) box $(DATASHEET)/box doc/data/box.csv --target box
+
 # about 500 CPU-minutes
 mismatch: layout
 	-signoff sim $(CONFIG) thd --corner tt --samples $(DRAWN) -j 3 --out $(DATASHEET)/mismatch
 	$(RECORD) mismatch $(DATASHEET)/mismatch doc/data/mismatch.csv --samples $(DRAWN)
 
 noise: layout
-	signoff sim $(SHEET) noise --corner tt --samples 0 --out $(DATASHEET)/noise
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(DATASHEET)/noise
 	$(RECORD) noise $(DATASHEET)/noise doc/data/noise.csv --density doc/data/noise_density.csv
+
+# stage beside the letter's conventional circuit without MPC
+letter: layout
+	signoff sim $(SHEET) letter --corner tt --samples 0 --out $(DATASHEET)/letter
 
 power-split: layout sequencer
 	signoff sim $(SHEET) power_split --corner tt --samples 0 --out $(DATASHEET)/power_split

@@ -1,4 +1,4 @@
-renewsampler conventional: stage beside the conventional circuits
+renewsampler conventional: stage beside the conventional stage
 * ==============================================================================
 * conventional.sp      THD of the stage against the conventional stage
 * ==============================================================================
@@ -48,22 +48,11 @@ XCLP2  voutp2  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLN2  voutn2  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLS2  sample2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* conventional of the letter, without MPC
-rclk3  clkd clk3    1k
-rena3  enad clk_en3 1k
-rpd3   pdd  pd3     1k
-rsp3   inp  vinp3   200
-rsn3   inn  vinn3   200
-xdut3  vinp3 vinn3 voutp3 voutn3 clk3 clk_en3 pd3 sample3 vdd 0 conventional_single
-XCLP3  voutp3  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCLN3  voutn3  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-XCLS3  sample3 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-
 .tran 0.1n {80*period + period/2} 0 0.2n
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(sample1) v(voutp1) v(voutn1) v(sample2) v(voutp2) v(voutn2) v(sample3) v(voutp3) v(voutn3)
+save v(inp) v(inn) v(sample1) v(voutp1) v(voutn1) v(sample2) v(voutp2) v(voutn2)
 run
 set wr_singlescale
 set wr_vecnames
@@ -77,9 +66,5 @@ let sample = v(sample2)
 let outp = v(voutp2)
 let outn = v(voutn2)
 wrdata conventional.dat sample outp outn inp inn
-let sample = v(sample3)
-let outp = v(voutp3)
-let outn = v(voutn3)
-wrdata single.dat sample outp outn inp inn
 .endc
 .end

@@ -20,15 +20,15 @@ Vb     vb      0        {0.58*vdd}
 * Loop under test
 * ------------------------------------------------------------------------------
 * The bias block feeds this op-amp and the open-loop copy below.
-xbias  0       ib       ibg      vdd 0 bias
+xbias  0       ib       ibg      pdb      vdd 0 bias
 Rb     vb      inp      1meg
 XC12   inp     0        sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 Rs     vinp    src      200
 XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
 XR2    x       fb       0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCff   x       fb           sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Cx     x       0        60f
-XA     inp     x        out en enb ib vdd 0 opamp
+Cx     x       0        80f
+XA     inp     x        out en enb ib pdb vdd 0 opamp
 XCl    out     0            sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cpu    out     0        5f
 
@@ -46,11 +46,11 @@ Rsg    vinp    srcg     200
 XR1g   srcg    xg       0   sky130_fd_pr__res_high_po w=1 l=60.5
 XR2g   xg      outg     0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCffg  xg      outg         sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Cxg    xg      0        60f
+Cxg    xg      0        80f
 Lg     xg      inng     1g
 Cg     vg      inng     1
 Vg     vg      0        dc 0 ac 1
-XAg    inpg    inng     outg en enb ibg vdd 0 opamp
+XAg    inpg    inng     outg en enb ibg pdb vdd 0 opamp
 XClg   outg    0            sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cpug   outg    0        5f
 

@@ -19,14 +19,14 @@ Vb     z       0        {0.58*vdd}
 * ------------------------------------------------------------------------------
 * Z is held by a source, because its sampled charge is a kT/C term that the
 * post script adds. A resistor on Z would count that noise twice.
-xbias  0       ib       ibn      vdd 0 bias
+xbias  0       ib       ibn      pdb      vdd 0 bias
 Vin    vin     0        dc {vdd/2} ac 1
 Rs     vin     src      200
 XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
 XR2    x       out      0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCff   x       out          sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-Cx     x       0        60f
-XA     z       x        out en enb ib vdd 0 opamp
+Cx     x       0        80f
+XA     z       x        out en enb ib pdb vdd 0 opamp
 XMPU   out     vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwo    out     0        15f
 XCl    out     0            sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -14,33 +14,33 @@ renewsampler startup: bias start-up after power-down and supply ramps
 vdda  vdda  0 {vdd}
 vpda  pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rpda  pdsrc pda 1k
-xa    pda iba1 iba2 vdda 0 bias
+xa    pda iba1 iba2 pdba vdda 0 bias
 va1   iba1 loada1 0
-xoa1  0 0 outa1 0 vdda loada1 vdda 0 opamp
-xoa2  0 0 outa2 0 vdda iba2 vdda 0 opamp
+xoa1  0 0 outa1 0 vdda loada1 pdba vdda 0 opamp
+xoa2  0 0 outa2 0 vdda iba2 pdba vdda 0 opamp
 
 * supply ramp in 10 us
 vddb  vddb  0 pwl(0 0 10u {vdd})
-xb    0 ibb1 ibb2 vddb 0 bias
+xb    0 ibb1 ibb2 pdbb vddb 0 bias
 vb1   ibb1 loadb1 0
-xob1  0 0 outb1 0 vddb loadb1 vddb 0 opamp
-xob2  0 0 outb2 0 vddb ibb2 vddb 0 opamp
+xob1  0 0 outb1 0 vddb loadb1 pdbb vddb 0 opamp
+xob2  0 0 outb2 0 vddb ibb2 pdbb vddb 0 opamp
 
 * supply ramp in 1 ms
 vddc  vddc  0 pwl(0 0 1m {vdd})
-xc    0 ibc1 ibc2 vddc 0 bias
+xc    0 ibc1 ibc2 pdbc vddc 0 bias
 vc1   ibc1 loadc1 0
-xoc1  0 0 outc1 0 vddc loadc1 vddc 0 opamp
-xoc2  0 0 outc2 0 vddc ibc2 vddc 0 opamp
+xoc1  0 0 outc1 0 vddc loadc1 pdbc vddc 0 opamp
+xoc2  0 0 outc2 0 vddc ibc2 pdbc vddc 0 opamp
 
 * reference copy
 * The operating point is steered into the running state and the reference is read at time zero,
 * so it never depends on the start-up circuit or on a run under test.
 vddr  vddr  0 {vdd}
-xr    0 ibr1 ibr2 vddr 0 bias
+xr    0 ibr1 ibr2 pdbr vddr 0 bias
 vr1   ibr1 loadr1 0
-xor1  0 0 outr1 0 vddr loadr1 vddr 0 opamp
-xor2  0 0 outr2 0 vddr ibr2 vddr 0 opamp
+xor1  0 0 outr1 0 vddr loadr1 pdbr vddr 0 opamp
+xor2  0 0 outr2 0 vddr ibr2 pdbr vddr 0 opamp
 .nodeset v(xr.nbias)=0.7 v(xr.pbias)=0.35 v(xr.kick)=0
 
 * ------------------------------------------------------------------------------

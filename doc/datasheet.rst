@@ -32,11 +32,11 @@ and the supply.
 2. Features
 -----------
 
-- THD -106.5 dBc at typical and at most -69.2 dBc over the sign-off corners,
-  0.6 Vppd at 31/64 of 5 MS/s (section 5)
-- 39.7 dB lower THD than the conventional stage of the same sizes, at typical
+- THD -87.0 dBc at typical and at most -69.0 dBc over the four sign-off
+  corners, 0.6 Vppd at 31/64 of 5 MS/s (section 5)
+- 17.1 dB lower THD than the conventional stage of the same sizes, at typical
 - 0.236 mW at 5 MS/s, bias, clocks and sequencer included
-- Under 0.2 uA in power-down at ff and 70 C
+- Under 0.07 uA in power-down at ff and 70 C
 - Output settled within 1 mV in 6 to 9 cycles of the release of pd, and a
   ready flag after a fixed count of 12 cycles
 - No clock boosting and no device above 1.95 V
@@ -116,50 +116,47 @@ Input common mode
 -----------------------------
 
 The table gives every row of the specification and of the project's own
-configuration at the three sign-off corners, tt (1.2 V, 27 C), ss (1.14 V,
-0 C, high R and C) and ff (1.26 V, 70 C, low R and C). Each figure comes from
-the last whole `signoff run signoff/renewsampler.toml` of the README, with
-the reset core extracted (capacitance only), the sequencer as the kit's
-cells extracted from their layouts where the bench holds it, and the op-amp,
-bias and clock generator as schematics. The margin is that of the worst
-corner.
+configuration at the four sign-off corners, tt (1.2 V, 27 C), ss (1.14 V,
+0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each
+figure comes from the whole ``signoff run signoff/renewsampler.toml`` of CI
+that the README names, with the reset core extracted (capacitance only), the
+sequencer as the kit's cells extracted from their layouts where the bench
+holds it, and the op-amp, bias and clock generator as schematics. The margin
+is that of the worst corner.
 
-The figures come from single-bench runs of the final netlists (``signoff
-sim`` of the named bench at each corner, no mismatch) and from the last whole
-run where a bench was not changed since. The README gives the whole run of CI.
+=======================  ========  ========  ========  ========  ==============  =========  ============
+Row                      tt        ss        ff        sf        Limit           Margin     Bench
+=======================  ========  ========  ========  ========  ==============  =========  ============
+gain (dB)                -0.15     -0.18     -0.18     -0.22     -0.5 to 0.5     0.28       thd
+thd (dBc)                -87.0     -79.5     -81.3     -69.0     at most -60     9.0        thd
+thd_typical (dBc)        -87.0                                   at most -70     17.0       thd, stretch
+thd_improvement (dB)     17.1                                    at least 10     7.1        conventional
+hd2_mismatch (dBc)       -63.6                                   at most -62     1.6        thd, 16 samples
+bootstrap_forward_bias   0.15 V    0.13 V    0.21 V    0.17 V    at most 0.3 V   0.09 V     stress
+device_voltage           1.71 V    1.62 V    1.78 V    1.55 V    at most 1.95 V  0.17 V     stress
+wakeup (cycles)          7         8         6         9         at most 20      11         wakeup
+wakeup_fast (cycles)     7         8         6         9         at most 10      1          wakeup, stretch
+ready_margin (cycles)    5         5         6         4         at least 0      4          wakeup
+ready_cycles             12        13        12        13        at most 20      7          wakeup
+power (mW)               0.236                                   at most 0.6     0.364      power
+powerdown_current (uA)   0.003     0.002     0.068     0.003     at most 1       0.93       powerdown
+phase_margin (deg)       81.2      81.1      79.9      74.6      at least 60     14.6       loop
+bias_startup (ns)        161       235       106       256       at most 1000    744        startup
+model_agreement (dB)     3.7                                     at most 4       0.3        model
+dc_gain (dB)             -0.53     -0.42     -0.63     -0.78     -1 to 1         0.22       dcgain
+snr (dB)                 50.9      52.7      48.4      53.2      at least 52     unmet      noise
+snr_typical (dB)         50.9                                    at least 54     unmet      noise
+sequencer_bench          0                                       0               0          sequencer
+sequencer_reset          0                                       0               0          sequencer
+flow_violations          0                                       0               0          flow
+flow_setup_slack (ns)    15.79                                   at least 0      15.79      flow
+flow_hold_slack (ns)     0.20                                    at least 0      0.20       flow
+=======================  ========  ========  ========  ========  ==============  =========  ============
 
-=======================  ========  ========  ========  ==============  =========  ============
-Row                      tt        ss        ff        Limit           Margin     Bench
-=======================  ========  ========  ========  ==============  =========  ============
-gain (dB)                -0.11     -0.15     -0.12     -0.5 to 0.5     0.35       thd
-thd (dBc)                -106.9    -69.2     -87.8     at most -60     9.2        thd
-thd_typical (dBc)        -106.9                        at most -70     36.9       thd, stretch
-thd_improvement (dB)     39.7                          at least 10     29.7       conventional
-hd2_mismatch (dBc)       -66.8                         at most -62     4.8        thd, 16 samples
-bootstrap_forward_bias   0.14 V    0.14 V    0.16 V    at most 0.3 V   0.14 V     stress
-device_voltage           1.71 V    1.62 V    1.78 V    at most 1.95 V  0.17 V     stress
-wakeup (cycles)          7         9         6         at most 20      11         wakeup
-wakeup_fast (cycles)     7         9         6         at most 10      1          wakeup, stretch
-ready_margin (cycles)    5         4         6         at least 0      4          wakeup
-ready_cycles             12        13        12        at most 20      7          wakeup
-power (mW)               0.236                         at most 0.6     0.364      power
-powerdown_current (uA)   0.100     0.081     0.178     at most 1       0.82       powerdown
-phase_margin (deg)       79.1      78.7      78.6      at least 60     18.6       loop
-bias_startup (ns)        43        76        25        at most 1000    924        startup
-model_agreement (dB)     2.1                           at most 4       1.9        model
-sequencer_bench          0                             0               0          sequencer
-sequencer_reset          0                             0               0          sequencer
-flow_violations          0                             0               0          flow
-flow_setup_slack (ns)    15.79                         at least 0      15.79      flow
-flow_hold_slack (ns)     0.20                          at least 0      0.20       flow
-=======================  ========  ========  ========  ==============  =========  ============
-
-Figures at tt, ss and ff: thd, gain, loop and startup from the last whole run
-of the README before the sequencer was added (these benches hold the stage
-alone, which did not change); stress, wakeup, power and powerdown from runs
-with the sequencer as extracted cells; model, sequencer and flow from their
-own benches. The conventional bench's -69.6 dBc for the conventional stage
-and -109.3 dBc for the stage give the improvement.
+The two snr rows are the project's own noise budget, an estimate from .noise
+and kT/C (section 8), and neither is met. They stand in signoff/pending with
+these figures. The dc_gain row is the project's own too, the stage's
+closed-loop gain at two DC inputs.
 
 The model row compares the real-number model with a transistor record that
 the model bench takes at reltol 1e-6 (section 10). The flow and sequencer rows
@@ -243,25 +240,25 @@ The conventional stage is modelled with the same op-amp, its own reset run,
 and C1 and C2 sampling VDD and ground. The transistor point is the model
 bench's own record at 31/64 of fs and 0 dB.
 
-The table gives the model's THD at a few points. The stage model stays
-between -101.9 and -104.4 dBc over frequency, and the conventional model
-between -66.5 and -70.8 dBc, both at 0 dB. Over amplitude both fall by about
-2 dB per dB, as third-order distortion does.
+The table gives the model's THD at a few points. The stage model rises from
+-95.2 dBc at 17/1024 of fs to -83.4 dBc at 497/1024, because its op-amp error
+follows the input's slope, while the conventional model stays between -67.0
+and -72.6 dBc, both at 0 dB. Over amplitude both fall by about 2 dB per dB,
+as third-order distortion does.
 
 ==================  ============  ==================
 Point               Stage (dBc)   Conventional (dBc)
 ==================  ============  ==================
-17/1024 fs, 0 dB    -101.9        -66.5
-329/1024 fs, 0 dB   -101.9        -69.2
-497/1024 fs, 0 dB   -104.4        -70.8
-495/1024 fs, -10 dB -122.2        -86.8
-495/1024 fs, -20 dB -142.0        -106.4
+17/1024 fs, 0 dB    -95.2         -67.1
+337/1024 fs, 0 dB   -86.5         -68.1
+497/1024 fs, 0 dB   -83.4         -72.6
+495/1024 fs, -10 dB -103.9        -87.7
+495/1024 fs, -20 dB -123.9        -107.3
 ==================  ============  ==================
 
 Every point of both models meets -60 dBc. The transistor point of the stage
-reads -106.5 dBc. The model's limits of section 10 hold here too, and the
-null of HD3 that the transistors show at typical (section 6.2) is not in the
-model.
+reads -87.1 dBc, 3.7 dB below the model. The model's limits of section 10
+hold here too.
 
 .. figure:: model_sweep.png
 
@@ -292,6 +289,12 @@ pd and ready.
 
 7. Mismatch
 -----------
+
+The draw below was made on the design before the changes for the sf corner
+(the X-side switches, the op-amp's loads and bias filters) and has not been
+run on the present netlists. On them, the 16 samples of the hd2_mismatch row
+in CI read -63.6 dBc at worst (sample 14), against -66.8 dBc before, so the
+margin of the row has shrunk and the draw must be run again.
 
 ``make mismatch`` draws 100 fixed-seed mismatch samples of the thd bench at
 typical. Sample k runs with seed k, as in sign-off, so its first 16 samples

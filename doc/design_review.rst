@@ -240,7 +240,75 @@ hd2_mismatch row, the loop, startup and floor benches, the stress bench at tt
 and at the crossings, and power-down with the clock stopped high were not run
 in this review.
 
-5. Status of the findings
+5. Review of the stage over its range
+-------------------------------------
+
+The signed-off stage was run outside its three corners: the thd bench at 45
+points of process, supply and temperature (reset core extracted), the model
+bench at tt and 1.17 V, the datasheet's noise estimate and mismatch draw, and
+a clean clone's CI. The sf corner (1.14 V, 0 C) became a corner of every
+locked row. The table gives the findings with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - THD moves by up to 40 dB between neighbouring points of the range.
+       -106.9 dBc at typical is a null of two HD3 terms of opposite sign, and
+       -65.9 dBc lies one step away (tt, 0 C, 1.2 V).
+     - Costs margin
+     - The Z lag and the first-stage headroom of R16 are removed, so each
+       term is small on its own. tt reads -87.0 dBc with HD3 -87.2 dBc, out
+       of any null.
+     - ``make box`` (45 points, outside CI), datasheet section 6.2
+   * - R16
+     - At sf, 1.14 V and 0 C THD is -44.0 dBc. XMi1 has 63 mV from drain to
+       source, and Z lags X at the end of reset by an amount that moves with
+       the input, because f1 rises slowly through its 8 um switch.
+     - Blocks thd at sf
+     - The f1 and ct switches are 16 um and the Z switch 24 um, and the
+       first-stage loads are 0.17 um long (Design failures, sections 9.1 and
+       9.2). THD at sf reads -69.0 dBc.
+     - thd bench and every locked row at sf in CI
+   * - R17
+     - The model reads -102.3 dBc against -66.0 dBc for its own transistor
+       record at tt and 1.17 V, since it lacks the term that dominates away
+       from the null.
+     - The model's curves cannot be trusted
+     - The model's op-amp error follows the input and its slope, fitted to a
+       separate block run at 0.1 V (Design failures, section 8.2). At tt it
+       reads -83.4 against -87.1 dBc. The sweeps of the model over supply and
+       temperature at tt are not run yet.
+     - model bench at tt in CI; the sweep is open
+   * - R18
+     - The noise estimate is 989 uV rms differential, an SNR of 46.6 dB, with
+       500 uV of a half's 682 uV from the op-amp's bias lines.
+     - A single record is noise-limited
+     - Both bias lines of the op-amp are filtered (26 kOhm and 2 pF). SNR
+       reads 50.9 dB at tt and 48.4 dB at ff (Design failures, section 10.1).
+       The budget of 54 dB at tt and 52 dB at every corner is not met.
+     - noise bench with the snr rows in CI, listed in signoff/pending
+   * - R19
+     - Sample 54 of 100 mismatch samples reads HD2 -60.7 dBc against -62.
+     - About one die in a hundred
+     - Not taken yet. It goes with the drawing of the op-amp and the bias.
+     - ``make mismatch``, open
+   * - R20
+     - A clean clone's CI takes 45 min against an aim of 30.
+     - Slows every step
+     - The letter's circuit without MPC moved to ``make letter``, and the R2
+       fault is judged by the dc_gain row of a one-minute bench. The step of
+       the thd deck stays at 0.2 ns, because THD moves by 2.5 dB at 0.25 ns
+       while the floor bench still reads -215 dBc.
+     - CI wall time, recorded in the README
+
+7. Status of the findings
 -------------------------
 
 The table gives every finding with the run that now covers it and whether it
@@ -297,8 +365,27 @@ reset core extracted.
      - thd bench at ss (settle_spread_mv printed beside THD)
      - Closed
    * - R14
-     - powerdown bench at ff. The clamp on pb is not made, so the finding
-       stands as lost margin
+     - powerdown bench at ff. pb's filtered line is clamped to vdd in
+       power-down by the bias block's inverted pd
+     - Closed
+   * - R15
+     - ``make box`` at 45 points. tt no longer sits in a null, but three
+       points miss the target of -70 dBc (datasheet, section 6.2)
+     - Open
+   * - R16
+     - thd bench and every locked row at sf in CI
+     - Closed
+   * - R17
+     - model bench at tt in CI. The sweeps of the model at tt are not run
+     - Open
+   * - R18
+     - noise bench, snr rows in CI, listed in signoff/pending
+     - Open
+   * - R19
+     - ``make mismatch`` on the drawn op-amp and bias, not run yet
+     - Open
+   * - R20
+     - CI wall time, recorded in the README
      - Open
    * - S1
      - The thd row of the stage configuration is judged at every corner with

@@ -259,3 +259,120 @@ attempts keep their best figure here and in signoff/pending.
    runs, third order reads -100.8 dBc, fourth -100.4 dBc and fifth (the
    bench's) -104.5 dBc, so the model's THD at tt holds to about 4 dB and no
    better.
+
+9. THD at sf
+------------
+
+9.1 Z pushed above X by a slow C1 far plate
+   At sf, 1.14 V and 0 C the thd bench read -44.0 dBc (extracted core), 16 dB
+   short of the limit. A 40-cycle copy of the thd deck at sf with the P half's
+   inner nodes saved (extracted core) shows the cause at the end of p2d. The
+   PMOS is slowest at sf (a 100/0.2 um diode needs 0.92 V at 25 uA and 0 C,
+   against 0.89 V at ss), and X resets to only 0.94 V, so the X-side switches
+   have about 0.15 V of overdrive. f1 climbs from 0.09 V to X over about 80
+   ns through its 8 um switch and pushes Z up through C1, so in cycle 30 Z
+   stands 22 mV above X 60 ns into p2 and still 3.5 mV above it when p2a
+   falls. That lag moves with X, and X - Z at the fall of p2a carries 0.32
+   mV of HD3 against X's own 0.035 mV. It reaches Vb, where Z carries 0.38 mV
+   of HD3 at the sample edges, most of the output's 1.87 mV.
+
+   The attempts below are runs of the same 40-cycle copy at sf, with THD
+   fitted to the 24 sample edges after 16 settling cycles. The schematic
+   core reads about 6 dB better than the extracted one, so only rows of the
+   same netlist compare.
+
+   =========================================================  =========  ==========
+   Attempt                                                    Core       THD at sf
+   =========================================================  =========  ==========
+   Design as signed off                                       extracted  -43.8 dBc
+   op-amp loads at L = 0.15 um (section 9.2)                  extracted  -45.6 dBc
+   the same                                                   schematic  -51.7 dBc
+   Z and f1 switches 16 um                                    schematic  -69.3 dBc
+   MPP 2 um, MPC 1 um                                         schematic  -71.0 dBc
+   f1 and ct switches 16 um, Z switch 8 um                    schematic  -62.7 dBc
+   f1 and ct switches 16 um, Z switch 12 um                   schematic  -67.7 dBc
+   f1 and ct switches 16 um, Z switch 16 um                   schematic  -67.8 dBc
+   f1 and ct switches 16 um, Z switch 24 um                   schematic  -69.2 dBc
+   f1, ct and Z switches 24 um                                schematic  -68.9 dBc
+   =========================================================  =========  ==========
+
+   The attempts from the fourth row on carry the op-amp of section 9.2, and
+   the last five the filtered bias lines of section 10 as well. MPP at 2 um
+   lifts X by 45 mV and leaves Z with no HD3 of its own (0.001 mV at the
+   sample edge), but the conventional stage with the same 2 um switch reads
+   -87.6 dBc at tt against -84.8 dBc for the stage (same copy of the deck at
+   tt, schematic), so the improvement row would fail, and MPP stays at 1 um.
+   The kept design has the f1 and ct switches at 16 um in four fingers and
+   the Z switch at 24 um in six, and the conventional stage's Z switch is
+   24 um as well. The thd bench now reads -69.0 dBc at sf and -87.0 dBc at tt
+   (extracted core), where HD3 no longer sits in a null. The three switches
+   add 19 fF to X in p1 (43 fF from the extracted core, AC run at tt), so
+   the loop and noise benches carry 80 fF on X in place of 60 fF.
+
+9.2 First-stage headroom at sf
+   In the same probe the mirror-side input device XMi1 had 63 mV from drain
+   to source at the sample edge (d1 0.250 V, tail 0.187 V). d1 sits one PMOS
+   diode below VDD, and at sf that diode is at its largest. The PMOS loads at
+   L = 0.15 um lift d1 by 145 mV, to 192 mV across XMi1, and cut X - Z's HD3
+   at the sample edge from 0.089 to 0.022 mV. At 0.15 um, though, a 100 um
+   load leaks 352 nA with 1.16 V across it at ff and 70 C, and in power-down
+   XMl2 carries it into the d2 copy, against a budget of 1 uA for the whole
+   stage. The loads are 0.17 um long, which gives 130 mV across XMi1 at sf
+   and 9.5 nA of leakage at ff (DC runs of the device alone at each corner).
+   The loop bench's DC gain falls to 46 to 50 dB.
+
+10. Noise
+---------
+
+10.1 SNR below its budget
+   The noise bench read an SNR of 46.6 dB at tt, against the budget of 54 dB
+   at tt and 52 dB at every corner. Of a half's own 682 uV, 500 uV came from
+   the op-amp's bias lines, mirrored about twentyfold into the second-stage
+   source XMq. The attempts below are noise bench runs (op-amp and bias
+   schematic) with the stage's other changes of this section in place.
+
+   ================================================  ==========  =========  =========
+   Attempt                                           tt          sf         ff
+   ================================================  ==========  =========  =========
+   Before                                            46.6 dB
+   pb line filtered, 26 kOhm and 2 pF                49.7 dB     52.3 dB
+   ib line filtered as well, 26 kOhm and 2 pF        51.0 dB     53.2 dB    48.5 dB
+   the same with Cc 0.9 pF in place of 0.6 pF        51.5 dB                48.9 dB
+   ================================================  ==========  =========  =========
+
+   Both filters are kept and Cc stays at 0.6 pF, since the larger Cc cut the
+   loop's crossover at sf from 26 to 19 MHz for 0.5 dB. After the filters the
+   biggest shares at tt are the input pair (187 and 148 uV), R1 and R2 (147
+   and 143 uV), the mirror load XMl2, the second stage and Rz (106 to 110 uV
+   each). The density stays near 37 nV/rtHz up to 100 MHz, and the
+   crossover spreads from 26 MHz at sf to 78 MHz at ff, which is why ff is
+   the worst corner. Neither row is met. Both stay in signoff/pending with
+   their best figures until the op-amp's bandwidth is held over corners.
+
+8.2 Model THD after the changes at sf
+   With the wider X-side switches and the new op-amp loads the transistors
+   read -87.1 dBc at tt and the model -100.5 dBc, 13.4 dB apart (bench model,
+   tt, extracted core). The model kept the op-amp linear, so its THD was the
+   reset path's alone, while the transistors' HD3 now comes mostly from the
+   op-amp. In the bench's own transistor record Z - X at the sample edges
+   carries 4.13 mV at the input frequency, almost in quadrature with the
+   input, and 6.3 uV of HD3. The input's slope sets the current through Cc,
+   the pair's tracking error follows it, and the pair's tanh bends it. The
+   model's op-amp error now adds the square and cube of the input and of its
+   slope and their product, fitted to Z - X at the sample edges of a separate
+   block run at 0.1 V peak (the thd deck at reltol 1e-6, 48 cycles). The
+   model then reads -83.4 dBc against -87.1 dBc, 3.7 dB apart (bench model,
+   tt, extracted core), inside the row but with little to spare. The gain still differs,
+   -0.38 dB against -0.15 dB, because the linear error comes from the DC runs,
+   where the stage's gain is 0.4 dB lower than at the input frequency.
+
+10.2 Power-down current through the filtered ib line
+   With both lines filtered and pbf clamped, the powerdown bench read 0.225
+   uA at ff, 0.143 uA at tt and 0.131 uA at ss, higher at every corner than
+   the 0.178, 0.100 and 0.081 uA before. The rise did not follow temperature,
+   so it was not leakage. The 2 pF of ibf discharges only through XMb in weak
+   inversion, so ibf decays as slowly as its capacitance is large, and XMpb,
+   twice XMb, still drew its share from pbf through XRpb in the bench window.
+   A minimum NMOS now grounds ibf in power-down, driven by a local inverter
+   of pdb. The powerdown bench reads 0.068 uA at ff and 0.003 uA at tt
+   (schematic op-amp and bias, extracted core).

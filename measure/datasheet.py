@@ -3,7 +3,7 @@
 # ==============================================================================
 """Usage: python3 -m measure.datasheet KIND RUN OUT [--target NAME]
 
-KIND is spectrum, sweep, mismatch, noise, power or wakeup. RUN is the folder that
+KIND is spectrum, sweep, box, mismatch, noise, power or wakeup. RUN is the folder that
 `signoff sim --out` filled, and OUT the CSV to write. The first lines of the
 CSV name the make target, bench, corner and netlist of the run.
 """
@@ -172,6 +172,34 @@ def record_sweep(run, out, target):
         print("sweep: " + ", ".join(f"{name} = {value}" for name, value in zip(["vdd_v", "temp_c"] + THD_FIGURES, row)))
 
 
+BOX_FIGURES = THD_FIGURES + ["vb_spread_mv", "settle_spread_mv"]
+
+
+def record_box(run, out, target, expected=45):
+    """THD over every process, supply and temperature of the box, misses included."""
+    rows, nets, seen = [], set(), set()
+    for folder in points(run, "thd"):
+        corner = conditions(folder)
+        key = (corner["process"], corner["vdd"], corner["temp"])
+        if key in seen:
+            raise MeasureError(f"{folder}: a second run of {describe(corner)}")
+        seen.add(key)
+        values = figures(folder)
+        missing = [name for name in BOX_FIGURES if name not in values]
+        if missing:
+            raise MeasureError(f"{folder}: no {', '.join(missing)}")
+        nets.add(netlist(folder))
+        rows.append([corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}"]
+                    + [number(values[name]) for name in BOX_FIGURES])
+    if len(rows) != expected:
+        raise MeasureError(f"{run}: {len(rows)} points of the box, {expected} expected")
+    rows.sort(key=lambda row: (row[0], float(row[2]), float(row[1])))
+    worst = max(rows, key=lambda row: float(row[3]))
+    where = f"{len({row[0] for row in rows})} processes, {len({row[1] for row in rows})} supplies, {len({row[2] for row in rows})} temperatures"
+    write(out, target, "thd", run, where, "; ".join(sorted(nets)), ["process", "vdd_v", "temp_c"] + BOX_FIGURES, rows)
+    print(f"box: worst thd_dbc = {worst[3]} at {worst[0]}, {worst[1]} V, {worst[2]} C")
+
+
 def record_mismatch(run, out, target, drawn):
     rows, nets, failed = [], set(), []
     for folder in points(run, "thd"):
@@ -271,7 +299,7 @@ def record_wakeup(run, out, target, step=5e-9, period=200e-9):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded results of the datasheet runs")
-    parser.add_argument("kind", choices=["spectrum", "sweep", "mismatch", "noise", "power", "wakeup"])
+    parser.add_argument("kind", choices=["spectrum", "sweep", "box", "mismatch", "noise", "power", "wakeup"])
     parser.add_argument("run")
     parser.add_argument("out")
     parser.add_argument("--target", help="make target named in the header")
@@ -284,6 +312,8 @@ def main(argv=None):
             record_spectrum(args.run, args.out, target)
         elif args.kind == "sweep":
             record_sweep(args.run, args.out, target)
+        elif args.kind == "box":
+            record_box(args.run, args.out, target)
         elif args.kind == "mismatch":
             record_mismatch(args.run, args.out, target, args.samples)
         elif args.kind == "noise":

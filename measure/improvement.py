@@ -1,11 +1,13 @@
 # ==============================================================================
-# improvement.py       THD of the stage against the conventional stages
+# improvement.py       THD of the stage against a conventional stage
 # ==============================================================================
-"""Usage: python3 -m measure.improvement STAGE CONVENTIONAL SINGLE
+"""Usage: python3 -m measure.improvement STAGE OTHER [--name conventional]
 
-Each argument is a record as measure.thd reads it. Prints the THD of each and
-improvement_db, the conventional THD less the stage THD.
+Each argument is a record as measure.thd reads it. Prints stage_thd_dbc,
+NAME_thd_dbc for the other record and improvement_db, the other THD less the
+stage THD.
 """
+import argparse
 import sys
 
 from measure.record import MeasureError
@@ -13,19 +15,20 @@ from measure.thd import measure_file
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="THD of the stage against a conventional stage")
+    parser.add_argument("stage")
+    parser.add_argument("other")
+    parser.add_argument("--name", default="conventional", help="name of the other record's THD figure")
+    args = parser.parse_args(argv)
     try:
-        stage, conventional, single = (measure_file(path)["thd_dbc"] for path in argv)
+        stage = measure_file(args.stage)["thd_dbc"]
+        other = measure_file(args.other)["thd_dbc"]
     except MeasureError as error:
         print(f"improvement: {error}", file=sys.stderr)
         return 1
     print(f"stage_thd_dbc = {stage:.4f}")
-    print(f"conventional_thd_dbc = {conventional:.4f}")
-    print(f"single_thd_dbc = {single:.4f}")
-    print(f"improvement_db = {conventional - stage:.4f}")
+    print(f"{args.name}_thd_dbc = {other:.4f}")
+    print(f"improvement_db = {other - stage:.4f}")
     return 0
 
 

@@ -33,6 +33,9 @@ HOLD = 4                    # cycles of each step of the input
 TOLERANCE = ".option reltol=1e-6 abstol=1e-14 vntol=1e-8"
 ORDER = 5                   # of every fitted polynomial
 LEVELS = ("x2p", "x2n", "zp", "zn", "xp", "xn")
+TRACKING_PEAK = 0.1         # V, below the record's 0.15 V
+TRACKING_CYCLES = 48
+TRACKING_COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn", "x", "z"]
 
 # parts of stage_frame that the reset and op-amp runs hold
 FRAME_PARTS = ("XR1P", "XR2P", "XCFP", "XR1N", "XR2N", "XCFN", "Cwxp", "Cwxn", "Cwop", "Cwon")
@@ -248,6 +251,20 @@ def record_deck(header, netlist):
                       f".include {stage}"] + body + [""])
 
 
+def tracking_deck(header, netlist):
+    """The thd deck at a smaller input and a shorter record, for the op-amp's
+    tracking error against the input and its slope."""
+    text = record_deck(header, netlist)
+    changes = [(".param peak   = 0.15", f".param peak   = {TRACKING_PEAK}"),
+               (".tran 0.1n {80*period + period/2} 0 0.2n", f".tran 0.1n {{{TRACKING_CYCLES}*period + period/2}} 0 0.2n"),
+               ("wrdata thd.dat", "wrdata tracking.dat")]
+    for old, new in changes:
+        if old not in text:
+            raise MeasureError(f"bench/thd.sp: no '{old}' to change for the tracking run")
+        text = text.replace(old, new)
+    return text
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -353,6 +370,27 @@ def opamp_parameters(rows, vdd, offsets, parameters):
     return named("ERR", fit(source, error, 1, vdd / 2))
 
 
+def tracking_parameters(path, vdd, settle=16, period=PERIOD, step=0.05e-9):
+    """Terms of the op-amp error, Z - X at the sample edges of a sine input,
+    beyond the linear part that the DC runs give: the square and cube of the
+    input and the input's slope (V/ns), its square and cube, and their product."""
+    table = read_table(path, TRACKING_COLUMNS)
+    time = table["time"]
+    edges = thd.falling_edges(time, table["sample"], vdd / 2)
+    edges = edges[(edges > settle * period) & (edges < time[-1] - step)]
+    if len(edges) < 16:
+        raise MeasureError(f"{path}: {len(edges)} sample edges after {settle} cycles")
+    source = thd.sampled(time, table["inp"], edges) - vdd / 2
+    slope = 1e-9 * (thd.sampled(time, table["inp"], edges + step)
+                    - thd.sampled(time, table["inp"], edges - step)) / (2 * step)
+    error = thd.sampled(time, table["z"], edges) - thd.sampled(time, table["x"], edges)
+    terms = [np.ones_like(source), source, source ** 2, source ** 3,
+             slope, slope ** 2, slope ** 3, source * slope]
+    values = np.linalg.lstsq(np.array(terms).T, error, rcond=None)[0]
+    names = ["", "", "ERR2", "ERR3", "SLOPE1", "SLOPE2", "SLOPE3", "CROSS"]
+    return {name: float(value) for name, value in zip(names, values) if name}
+
+
 def named(prefix, values):
     return {f"{prefix}{index}": float(value) for index, value in enumerate(values)}
 
@@ -407,7 +445,7 @@ def record_thd(output, cycles):
 # Bench
 # ------------------------------------------------------------------------------
 def run_blocks(folder, header, netlist, vdd):
-    """Block runs and the transistor record. The three long runs go side by
+    """Block runs and the transistor record. The four long runs go side by
     side, one ngspice each."""
     with open(netlist) as handle:
         units = capacitor_units(handle.read())
@@ -424,7 +462,8 @@ def run_blocks(folder, header, netlist, vdd):
     vb_guess = vdd * a * (1 - k) / (1 - a * k)
     runs = [start(folder, "reset", reset_deck(header, netlist, vdd, vb_guess, OFFSETS)),
             start(folder, "opamp", opamp_deck(header, netlist, vdd, OPAMP_OFFSETS)),
-            start(folder, "record", record_deck(header, netlist))]
+            start(folder, "record", record_deck(header, netlist)),
+            start(folder, "tracking", tracking_deck(header, netlist))]
     try:
         outputs = [finish(folder, run) for run in runs]
     finally:
@@ -433,6 +472,7 @@ def run_blocks(folder, header, netlist, vdd):
                 process.kill()
     parameters.update(reset_parameters(levels(outputs[0], len(OFFSETS)), vdd, OFFSETS, r1, r2, c1, c2, cc))
     parameters.update(opamp_parameters(levels(outputs[1], len(OPAMP_OFFSETS)), vdd, OPAMP_OFFSETS, parameters))
+    parameters.update(tracking_parameters(os.path.join(folder, "tracking.dat"), vdd))
     return parameters
 
 

@@ -24,6 +24,7 @@ DPI  = 100
 
 HD2_LIMIT = -62
 THD_LIMIT = -60
+THD_TARGET = -70
 
 
 def read(path):
@@ -101,6 +102,24 @@ def sweep(data, out, name, variable, label):
     axes.set_title(f"THD, HD2, HD3 and gain against {label.split(' (')[0].lower()}", fontsize=10)
     plot.subplots_adjust(right=0.84)
     save(plot, out / f"{name}.png")
+
+
+def box(data, out):
+    caption, rows = read(data / "box.csv")
+    plot = figure(caption)
+    axes = plot.add_subplot()
+    points = sorted({(float(row["temp_c"]), float(row["vdd_v"])) for row in rows})
+    for process in sorted({row["process"] for row in rows}):
+        level = {(float(row["temp_c"]), float(row["vdd_v"])): float(row["thd_dbc"]) for row in rows if row["process"] == process}
+        axes.plot(range(len(points)), [level[point] for point in points], "o-", label=process, markersize=4)
+    axes.axhline(THD_LIMIT, color="tab:red", linewidth=1, label=f"THD limit {THD_LIMIT} dBc")
+    axes.axhline(THD_TARGET, color="tab:red", linewidth=1, linestyle="--", label=f"target {THD_TARGET} dBc")
+    axes.set_xticks(range(len(points)), [f"{temp:g} C\n{vdd:.2f} V" for temp, vdd in points], fontsize=7)
+    axes.set_ylabel("THD (dBc)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="best")
+    axes.set_title("THD over process, supply and temperature", fontsize=10)
+    save(plot, out / "box.png")
 
 
 def mismatch(data, out):
@@ -233,6 +252,7 @@ def main(argv=None):
         ("spectrum.csv", lambda: spectrum(data, out)),
         ("sweep_vdd.csv", lambda: sweep(data, out, "sweep_vdd", "vdd_v", "Supply (V)")),
         ("sweep_temp.csv", lambda: sweep(data, out, "sweep_temp", "temp_c", "Temperature (C)")),
+        ("box.csv", lambda: box(data, out)),
         ("mismatch.csv", lambda: mismatch(data, out)),
         ("noise_density.csv", lambda: noise(data, out)),
         ("power_split.csv", lambda: power(data, out)),

@@ -35,6 +35,12 @@ module sampler_half #(
     // finite gain and what the op-amp's turn-on leaves on Z (op-amp run)
     parameter real ERR0 = -1.413714e-02,
     parameter real ERR1 = -1.947954e-02,
+    parameter real ERR2 = 0.0,
+    parameter real ERR3 = 0.0,
+    parameter real SLOPE1 = 0.0,
+    parameter real SLOPE2 = 0.0,
+    parameter real SLOPE3 = 0.0,
+    parameter real CROSS  = 0.0,
     // far plates of C1 and C2 at VDD and ground in reset, MPP unbootstrapped
     parameter bit    CONVENTIONAL = 1'b0
 ) (
@@ -51,6 +57,8 @@ module sampler_half #(
   real x2;     // reset level of X
   real vboot;  // voltage on CC while it spans X and G
   real vb;     // level held on Z
+  real slope;  // input slope, V/ns
+  real last_vin, last_time;
 
   // MPP on-resistance
   function automatic real ron(input real x);
@@ -83,8 +91,12 @@ module sampler_half #(
   endfunction
 
   // op-amp error at the sample edge
-  function automatic real error(input real source);
-    return ERR0 + ERR1 * source;
+  // The linear part comes from DC inputs. The rest follows the input's slope,
+  // since the output's slope sets the current through Cc and so the pair's
+  // tracking error, which the pair passes through its tanh.
+  function automatic real error(input real source, input real rate);
+    return ERR0 + source * (ERR1 + source * (ERR2 + source * ERR3))
+           + rate * (SLOPE1 + rate * (SLOPE2 + rate * SLOPE3)) + CROSS * source * rate;
   endfunction
 
   // output swing between the rails
@@ -93,8 +105,18 @@ module sampler_half #(
   endfunction
 
   initial begin
-    vb    = 0.0;
-    vout  = 0.0;
+    vb        = 0.0;
+    vout      = 0.0;
+    slope     = 0.0;
+    last_vin  = 0.0;
+    last_time = 0.0;
+  end
+
+  // input slope
+  always @(vin) begin
+    if ($realtime > last_time) slope = (vin - last_vin) / ($realtime - last_time);
+    last_vin  = vin;
+    last_time = $realtime;
   end
 
   // power-down: Z grounded, CC precharged
@@ -116,7 +138,7 @@ module sampler_half #(
   // output at the sample edge
   // Released in power-down, so R1 and R2 carry no current and it rests at vin.
   always @(negedge sample or negedge powered)
-    if (running) vout = clip(((R1 + R2) * (vb - error(vin - vdd / 2)) - R2 * vin) / R1, vdd);
+    if (running) vout = clip(((R1 + R2) * (vb - error(vin - vdd / 2, slope)) - R2 * vin) / R1, vdd);
     else if (!powered) vout = vin;
 
 endmodule
@@ -145,6 +167,12 @@ module sampler_stage #(
     parameter real RES5  = -4.680838e+01,
     parameter real ERR0  = -1.413714e-02,
     parameter real ERR1  = -1.947954e-02,
+    parameter real ERR2  = 0.0,
+    parameter real ERR3  = 0.0,
+    parameter real SLOPE1 = 0.0,
+    parameter real SLOPE2 = 0.0,
+    parameter real SLOPE3 = 0.0,
+    parameter real CROSS  = 0.0,
     // phase timing from the rising clock edge, ns (clock bench)
     parameter real T_RISE = 10.8,
     parameter real T_FALL = 102.27,
@@ -213,7 +241,8 @@ module sampler_stage #(
   sampler_half #(
       .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
       .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .ERR0(ERR0), .ERR1(ERR1), .CONVENTIONAL(CONVENTIONAL)
+      .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .SLOPE1(SLOPE1), .SLOPE2(SLOPE2),
+      .SLOPE3(SLOPE3), .CROSS(CROSS), .CONVENTIONAL(CONVENTIONAL)
   ) half_p (
       .vin(vinp), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
       .running(running), .powered(powered), .vout(voutn)
@@ -222,7 +251,8 @@ module sampler_stage #(
   sampler_half #(
       .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
       .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .ERR0(ERR0), .ERR1(ERR1), .CONVENTIONAL(CONVENTIONAL)
+      .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .SLOPE1(SLOPE1), .SLOPE2(SLOPE2),
+      .SLOPE3(SLOPE3), .CROSS(CROSS), .CONVENTIONAL(CONVENTIONAL)
   ) half_n (
       .vin(vinn), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
       .running(running), .powered(powered), .vout(voutp)

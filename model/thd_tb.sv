@@ -31,6 +31,12 @@ module thd_tb #(
     parameter real   RES5   = 0.0,
     parameter real   ERR0   = -0.0139,
     parameter real   ERR1   = -0.0194,
+    parameter real   ERR2   = 0.0,
+    parameter real   ERR3   = 0.0,
+    parameter real   SLOPE1 = 0.0,
+    parameter real   SLOPE2 = 0.0,
+    parameter real   SLOPE3 = 0.0,
+    parameter real   CROSS  = 0.0,
     parameter real   T_RISE = 10.8,
     parameter real   T_FALL = 102.27,
     parameter bit    CONVENTIONAL = 1'b0
@@ -45,7 +51,8 @@ module thd_tb #(
   sampler_stage #(
       .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
       .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .ERR0(ERR0), .ERR1(ERR1),
+      .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .SLOPE1(SLOPE1), .SLOPE2(SLOPE2),
+      .SLOPE3(SLOPE3), .CROSS(CROSS),
       .T_RISE(T_RISE), .T_FALL(T_FALL), .T_BIAS(0.0), .CONVENTIONAL(CONVENTIONAL)
   ) stage (
       .vinp(vinp), .vinn(vinn), .vdd(vdd), .clk(clk), .clk_en(clk_en), .bias_pd(bias_pd),

@@ -24,16 +24,16 @@ XMF1V  f1   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29
 XMF2V  f2   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * far plates to X and G in p2d
-XMF1X  f1   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF1X  f1   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMF2G  f2   p2d  g    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Z to X, opened 2 ns ahead of p2d
-* The X-side switches see only X on their gates, 0.95 V at ss, about 0.2 V
-* of overdrive. At 2 um f1 was still rising at the end of p2 and pushed Z up
-* to 52 mV above X, so Vb moved 33 mV with the input at ss. At 8 um the spread
-* is 2.5 mV. A wider MPP lifts X instead but lets the conventional stage
-* catch up.
-XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The X-side switches see only X on their gates, 0.94 V at sf, about 0.15 V
+* of overdrive. f1 then rises for most of p2d and pushes Z above X through
+* C1, and Z is still settling back when the switch opens, by an amount that
+* moves with X. A wider MPP lifts X instead but lets the conventional stage
+* catch up (2 um reads -88 dBc there at tt).
+XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Z to ground in power-down
 * Long, so that Z falls over about 100 ns and the far plates reach ground

@@ -2,10 +2,10 @@
 * bias.spice          beta-multiplier bias with start-up and power-down
 * ==============================================================================
 
-.subckt bias pd ib1 ib2 vdd vss
+.subckt bias pd ib1 ib2 pdb vdd vss
 
 * ------------------------------------------------------------------------------
-* Power-down inverter
+* Power-down inverter, also driving the op-amps' clamps
 * ------------------------------------------------------------------------------
 XMinvp  pdb   pd    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMinvn  pdb   pd    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -26,7 +26,7 @@ XMF2V  f2   pre  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29
 XMF2D  f2   p2d  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Z to X and Z to ground
-XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMZX   z    p2ab x    vdd  sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMZV   z    zrst vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads, estimated as in the stage

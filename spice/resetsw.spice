@@ -45,6 +45,6 @@ XMGV   g    preb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15
 XMGS   g    p2e  vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * bootstrap, CC across X and G in p2d
-XMCTX  ct   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ X-side, wide for the overdrive at ss
+XMCTX  ct   p2db x    vdd  sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ X-side, wide for the overdrive at sf
 XMCBG  cb   p2d  g    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends resetsw

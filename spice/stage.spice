@@ -12,7 +12,7 @@
 
 * clocks and bias
 xclock clk clk_en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd vss clockgen
-xbias  bias_pd ibp ibn vdd vss bias
+xbias  bias_pd ibp ibn bias_pdb vdd vss bias
 
 * P half, drives voutn
 * R2 is longer than R1 by the 200 Ohm of the source, so that the gain from the
@@ -20,14 +20,14 @@ xbias  bias_pd ibp ibn vdd vss bias
 XR1P   vinp  xp    vss  sky130_fd_pr__res_high_po w=1 l=60.5
 XR2P   xp    voutn vss  sky130_fd_pr__res_high_po w=1 l=61.1
 XCFP   xp    voutn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xopp   zp xp voutn p1 p1b ibp vdd vss opamp
+xopp   zp xp voutn p1 p1b ibp bias_pdb vdd vss opamp
 XMPUP  voutn p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N half, drives voutp
 XR1N   vinn  xn    vss  sky130_fd_pr__res_high_po w=1 l=60.5
 XR2N   xn    voutp vss  sky130_fd_pr__res_high_po w=1 l=61.1
 XCFN   xn    voutp sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xopn   zn xn voutp p1 p1b ibn vdd vss opamp
+xopn   zn xn voutp p1 p1b ibn bias_pdb vdd vss opamp
 XMPUN  voutp p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads, estimated

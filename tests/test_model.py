@@ -123,3 +123,41 @@ def test_model_record_fails_when_missing(tmp_path):
 def test_sweep_fails_without_parameters(tmp_path):
     with pytest.raises(MeasureError):
         model_sweep.read_parameters(str(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# Tracking error
+# ------------------------------------------------------------------------------
+def tracking_table(path, cube=2e3, square=0.1, vdd=1.2, period=200e-9, peak=0.1):
+    """A sine record whose Z - X is known in the input and its slope (V/ns)."""
+    time = np.arange(0, 48 * period, 0.1e-9)
+    frequency = 31 / (64 * period)
+    source = peak * np.sin(2 * np.pi * frequency * time)
+    slope = 1e-9 * peak * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * time)
+    sample = np.where((time % period) < period / 2 + 2e-9, vdd, 0.0)
+    x = np.full_like(time, 0.7)
+    z = x + 0.01 + square * source ** 2 - 1.5 * slope + cube * slope ** 3
+    columns = [time, sample, x, x, vdd / 2 + source, vdd / 2 - source, x, z]
+    with open(path, "w") as handle:
+        handle.write(" ".join(model.TRACKING_COLUMNS) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def test_tracking_parameters_recover_the_slope_terms(tmp_path):
+    fitted = model.tracking_parameters(str(tracking_table(tmp_path / "tracking.dat")), 1.2)
+    assert fitted["SLOPE3"] == pytest.approx(2e3, rel=0.02)
+    assert fitted["SLOPE1"] == pytest.approx(-1.5, rel=0.02)
+    assert fitted["ERR2"] == pytest.approx(0.1, rel=0.02)
+    assert abs(fitted["ERR3"]) < 1e-3
+
+
+def test_tracking_parameters_keep_the_sign_of_the_cube(tmp_path):
+    fitted = model.tracking_parameters(str(tracking_table(tmp_path / "tracking.dat", cube=-4e3)), 1.2)
+    assert fitted["SLOPE3"] == pytest.approx(-4e3, rel=0.02)
+
+
+def test_tracking_parameters_fail_without_the_record(tmp_path):
+    with pytest.raises(MeasureError):
+        model.tracking_parameters(str(tmp_path / "none.dat"), 1.2)

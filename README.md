@@ -40,8 +40,8 @@ capacitance.
 | Level-shift capacitors | battery.spice | C1 of 4 and C2 of 7 MIM units (0.34 and 0.59 pF), far-plate and Z switches |
 | Differential reset switch | diffsw.spice | MPC 0.5/0.15 um |
 | Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw, drawn by layout/reset_core.py |
-| Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en |
-| Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down |
+| Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, filtered bias lines |
+| Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down, inverted pd to the op-amps |
 | Clock generator | clockgen.spice | enable flip-flop, non-overlapping phases, power-down order |
 | Stage | stage.spice | blocks above, R1 = R2 = 20 kOhm, Cff 70 fF, output pull-ups |
 | Top level | renewsampler.spice | stage and the wake-up sequencer |
@@ -51,92 +51,111 @@ capacitance.
 
 In the reset phase p2 the bootstrapped MPP pulls X up to VDD less a drop of 0.1 to 0.2 V, and three PMOS switches
 join Z, the far plate of C1 and the top plate of CC to X. Their gates are at ground and their sources at X, about
-0.95 V at ss, so they have only 0.2 V of overdrive there. Each is 8 um wide in two fingers, which brings Z, f1 and
-ct to X within a few mV by the end of p2d at ss. A wider MPP would lift X instead, but it also shrinks the reset
-drop of the conventional stage, and at 3 um the improvement over it fell to -3.8 dB.
+0.94 V at sf, where the PMOS is slowest, so they have only 0.15 V of overdrive there. The f1 and ct switches are
+16 um wide in four fingers and the Z switch 24 um in six, so that f1 reaches X early in p2d and Z has settled back
+onto X when p2a falls. With 8 um switches f1 pushed Z 22 mV above X through C1 and Z still lagged by an amount that
+moved with the input, which gave -44.0 dBc at sf. A wider MPP would lift X instead, but it also shrinks the reset
+drop of the conventional stage, and at 2 um the conventional stage read better than the stage at tt.
+
+The op-amp's first-stage loads are 0.17 um long. The mirror-side input device sits between a PMOS diode and the
+tail, and at sf, where the PMOS diode needs most, the 0.2 um loads left it 63 mV from drain to source. At 0.15 um
+a load leaks 0.35 uA at ff and 70 C, most of the power-down budget.
 
 While the op-amp is off, its PMOS bias line stays biased and the gate of its second-stage driver rests on a 1/20
 copy of the second stage, so both start near their working points at the p1 edge. The output source therefore holds
 the output near VDD through p2, beside the stage's pull-up. Held at VDD instead, the driver turned fully on at each
 p1 edge and the output fell to 0.3 V before the loop recovered.
 
-The thd bench prints two figures that follow these two mechanisms, without limits. vb_spread_mv is the spread of Z
+Both bias lines of the op-amp are filtered by 26 kOhm and 2 pF of gate capacitance, because the noise of the bias
+block and of the op-amp's own bias diodes reached the output about twentyfold through the second-stage source and
+through the tail. The PMOS line is clamped to VDD in power-down by the bias block's inverted pd (port pdb of the
+bias and of the op-amp), so the output source no longer follows the slow decay of ib.
+
+The thd bench prints two figures that follow the reset and settling mechanisms, without limits. vb_spread_mv is the spread of Z
 (Vb) over the 64 sample edges of the record, and settle_spread_mv the spread of X - Z there, both of the P half.
 Most of the settle spread is the loop's finite gain at the input frequency, which is linear and shows as phase. The
-design failure record (Design failures, sections 3.3 and 4.3) gives the runs behind both changes, and the Design
-review, sections 3 and 4, gives the review findings.
+design failure record (Design failures, sections 3.3, 4.3, 9 and 10) gives the runs behind these changes, and the
+Design review, sections 3 to 6, gives the review findings.
 
 ## 3. Results
 
-The table gives every row of the specification and of the project's own configuration. The rows of the thd,
-conventional, loop, startup and clock benches come from the last whole `signoff run signoff/renewsampler.toml` before
-the sequencer was added (run in a clean clone by .ci/run), since those benches hold the stage alone, which has not
-changed since. The rows of the stress, wakeup, power and powerdown benches come from single-bench runs (`signoff sim`)
-with the sequencer as the kit's cells extracted from their layouts, and the model, sequencer and flow rows from
-single runs of their own benches. The reset core is extracted (capacitance only) in every bench that holds it, and
-the op-amp, bias and clock generator are schematics. Each figure comes from the
-bench named beside it at the corners of the specification: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C) and ff
-(1.26 V, 70 C, low R and C). The mismatch row is the worst of 16 fixed-seed samples at tt.
+The table gives every row of the specification and of the project's own configuration at the four sign-off
+corners: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C).
+Each figure comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on
+a clean clone (section 5), with the reset core extracted (capacitance only), the sequencer as the kit's cells
+extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
+mismatch row is the worst of 16 fixed-seed samples at tt.
 
-| Row | tt | ss | ff | Limit | Bench |
-|---|---|---|---|---|---|
-| gain_typical, gain (dB) | -0.11 | -0.15 | -0.12 | -0.5 to 0.5 | thd |
-| thd (dBc) | -106.9 | -69.2 | -87.8 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -106.9 | | | at most -70 | thd |
-| thd_improvement (dB) | 39.7 | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -66.8 (worst sample) | | | at most -62 | thd |
-| bootstrap_forward_bias (V) | 0.14 | 0.14 | 0.16 | at most 0.3 | stress |
-| device_voltage (V) | 1.71 | 1.62 | 1.78 | at most 1.95 | stress |
-| wakeup, wakeup_fast (cycles) | 7 | 9 | 6 | at most 20 (stretch 10) | wakeup |
-| ready_margin (cycles) | 5 | 4 | 6 | at least 0 | wakeup |
-| ready_cycles | 12 | 13 | 12 | at most 20 | wakeup |
-| ready_before_release | 0 | 0 | 0 | at most 0 | wakeup |
-| power (mW) | 0.236 | | | at most 0.6 | power |
-| powerdown_current (uA) | 0.100 | 0.081 | 0.178 | at most 1 | powerdown |
-| phase_margin (deg) | 79.1 | 78.7 | 78.6 | at least 60 | loop |
-| bias_startup (ns) | 43 | 76 | 25 | at most 1000 | startup |
-| clock_gap, smallest gap (ns) | 2.66 | 5.01 | 1.62 | at least 1.5 | clock |
-| clock_gap_max, largest gap (ns) | 3.72 | 6.90 | 2.33 | at most 8 | clock |
-| clock_p2e (ns) | 10.5 | 13.2 | 8.19 | 8 to 15 | clock |
-| clock_p2a_lead (ns) | 3.90 | 6.95 | 2.39 | at least 2 | clock |
-| clock_sample_lead (ns) | 1.27 | 2.00 | 0.88 | at least 0 | clock |
-| model_agreement (dB) | 2.1 | | | at most 4 | model |
-| sequencer_bench, sequencer_reset (count) | 0, 0 | | | 0 | sequencer |
-| flow_violations (count) | 0 | | | 0 | flow |
-| flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | at least 0 | flow |
+| Row | tt | ss | ff | sf | Limit | Bench |
+|---|---|---|---|---|---|---|
+| gain_typical, gain (dB) | -0.15 | -0.18 | -0.18 | -0.22 | -0.5 to 0.5 | thd |
+| thd (dBc) | -87.0 | -79.5 | -81.3 | -69.0 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -87.0 | | | | at most -70 | thd |
+| thd_improvement (dB) | 17.1 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -63.6 (sample 14) | | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.17 | at most 0.3 | stress |
+| device_voltage (V) | 1.71 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
+| wakeup, wakeup_fast (cycles) | 7 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
+| ready_margin (cycles) | 5 | 5 | 6 | 4 | at least 0 | wakeup |
+| ready_cycles | 12 | 13 | 12 | 13 | at most 20 | wakeup |
+| ready_before_release | 0 | 0 | 0 | 0 | at most 0 | wakeup |
+| power (mW) | 0.236 | | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.003 | 0.002 | 0.068 | 0.003 | at most 1 | powerdown |
+| phase_margin (deg) | 81.2 | 81.1 | 79.9 | 74.6 | at least 60 | loop |
+| bias_startup (ns) | 161 | 235 | 106 | 256 | at most 1000 | startup |
+| model_agreement (dB) | 3.7 | | | | at most 4 | model |
+| sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
+| flow_violations (count) | 0 | | | | 0 | flow |
+| flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
+| dc_gain (dB) | -0.53 | -0.42 | -0.63 | -0.78 | -1 to 1 | dcgain |
+| snr, unmet (dB) | 50.9 | 52.7 | 48.4 | 53.2 | at least 52 | noise |
+| snr_typical, unmet (dB) | 50.9 | | | | at least 54 | noise |
+| clock_gap, smallest gap (ns) | 2.65 | 5.01 | 1.60 | 4.09 | at least 1.5 | clock |
+| clock_gap_max, largest gap (ns) | 3.72 | 6.90 | 2.32 | 5.88 | at most 8 | clock |
+| clock_p2e (ns) | 10.5 | 13.2 | 8.21 | 10.2 | 8 to 15 | clock |
+| clock_p2a_lead (ns) | 3.83 | 6.82 | 2.34 | 4.45 | at least 2 | clock |
+| clock_sample_lead (ns) | 1.27 | 2.00 | 0.87 | 2.05 | at least 0 | clock |
 
-The clock rows are the project's own budget for the clock generator, not rows of the specification. The thd bench
-also prints the two spreads of section 2, without limits, as the table gives them (same run).
+The dc_gain, snr, clock and ready rows are the project's own, not rows of the specification. The thd bench also
+prints the two spreads of section 2, without limits, as the table gives them (same run).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| vb_spread_mv | 4.36 | 3.25 | 5.00 |
-| settle_spread_mv | 7.39 | 11.17 | 4.67 |
+| Figure | tt | ss | ff | sf |
+|---|---|---|---|---|
+| vb_spread_mv | 4.84 | 3.87 | 5.51 | 6.71 |
+| settle_spread_mv | 8.24 | 12.45 | 5.23 | 13.65 |
 
-Every row of the specification is met at every corner, and both stretch rows are met. The model bench compares the
-real-number model with its own transistor record at reltol 1e-6 and reads -104.4 against -106.5 dBc at tt. The two
-agree on THD but not on the spectrum, and the model moves by about 4 dB with the fit order of its reset curves
-(Design failures, section 8.1, and the datasheet, section 10). The 100-sample mismatch draw of the datasheet (`make
-mismatch`, outside CI) has one miss of the hd2_mismatch row, sample 54 at -60.7 dBc, which the 16 samples in CI do
-not hold. The datasheet (doc/datasheet.rst) gives these results with the typical curves, the noise estimate and the
-power by block. The conventional bench reads -69.6 dBc for the conventional stage and -65.6 dBc for the letter's
-conventional circuit without MPC, against -109.3 dBc for the stage in the same run (tt, stage core extracted,
-conventional stages schematic). The wake-up count at ss is set by the reset level, not by the bias, which starts in
-76 ns there (startup bench). In the first p2d after the release Z reaches only 0.795 V of its 0.93 V reset level
-and it is settled by the second (wakeup bench at ss, extracted core, inner nodes read in a review run).
-device_voltage is the largest voltage between any two terminals of one device at one instant, taken over every MOS,
-capacitor, resistor and diode of the flattened deck that was simulated. At every corner the worst device is the
-bias block's kick transistor at the release of pd. The power-down current at ff is taken 2.5 to 3 us after pd rises, while the op-amp's output
-source still follows the decay of the bias current (Design review, finding R14).
+Every row of the specification is met at every corner, and both stretch rows are met. The two noise rows of the
+project's own are not met and stand in signoff/pending with their best figures after three recorded attempts
+(Design failures, section 10.1). The SNR is an estimate from .noise and kT/C, since devices are silent in a
+transient. THD at tt no longer sits in a null of two HD3 terms. The worst corner is sf, where the X-side switches
+have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
+the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
+
+The model bench compares the real-number model with its own transistor record at reltol 1e-6 and reads -83.4
+against -87.1 dBc at tt, 3.7 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
+the transistors' (Design failures, section 8.2). The model has not been run over the supply and temperature sweeps
+at tt. The worst of the 16 mismatch samples of CI, sample 14, reads -63.6 dBc of HD2, 1.6 dB inside the row. The
+100-sample draw of the datasheet (`make mismatch`) was made on the design before the changes of this step, in which
+sample 54 missed the row at -60.7 dBc, and it has not been run again. The conventional bench reads -70.1 dBc for the
+conventional stage against -87.2 dBc for the stage in the same run (tt, stage core extracted, conventional stage
+schematic). The letter's conventional circuit without MPC has its own bench outside CI (`make letter`), which read
+-65.9 dBc for it against -86.8 dBc for the stage. dc_gain is the closed-loop gain of the stage at two DC inputs,
+which lies 0.2 to 0.6 dB below the gain at 31/64 of fs. device_voltage is the largest voltage between any two
+terminals of one device at one instant, taken over every MOS, capacitor, resistor and diode of the flattened deck
+that was simulated. The power-down current is taken 2.5 to 3 us after pd rises. Both bias lines of each op-amp are
+clamped in power-down, so it no longer follows the decay of the bias current (Design review, finding R14). Start-up
+takes longer than before (161 ns at tt against 43 ns), because the bias current also charges the 2 pF of the
+op-amps' ib filters.
 
 Corner crossings, section 2, gives each block's shortest bench at the crossings that the specification's ranges
-allow (`make crossings`, outside CI), where every row is met too. The wakeup and powerdown benches with the
-sequencer's cells were run again at the four crossings and meet every row there (section 3 of that document). Four
+allow (`make crossings`, outside CI), where every row was met. Those runs were made on the design before the
+changes of section 2 and have not been run again. Four
 planted faults are judged in CI. A pull-up of
 the P half driven by p1 in place of p2db (tests/faults/pullup_on_p1.patch) holds the output at VDD in power-down
 and is caught by powerdown_current, and a C1 unit of the drawn array joined to C2
 (tests/faults/c1_unit_on_c2.patch) is caught by LVS of the reset core. R2 of the P half with one wrong digit
-(tests/faults/r2_digit.patch) moves the model bench's R2 and is caught by the gain row, and a ready that compares the
+(tests/faults/r2_digit.patch) moves the model bench's R2 and the DC gain, to -1.19 dB at tt, and is aimed at the
+dc_gain row of the short dcgain bench, and a ready that compares the
 count with one less than its last value (tests/faults/ready_early.patch) is caught by the sequencer bench.
 
 The clock generator samples clk_en at the rising edge of clk and clears its phases at once when clk_en falls, so a
@@ -146,7 +165,10 @@ it never makes such a pulse.
 
 THD is a noiseless transient figure. A floor run of the same sources, source resistance, time step and record into
 a linear RC network (`make floor`, tt, configured netlists) reads -220 dBc, far below the -95 dBc that a THD figure
-needs before it is trusted. That run was made before the reset core was drawn and was not repeated. At reltol 1e-4
+needs before it is trusted. The floor does not bound the time step's error in the stage, though. At a maximum step
+of 0.25 ns the thd bench reads -104.4 dBc at tt and at 0.5 ns -89.0 dBc, against -106.9 dBc at 0.2 ns and -106.1 dBc
+at 0.1 ns, while the floor still reads -215 and -131 dBc. At ss THD moves by 0.01 dB at 0.5 ns and by 0.8 dB at
+1 ns. The step of thd, floor and the conventional benches stays at 0.2 ns. At reltol 1e-4
 the bins of the thd record between the harmonics lie near -125 dBc at tt, so the smallest harmonics there are close
 to the simulator's own error (datasheet, section 6.1).
 
@@ -205,6 +227,6 @@ make test
 `make test` runs the measurement tests, draws the reset core (`make layout`), builds the sequencer's netlist (`make
 sequencer`) and then runs `signoff run`, whole, on each configuration in signoff/ (renewsampler.toml and
 reset_core.toml). `make thd` runs the THD bench at typical and prints its figures, `make BENCH CORNER=ss` runs one
-bench at one corner, and `make crossings` runs the crossings of Corner crossings, section 2. `make spectrum`, `make sweeps`, `make mismatch`, `make noise`, `make power-split` and `make
-model-sweep` run the curves of the datasheet outside CI and record them in doc/data/, and `make plots` draws their
+bench at one corner, and `make crossings` runs the crossings of Corner crossings, section 2. `make spectrum`, `make sweeps`, `make box`, `make mismatch`, `make noise`, `make power-split`, `make letter` and
+`make model-sweep` run the curves of the datasheet outside CI and record them in doc/data/, and `make plots` draws their
 figures in doc/.
