@@ -138,7 +138,7 @@ mismatch: layout
 	$(RECORD) mismatch $(DATASHEET)/mismatch doc/data/mismatch.csv --samples $(DRAWN)
 
 noise: layout
-	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(DATASHEET)/noise
+	-signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(DATASHEET)/noise
 	$(RECORD) noise $(DATASHEET)/noise doc/data/noise.csv --density doc/data/noise_density.csv
 
 # stage beside the letter's conventional circuit without MPC

@@ -181,53 +181,56 @@ fundamental is in bin 31 and the harmonics fold onto the bins in the table.
 Harmonic   2     3     4     5     6     7     8     9     10
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 Bin        2     29    4     27    6     25    8     23    10
-dBc        -146  -114  -143  -108  -139  -119  -152  -121  -140
+dBc        -132  -87   -137  -101  -133  -115  -130  -114  -129
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-THD is -106.9 dBc and the gain -0.11 dB. At reltol 1e-4, as in sign-off, the
-bins between the harmonics lie near -125 dBc, so the smaller harmonics are
-close to the simulator's own error. At reltol 1e-6 the same record reads
--106.5 dBc (model bench, tt).
+THD is -86.9 dBc, set by HD3, and the gain -0.15 dB. At reltol 1e-4, as in
+sign-off, the bins between the harmonics lie between -110 and -120 dBc, so
+harmonics below about -110 dBc are close to the simulator's own error. At
+reltol 1e-6 the same record reads -87.1 dBc (model bench, tt). This run was
+made with the clamp of the ib line in place, which moved THD by 0.1 dB
+against the box of section 6.2.
 
 .. figure:: spectrum.png
 
    Spectrum of one record (``make spectrum``: thd bench, tt, 1.2 V, 27 C,
    reset core extracted, other blocks schematic).
 
-6.2 Supply and temperature
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+6.2 Process, supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply is swept at tt and 27 C, and the temperature at tt and 1.2 V, with
-``signoff sim --at``. The table gives THD, HD2, HD3 and gain at each point.
+``make box`` runs the thd bench at 45 points: the processes tt, ss (high R
+and C), ff (low R and C), sf and fs, each at 1.14, 1.20 and 1.26 V and at 0,
+27 and 70 C. The table gives THD in dBc at each point, and doc/data/box.csv
+holds HD2, HD3, gain and the two spreads as well.
 
-======  ====  =========  =========  =========  =========
-Supply  Temp  THD (dBc)  HD2 (dBc)  HD3 (dBc)  Gain (dB)
-======  ====  =========  =========  =========  =========
-1.14 V  27 C  -73.5      -122.8     -75.2      -0.12
-1.17 V  27 C  -65.9      -143.2     -66.7      -0.12
-1.20 V  27 C  -106.9     -146.4     -114.2     -0.11
-1.23 V  27 C  -83.8      -121.5     -83.8      -0.09
-1.26 V  27 C  -90.8      -152.8     -90.8      -0.09
-1.20 V  0 C   -65.9      -127.5     -66.5      -0.12
-1.20 V  45 C  -85.0      -129.3     -85.0      -0.09
-1.20 V  70 C  -93.4      -193.3     -93.5      -0.08
-======  ====  =========  =========  =========  =========
+=======  ====================  ====================  ====================
+Process  0 C: 1.14/1.20/1.26   27 C: 1.14/1.20/1.26  70 C: 1.14/1.20/1.26
+=======  ====================  ====================  ====================
+tt       -72.8 / -67.1 / -83.1 -78.6 / -87.0 / -89.5 -83.4 / -85.5 / -85.0
+ss       -79.5 / -78.9 / -72.3 -79.0 / -68.1 / -96.2 -73.8 / -91.0 / -90.9
+ff       -77.9 / -77.8 / -82.1 -72.6 / -81.8 / -82.4 -79.9 / -80.4 / -81.3
+sf       -69.0 / -74.2 / -93.7 -80.9 / -96.1 / -85.8 -84.7 / -82.5 / -83.2
+fs       -77.1 / -79.7 / -81.4 -78.4 / -79.8 / -71.4 -78.8 / -78.5 / -87.3
+=======  ====================  ====================  ====================
 
-Every point meets the THD row of -60 dBc. The typical point sits in a deep
-null of HD3, which a step of 30 mV or 27 C leaves, and HD3 then sets THD
-between -66 and -93 dBc. The stretch row thd_typical (-70 dBc) is met at tt
-itself but not at 1.17 V or at 0 C, so -66 dBc is the figure to design with at
-typical. The gain moves by 0.04 dB over both sweeps.
+Every point meets the THD row of -60 dBc, and the gain stays between -0.27 and
+-0.09 dB. The design target of -70 dBc at every point is missed at three:
+tt, 1.20 V and 0 C (-67.1 dBc), ss, 1.20 V and 27 C (-68.1 dBc) and sf, 1.14 V
+and 0 C (-69.0 dBc). Typical no longer sits in a null (HD3 -87.2 dBc), but
+THD still moves by up to 16 dB between neighbouring points, and the two
+points that read worst before the changes for sf (-65.9 and -66.8 dBc) read
+worst again. Their mechanism has not been found yet (Design failures, section
+9.3). The box was run before the clamp of the ib line was added (Design
+failures, section 10.2). The clamp is off in operation and moves THD at tt by
+0.1 dB (section 6.1), and the other points were not run again. The supply and
+temperature sweeps at tt of ``make sweeps`` were not run again either, so
+their figures are left out.
 
-.. figure:: sweep_vdd.png
+.. figure:: box.png
 
-   THD, HD2, HD3 and gain against supply (``make sweeps``: thd bench, tt,
-   27 C, reset core extracted, other blocks schematic).
-
-.. figure:: sweep_temp.png
-
-   THD, HD2, HD3 and gain against temperature (``make sweeps``: thd bench,
-   tt, 1.2 V, reset core extracted, other blocks schematic).
+   THD at each point of the box, one line a process (``make box``: thd bench,
+   reset core extracted, other blocks schematic).
 
 6.3 Input frequency and amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -346,32 +349,35 @@ between the halves. The table gives the estimate.
 ==================================================  =========
 Term                                                Value
 ==================================================  =========
-One half, .noise, whole                             839 uV
-One half, .noise, bias core shared with other half  488 uV
-One half, .noise, own                               682 uV
+One half, .noise, whole                             398 uV
+One half, .noise, bias core shared with other half  28 uV
+One half, .noise, own                               397 uV
 Z, kT/C of C1 + C2 times the noise gain             133 uV
 CC, kT/C shared onto Z times the noise gain         44 uV
 Next stage, kT/C of 1 pF                            64 uV
-Differential output, rms                            989 uV
-SNR at 0.6 Vppd                                     46.6 dB
-Harmonic bins of one 64-point record                -52.1 dBc
+Differential output, rms                            602 uV
+SNR at 0.6 Vppd                                     50.9 dB
+Harmonic bins of one 64-point record                -56.4 dBc
 ==================================================  =========
 
-Of the 682 uV of a half, 500 uV come from the op-amp's bias lines (XMb, XMpb,
-XMpd and the tail), whose current noise is mirrored about twentyfold into the
-second-stage source XMq, and 244 uV from the bias block's output branch of
-that half. The input pair and its loads give 285 uV, R1, R2 and the source
-215 uV, the second stage 128 uV and the compensation resistor 111 uV. The
-density peaks at 66 nV/rtHz near 100 MHz, where the noise gain rises with the
-X-node capacitance over Cff.
+Both bias lines of the op-amp are filtered by 26 kOhm and 0.9 or 1.7 pF of MOS gate, which took
+the estimate from 989 to 602 uV at typical. Before the filters 500 uV of a
+half's 682 uV came from the bias lines, mirrored about twentyfold into the
+second-stage source XMq and reaching the output through the tail. Of the 397
+uV that remain, the input pair gives 189 and 150 uV, R1 and R2 145 and 141
+uV, the mirror load XMl2, the second-stage driver XMn and the compensation
+resistor about 110 uV each, and the tail 93 uV. The density is 40 nV/rtHz at
+1 MHz and still 26 nV/rtHz at 100 MHz, near the loop's crossover.
 
-The plan of the stage estimated 447 uV. R1, R2, the source and kT/C alone
-give 374 uV, and the rest is the op-amp and its bias. The estimate fills the
-harmonic bins of one 64-point record to -52.1 dBc, above the THD row, so a
-single measured record is noise-limited and THD in use needs averaged
-records. A check in the same deck puts R1's poly resistor alone on an ideal
-1 pF and reads 64.3 uV against 64.4 uV of kT/C, so the poly resistors make
-noise in .noise.
+The estimate meets neither row of the project's own noise budget, 54 dB at
+typical and 52 dB at every corner. The noise bench reads 50.9 dB at tt, 52.7
+dB at ss, 48.4 dB at ff and 53.2 dB at sf, since the crossover moves with the
+op-amp's bias from 26 MHz at sf to 74 MHz at ff (Design failures, section
+10.1). The estimate fills the harmonic bins of one 64-point record to -56.4
+dBc, above the THD row, so a single measured record is noise-limited and THD
+in use needs averaged records. A check in the same deck puts R1's poly
+resistor alone on an ideal 1 pF and reads 64.3 uV against 64.4 uV of kT/C, so
+the poly resistors make noise in .noise.
 
 .. figure:: noise.png
 
@@ -389,7 +395,8 @@ cycles of the thd input, as the power bench does. The table gives each
 block's average power at typical.
 
 The table is given by doc/data/power_split.csv. The op-amps take about
-three quarters of the total, 179 uW, and the bias 21 uW. The sum of the
+three quarters of the total, 178.9 uW, the reset core 24.2 uW, the bias
+20.9 uW and the clock generator 10.4 uW. The sum of the
 blocks equals the supply current of the same run and the power bench's
 0.236 mW.
 
@@ -411,7 +418,7 @@ half follows the equations below at the phase edges.
    (VDD - X2) (1/Ron(X2) + 1/R2) = (X2 - vin)/R1     reset level of X
    Vboot = (CC VDD + C2 Vb) / (CC + C2)              CC and C2 share G
    Vb'   = C2 Vboot / (C1 + C2) + r(X2)              next level on Z
-   vout  = ((R1 + R2)(Vb - e(vin)) - R2 vin) / R1    at the sample edge
+   vout  = ((R1 + R2)(Vb - e) - R2 vin) / R1         at the sample edge
 
 The model bench (command measure/model.py, at the corner) gives every
 parameter. The table gives each with the run that measures it.
@@ -426,21 +433,21 @@ Ron(X), fifth order            Reset core, clock generator, R1 and R2 at
                                seven DC inputs, the op-amp outputs driven
                                to VDD in p2 and to 2 Vb - vin in p1
 r(X2), fifth order             Same run, Vb on Z against the reset level
-e(vin), linear                 The stage at three DC inputs, X at the
+e(vin), linear part           The stage at three DC inputs, X at the
                                sample edge against Vb
+e(vin, slope), higher terms    The thd deck at 0.1 V peak and reltol 1e-6,
+                               Z - X at the sample edges
 =============================  ===========================================
 
 Ron(X) is MPP with MPC folded in, since both halves run with opposite
-inputs. The op-amp is linear in the model, because every nonlinear form of
-its error that the block runs gave made the model's THD 13 to 24 dB worse
-than the transistors' (Design failures, section 8.1). At tt the model reads
--104.4 dBc against -106.5 dBc for the transistors (model bench, tt, extracted
-core). The two figures agree, but the spectra do not. The model's THD is HD3
-from the reset path, while the transistors' HD5 is as large as their HD3. The
-fit order of the reset curves moves the model by about 4 dB, so the model
-serves for trends and for records too long for transistors, not for figures
-below about -100 dBc. Its gain is -0.35 dB against -0.11 dB for the
-transistors.
+inputs. The op-amp's error e has a linear part from the stage at three DC
+inputs and, from a separate run of the thd deck at 0.1 V peak, terms in the
+square and cube of the input, of the input's slope and their product
+(Design failures, section 8.2). The slope sets the current through Cc and so
+the input pair's tracking error, which the pair bends. At tt the model reads
+-83.4 dBc against -87.1 dBc for the transistors (model bench, tt, extracted
+core), 3.7 dB apart, and its gain -0.38 dB against -0.15 dB. The model serves
+for trends and for records too long for transistors, to within about 4 dB.
 
 11. Wake-up sequencer
 ---------------------
@@ -458,8 +465,8 @@ clk_en     low at once         high at the fourth falling edge
 ready      low at once         high at the twelfth falling edge
 =========  ==================  ===================================================
 
-The bias count is two cycles, against a bias start-up of at most 76 ns
-(startup bench, ss), and the settle count is eight cycles, against at most
+The bias count is two cycles, against a bias start-up of at most 256 ns
+(startup bench, sf), and the settle count is eight cycles, against at most
 five cycles from clk_en to a settled output over the corners (wakeup bench).
 The sequencer bench runs Icarus twice. The reset test starts from unknown
 flip-flops and fails on any unknown output after pd is asserted, with the
@@ -482,11 +489,16 @@ out.
 Every row of the specification is met at every corner in the runs of
 section 5. The items below are known and open.
 
-- The power-down current at ff is taken while the op-amp's output source
-  still follows the slow decay of the bias current (Design review, finding
-  R14). The clamp that would remove it is not made.
-- THD at typical lies in a null of HD3 (section 6.2).
-- One measured record is noise-limited (section 8).
-- The model agrees with the transistors on THD at tt, not on the spectrum
-  (section 10).
-- One of 100 mismatch samples at typical misses the HD2 row (section 7).
+- The design target of -70 dBc is missed at three of the 45 points of the
+  box, worst -67.1 dBc at tt, 1.20 V and 0 C (section 6.2). The cause there
+  is not found yet.
+- The project's noise rows are not met: 50.9 dB at tt against 54 dB, and
+  48.4 dB at ff against 52 dB (section 8). One measured record is
+  noise-limited.
+- The model agrees with the transistors within 3.7 dB at tt, not on the
+  gain (-0.38 against -0.15 dB), and has not been run over the supply and
+  temperature sweeps (section 10).
+- The 100-sample mismatch draw has not been run on the present netlists
+  (section 7). The 16 samples of CI hold the HD2 row by 1.6 dB.
+- The op-amp's DC gain is 46 to 50 dB, below the plan's 50 dB (Design
+  review, finding V3).

@@ -290,7 +290,7 @@ locked row. The table gives the findings with what was done.
      - The noise estimate is 989 uV rms differential, an SNR of 46.6 dB, with
        500 uV of a half's 682 uV from the op-amp's bias lines.
      - A single record is noise-limited
-     - Both bias lines of the op-amp are filtered (26 kOhm and 2 pF). SNR
+     - Both bias lines of the op-amp are filtered (26 kOhm and 0.9 or 1.7 pF). SNR
        reads 50.9 dB at tt and 48.4 dB at ff (Design failures, section 10.1).
        The budget of 54 dB at tt and 52 dB at every corner is not met.
      - noise bench with the snr rows in CI, listed in signoff/pending
@@ -307,6 +307,67 @@ locked row. The table gives the findings with what was done.
        the thd deck stays at 0.2 ns, because THD moves by 2.5 dB at 0.25 ns
        while the floor bench still reads -215 dBc.
      - CI wall time, recorded in the README
+
+6. Review of the changed op-amp
+-------------------------------
+
+The op-amp's changes of section 5 (loads at 0.17 um, both bias lines filtered,
+a clamp on the PMOS line in power-down) were reviewed against the
+specification and the changed netlists alone, by runs of scratch decks and of
+the loop and thd benches at sf, ss, tt and ff (reset core extracted in the
+thd runs, schematic elsewhere). The clamp of the ib line was added after the
+review, in answer to V2. The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At each p1 edge the tail's source falls about 234 mV and pulls ibf
+       down 5.4 to 7.5 mV through XMt. About half is left at the sample
+       edge, and XMpb carries it into pbf. THD at sf reads -68.96 dBc, and
+       -70.29 dBc with XMpb's gate back on the unfiltered ib (SNR 50.93
+       against 50.94 dB at tt).
+     - Costs margin, misses the -70 dBc target at sf
+     - Not taken in this step, since it moves the model's agreement at tt,
+       which has 0.3 dB to spare, and no model run was made with it.
+     - thd bench at sf, model bench at tt
+   * - V2
+     - With the pb clamp alone, ibf decays slowly through its capacitance,
+       and XMpb draws 89.5 nA an op-amp from pbf through XRpb at ff, 2.5 to
+       3 us after pd. The stage reads 0.248 uA.
+     - Costs margin
+     - ibf is grounded in power-down by a minimum NMOS from a local
+       inverter of pdb. The powerdown bench reads 0.068 uA at ff.
+     - powerdown bench, every corner
+   * - V3
+     - The 0.17 um loads cut the loop bench's DC gain to 46.4 dB at sf and
+       47.1 dB at ff (49.9 and 52.6 dB at 0.2 um), and the gain over the
+       output swing to 43 to 45 dB, against the plan's 50 dB. XMi1 gains 61
+       mV of saturation margin at sf.
+     - Costs margin
+     - None yet. THD is met at every corner with the lower gain.
+     - loop bench
+   * - V4
+     - XMcf gives 0.87 to 0.90 pF at pbf's level, not 2 pF, since it is not
+       in strong inversion. The PMOS line's corner is near 7 MHz.
+     - Minor
+     - The comment and the documents give the measured value. A MIM
+       capacitor would give the planned corner.
+     - noise bench
+
+The cases below were worked and held: every device saturated with at least
+69 mV of margin at every corner (XMi1 79 mV at sf, XMt 69 mV at ss), the
+input-level dependence of ibf and pbf at the sample edge (0.1 and 0.3 mV over
+the swing at sf and ss), phase margin 74.1 to 81.6 degrees, and ibf and pbf
+within 0.1 mV 4 to 5 cycles after the bias is released. The powerdown,
+wakeup, stress, power, startup and dcgain benches were not run in this
+review, and THD was not run with the loads at 0.2 um.
 
 7. Status of the findings
 -------------------------
@@ -387,6 +448,18 @@ reset core extracted.
    * - R20
      - CI wall time, recorded in the README
      - Open
+   * - V1
+     - thd bench at sf. The fix is measured but not taken
+     - Open
+   * - V2
+     - powerdown bench, every corner
+     - Closed
+   * - V3
+     - loop bench, DC gain below the plan's 50 dB
+     - Open
+   * - V4
+     - noise bench, with the measured capacitance in the documents
+     - Closed
    * - S1
      - The thd row of the stage configuration is judged at every corner with
        the reset core extracted in the same run, in place of a THD row in the

@@ -260,6 +260,23 @@ attempts keep their best figure here and in signoff/pending.
    bench's) -104.5 dBc, so the model's THD at tt holds to about 4 dB and no
    better.
 
+8.2 Model THD after the changes at sf
+   With the wider X-side switches and the new op-amp loads the transistors
+   read -87.1 dBc at tt and the model -100.5 dBc, 13.4 dB apart (bench model,
+   tt, extracted core). The model kept the op-amp linear, so its THD was the
+   reset path's alone, while the transistors' HD3 now comes mostly from the
+   op-amp. In the bench's own transistor record Z - X at the sample edges
+   carries 4.13 mV at the input frequency, almost in quadrature with the
+   input, and 6.3 uV of HD3. The input's slope sets the current through Cc,
+   the pair's tracking error follows it, and the pair's tanh bends it. The
+   model's op-amp error now adds the square and cube of the input and of its
+   slope and their product, fitted to Z - X at the sample edges of a separate
+   block run at 0.1 V peak (the thd deck at reltol 1e-6, 48 cycles). The
+   model then reads -83.4 dBc against -87.1 dBc, 3.7 dB apart (bench model,
+   tt, extracted core), inside the row but with little to spare. The gain still differs,
+   -0.38 dB against -0.15 dB, because the linear error comes from the DC runs,
+   where the stage's gain is 0.4 dB lower than at the input frequency.
+
 9. THD at sf
 ------------
 
@@ -321,6 +338,25 @@ attempts keep their best figure here and in signoff/pending.
    and 9.5 nA of leakage at ff (DC runs of the device alone at each corner).
    The loop bench's DC gain falls to 46 to 50 dB.
 
+9.3 THD over the box
+   The design target is -70 dBc at every point of five processes, three
+   supplies and three temperatures. The attempt below is the one ``make
+   box`` run so far (thd bench, reset core extracted, other blocks
+   schematic).
+
+   ===========================================  ==========================================
+   Attempt                                      Points above -70 dBc
+   ===========================================  ==========================================
+   Changes of sections 9.1, 9.2 and 10          tt 1.20 V 0 C -67.1, ss 1.20 V 27 C -68.1,
+                                                sf 1.14 V 0 C -69.0 dBc
+   ===========================================  ==========================================
+
+   The same two points that read worst before the changes, tt at 0 C and ss
+   at 27 C, both at 1.20 V, read worst again, while their neighbours at 1.14
+   and 1.26 V read 5 to 28 dB better. No waveform run of those points has
+   been made yet, so their cause is open and the target stays unmet with the
+   worst figure, -67.1 dBc.
+
 10. Noise
 ---------
 
@@ -335,8 +371,8 @@ attempts keep their best figure here and in signoff/pending.
    Attempt                                           tt          sf         ff
    ================================================  ==========  =========  =========
    Before                                            46.6 dB
-   pb line filtered, 26 kOhm and 2 pF                49.7 dB     52.3 dB
-   ib line filtered as well, 26 kOhm and 2 pF        51.0 dB     53.2 dB    48.5 dB
+   pb line filtered, 26 kOhm and 0.9 pF              49.7 dB     52.3 dB
+   ib line filtered as well, 26 kOhm and 1.7 pF      51.0 dB     53.2 dB    48.5 dB
    the same with Cc 0.9 pF in place of 0.6 pF        51.5 dB                48.9 dB
    ================================================  ==========  =========  =========
 
@@ -345,32 +381,17 @@ attempts keep their best figure here and in signoff/pending.
    biggest shares at tt are the input pair (187 and 148 uV), R1 and R2 (147
    and 143 uV), the mirror load XMl2, the second stage and Rz (106 to 110 uV
    each). The density stays near 37 nV/rtHz up to 100 MHz, and the
-   crossover spreads from 26 MHz at sf to 78 MHz at ff, which is why ff is
-   the worst corner. Neither row is met. Both stay in signoff/pending with
+   crossover spreads from 26 MHz at sf to 74 MHz at ff, which is why ff is
+   the worst corner. With 80 fF on X (section 9.1) and the clamp of section
+   10.2 the kept design reads 50.9, 52.7, 48.4 and 53.2 dB at tt, ss, ff and
+   sf (noise bench). Neither row is met. Both stay in signoff/pending with
    their best figures until the op-amp's bandwidth is held over corners.
-
-8.2 Model THD after the changes at sf
-   With the wider X-side switches and the new op-amp loads the transistors
-   read -87.1 dBc at tt and the model -100.5 dBc, 13.4 dB apart (bench model,
-   tt, extracted core). The model kept the op-amp linear, so its THD was the
-   reset path's alone, while the transistors' HD3 now comes mostly from the
-   op-amp. In the bench's own transistor record Z - X at the sample edges
-   carries 4.13 mV at the input frequency, almost in quadrature with the
-   input, and 6.3 uV of HD3. The input's slope sets the current through Cc,
-   the pair's tracking error follows it, and the pair's tanh bends it. The
-   model's op-amp error now adds the square and cube of the input and of its
-   slope and their product, fitted to Z - X at the sample edges of a separate
-   block run at 0.1 V peak (the thd deck at reltol 1e-6, 48 cycles). The
-   model then reads -83.4 dBc against -87.1 dBc, 3.7 dB apart (bench model,
-   tt, extracted core), inside the row but with little to spare. The gain still differs,
-   -0.38 dB against -0.15 dB, because the linear error comes from the DC runs,
-   where the stage's gain is 0.4 dB lower than at the input frequency.
 
 10.2 Power-down current through the filtered ib line
    With both lines filtered and pbf clamped, the powerdown bench read 0.225
    uA at ff, 0.143 uA at tt and 0.131 uA at ss, higher at every corner than
    the 0.178, 0.100 and 0.081 uA before. The rise did not follow temperature,
-   so it was not leakage. The 2 pF of ibf discharges only through XMb in weak
+   so it was not leakage. The 1.7 pF of ibf discharges only through XMb in weak
    inversion, so ibf decays as slowly as its capacitance is large, and XMpb,
    twice XMb, still drew its share from pbf through XRpb in the bench window.
    A minimum NMOS now grounds ibf in power-down, driven by a local inverter

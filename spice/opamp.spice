@@ -20,12 +20,14 @@ XMpb  pb   ibf vss  vss sky130_fd_pr__nfet_01v8     w=8   l=0.25 nf=2   ad=2.32 
 
 * ib line filter
 * The noise of the bias block and of XMb reached the output through the tail,
-* since the pair rejects it only at low frequency.
+* since the pair rejects it only at low frequency. The tail's source steps by
+* about 0.23 V at each p1 edge and pulls ibf down 5 to 7 mV through XMt, and
+* half of that dip is still there at the sample edge.
 XRib  ib   ibf vss      sky130_fd_pr__res_high_po   w=0.35 l=26                                                $ 26 kOhm
-XMcb  vss  ibf vss  vss sky130_fd_pr__nfet_01v8_lvt w=40  l=6    nf=4   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 2 pF, lvt to stay inverted at 0.5 V
+XMcb  vss  ibf vss  vss sky130_fd_pr__nfet_01v8_lvt w=40  l=6    nf=4   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 1.7 pF, lvt to stay inverted at 0.5 V
 
 * ib line clamp
-* Left to itself the 2 pF of ibf decays through XMb in weak inversion, and
+* Left to itself the 1.7 pF of ibf decays through XMb in weak inversion, and
 * XMpb still drew about 50 nA 2.5 us after pd rose. It is grounded in
 * power-down instead.
 XMpi  pdl  pdb vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.18       ad=0.12  as=0.12  pd=1.42   ps=1.42
@@ -48,11 +50,11 @@ XMq   out  pbf vdd  vdd sky130_fd_pr__pfet_01v8     w=130 l=0.25 nf=13  ad=37.7 
 
 * bias line filter
 * XMq copies pb about twentyfold from ib, so the noise of ib, XMb, XMpb and
-* XMpd reached the output above the loop's crossover. The filter corner sits
-* near 3 MHz, and the kick of the output steps through XMq's gate-drain
-* capacitance has decayed by the sample edge.
+* XMpd reached the output above the loop's crossover. XMcf is not in strong
+* inversion at pbf's level and gives only about 0.9 pF, so the corner sits
+* near 7 MHz.
 XRpb  pb   pbf vss      sky130_fd_pr__res_high_po   w=0.35 l=26                                                $ 26 kOhm
-XMcf  vdd  pbf vdd  vdd sky130_fd_pr__pfet_01v8     w=40  l=6    nf=4   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 2 pF gate capacitance, inverted
+XMcf  vdd  pbf vdd  vdd sky130_fd_pr__pfet_01v8     w=40  l=6    nf=4   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ 240 um2 of gate
 XMpc  pbf  pdb vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=0.18       ad=0.12  as=0.12  pd=1.42   ps=1.42    $ power-down clamp
 XMn   out  d2  ns   vss sky130_fd_pr__nfet_01v8     w=60  l=0.4  nf=6   ad=17.4  as=17.4  pd=120.58 ps=120.58  $ gain device, sets d2 near 0.65 V
 XMe   ns   en  vss  vss sky130_fd_pr__nfet_01v8     w=40  l=0.15 nf=8   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ releases out when off

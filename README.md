@@ -66,10 +66,11 @@ copy of the second stage, so both start near their working points at the p1 edge
 the output near VDD through p2, beside the stage's pull-up. Held at VDD instead, the driver turned fully on at each
 p1 edge and the output fell to 0.3 V before the loop recovered.
 
-Both bias lines of the op-amp are filtered by 26 kOhm and 2 pF of gate capacitance, because the noise of the bias
-block and of the op-amp's own bias diodes reached the output about twentyfold through the second-stage source and
-through the tail. The PMOS line is clamped to VDD in power-down by the bias block's inverted pd (port pdb of the
-bias and of the op-amp), so the output source no longer follows the slow decay of ib.
+Both bias lines of the op-amp are filtered by 26 kOhm and MOS gate capacitance (0.9 pF on the PMOS line, 1.7 pF
+on ib), because the noise of the bias block and of the op-amp's own bias diodes reached the output about twentyfold
+through the second-stage source and through the tail. In power-down the bias block's inverted pd (port pdb of the
+bias and of the op-amp) clamps the PMOS line to VDD and the filtered ib line to ground, so neither follows the slow
+decay of ib.
 
 The thd bench prints two figures that follow the reset and settling mechanisms, without limits. vb_spread_mv is the spread of Z
 (Vb) over the 64 sample edges of the record, and settle_spread_mv the spread of X - Z there, both of the P half.
@@ -144,7 +145,7 @@ which lies 0.2 to 0.6 dB below the gain at 31/64 of fs. device_voltage is the la
 terminals of one device at one instant, taken over every MOS, capacitor, resistor and diode of the flattened deck
 that was simulated. The power-down current is taken 2.5 to 3 us after pd rises. Both bias lines of each op-amp are
 clamped in power-down, so it no longer follows the decay of the bias current (Design review, finding R14). Start-up
-takes longer than before (161 ns at tt against 43 ns), because the bias current also charges the 2 pF of the
+takes longer than before (161 ns at tt against 43 ns), because the bias current also charges the 1.7 pF of the
 op-amps' ib filters.
 
 Corner crossings, section 2, gives each block's shortest bench at the crossings that the specification's ranges
