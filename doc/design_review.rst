@@ -264,7 +264,7 @@ locked row. The table gives the findings with what was done.
        -65.9 dBc lies one step away (tt, 0 C, 1.2 V).
      - Costs margin
      - The Z lag and the first-stage headroom of R16 are removed, so each
-       term is small on its own. tt reads -87.0 dBc with HD3 -87.2 dBc, out
+       term is small on its own. tt reads -86.8 dBc with HD3 -87.0 dBc, out
        of any null.
      - ``make box`` (45 points, outside CI), datasheet section 6.2
    * - R16
@@ -305,7 +305,8 @@ locked row. The table gives the findings with what was done.
      - The letter's circuit without MPC moved to ``make letter``, and the R2
        fault is judged by the dc_gain row of a one-minute bench. The step of
        the thd deck stays at 0.2 ns, because THD moves by 2.5 dB at 0.25 ns
-       while the floor bench still reads -215 dBc.
+       while the floor bench still reads -215 dBc. With the fourth corner CI
+       took 57 min, so the aim is still missed.
      - CI wall time, recorded in the README
 
 6. Review of the changed op-amp

@@ -273,7 +273,8 @@ attempts keep their best figure here and in signoff/pending.
    slope and their product, fitted to Z - X at the sample edges of a separate
    block run at 0.1 V peak (the thd deck at reltol 1e-6, 48 cycles). The
    model then reads -83.4 dBc against -87.1 dBc, 3.7 dB apart (bench model,
-   tt, extracted core), inside the row but with little to spare. The gain still differs,
+   tt, extracted core), inside the row but with little to spare, and -83.5
+   against -87.1 dBc in CI after the clamp of section 10.2. The gain still differs,
    -0.38 dB against -0.15 dB, because the linear error comes from the DC runs,
    where the stage's gain is 0.4 dB lower than at the input frequency.
 

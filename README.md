@@ -72,28 +72,28 @@ through the second-stage source and through the tail. In power-down the bias blo
 bias and of the op-amp) clamps the PMOS line to VDD and the filtered ib line to ground, so neither follows the slow
 decay of ib.
 
-The thd bench prints two figures that follow the reset and settling mechanisms, without limits. vb_spread_mv is the spread of Z
-(Vb) over the 64 sample edges of the record, and settle_spread_mv the spread of X - Z there, both of the P half.
-Most of the settle spread is the loop's finite gain at the input frequency, which is linear and shows as phase. The
-design failure record (Design failures, sections 3.3, 4.3, 9 and 10) gives the runs behind these changes, and the
-Design review, sections 3 to 6, gives the review findings.
+The thd bench prints two figures that follow the reset and settling mechanisms, without limits. vb_spread_mv is the
+spread of Z (Vb) over the 64 sample edges of the record, and settle_spread_mv the spread of X - Z there, both of the
+P half. Most of the settle spread is the loop's finite gain at the input frequency, which is linear and shows as
+phase. The design failure record (Design failures, sections 3.3, 4.3, 9 and 10) gives the runs behind these changes,
+and the Design review, sections 3 to 6, gives the review findings.
 
 ## 3. Results
 
-The table gives every row of the specification and of the project's own configuration at the four sign-off
-corners: tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C).
-Each figure comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on
-a clean clone (section 5), with the reset core extracted (capacitance only), the sequencer as the kit's cells
-extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
-mismatch row is the worst of 16 fixed-seed samples at tt.
+The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
+tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
+comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean
+clone (given at the end of this section), with the reset core extracted (capacitance only), the sequencer as the
+kit's cells extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as
+schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
 | gain_typical, gain (dB) | -0.15 | -0.18 | -0.18 | -0.22 | -0.5 to 0.5 | thd |
-| thd (dBc) | -87.0 | -79.5 | -81.3 | -69.0 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -87.0 | | | | at most -70 | thd |
-| thd_improvement (dB) | 17.1 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -63.6 (sample 14) | | | | at most -62 | thd |
+| thd (dBc) | -86.8 | -79.4 | -81.4 | -69.0 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -86.8 | | | | at most -70 | thd |
+| thd_improvement (dB) | 17.4 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -62.3 (sample 7) | | | | at most -62 | thd |
 | bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.17 | at most 0.3 | stress |
 | device_voltage (V) | 1.71 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
 | wakeup, wakeup_fast (cycles) | 7 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
@@ -104,7 +104,7 @@ mismatch row is the worst of 16 fixed-seed samples at tt.
 | powerdown_current (uA) | 0.003 | 0.002 | 0.068 | 0.003 | at most 1 | powerdown |
 | phase_margin (deg) | 81.2 | 81.1 | 79.9 | 74.6 | at least 60 | loop |
 | bias_startup (ns) | 161 | 235 | 106 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 3.7 | | | | at most 4 | model |
+| model_agreement (dB) | 3.6 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
@@ -132,13 +132,15 @@ transient. THD at tt no longer sits in a null of two HD3 terms. The worst corner
 have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
 the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
 
-The model bench compares the real-number model with its own transistor record at reltol 1e-6 and reads -83.4
-against -87.1 dBc at tt, 3.7 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
+The model bench compares the real-number model with its own transistor record at reltol 1e-6 and reads -83.5
+against -87.1 dBc at tt, 3.6 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
 the transistors' (Design failures, section 8.2). The model has not been run over the supply and temperature sweeps
-at tt. The worst of the 16 mismatch samples of CI, sample 14, reads -63.6 dBc of HD2, 1.6 dB inside the row. The
+at tt. The worst of the 16 mismatch samples of CI, sample 7, reads -62.3 dBc of HD2, only 0.3 dB inside the row.
+The draws of the samples follow the order of the devices in the netlist, so every added device gives each sample
+other draws, and a run before the last clamp was added read -63.6 dBc at worst (sample 14). The
 100-sample draw of the datasheet (`make mismatch`) was made on the design before the changes of this step, in which
 sample 54 missed the row at -60.7 dBc, and it has not been run again. The conventional bench reads -70.1 dBc for the
-conventional stage against -87.2 dBc for the stage in the same run (tt, stage core extracted, conventional stage
+conventional stage against -87.5 dBc for the stage in the same run (tt, stage core extracted, conventional stage
 schematic). The letter's conventional circuit without MPC has its own bench outside CI (`make letter`), which read
 -65.9 dBc for it against -86.8 dBc for the stage. dc_gain is the closed-loop gain of the stage at two DC inputs,
 which lies 0.2 to 0.6 dB below the gain at 31/64 of fs. device_voltage is the largest voltage between any two
@@ -173,6 +175,31 @@ at 0.1 ns, while the floor still reads -215 and -131 dBc. At ss THD moves by 0.0
 the bins of the thd record between the harmonics lie near -125 dBc at tt, so the smallest harmonics there are close
 to the simulator's own error (datasheet, section 6.1).
 
+The whole .ci/run on a clean clone with an empty HOME took 57 min 25 s on 8 cores (354 CPU-minutes), against an
+aim of 30 minutes. Its verdicts were SIGNOFF OPEN for renewsampler, whose only open items are the two snr rows of
+signoff/pending, and SIGNOFF PASS for reset_core. The lock check read N/A there, because that clone had no lock
+beside it, and `signoff lock` in the work tree reads LOCK PASS. The spec check took 3,091 s, the faults 206 s. The
+table gives each bench's simulation time in that run, summed over its corners and samples, with its longest single
+run.
+
+| Bench | Runs | Total (s) | Longest (s) |
+|---|---|---|---|
+| thd | 4 corners and 16 samples | 8,680 | 477 |
+| stress | 4 | 3,625 | 956 |
+| wakeup | 4 | 2,160 | 558 |
+| conventional | 1 | 1,104 | 1,104 |
+| model | 1 | 1,088 | 1,088 |
+| power | 1 | 850 | 850 |
+| dcgain | 4 | 594 | 156 |
+| powerdown | 4 | 443 | 119 |
+| flow | 1 | 349 | 349 |
+| clock | 4 | 330 | 92 |
+| startup | 4 | 148 | 46 |
+| loop, noise | 4 each | 3, 4 | 1 |
+
+The model bench starts late in the run and its record at reltol 1e-6 then sets the end of the spec check, and the
+thd bench's 16 mismatch samples hold the most CPU time.
+
 ## 4. Reset core layout
 
 The reset core is drawn by layout/reset_core.py, a klayout.db script that `make layout` runs into
@@ -197,7 +224,8 @@ c c c c c
 ```
 
 The schematics write C1, C2 and CC as repeated units, so that they match the layout after parallel units are
-merged. The table gives the figures of the last whole `signoff run signoff/reset_core.toml` on the drawn core,
+merged. The f1 and ct switches of each half are drawn 16 um wide in four fingers and the Z switch 24 um in six, in
+the same rows as before. The table gives the figures of the whole `signoff run signoff/reset_core.toml` of .ci/run,
 whose verdict was SIGNOFF PASS. Its one row, core_stress.forward_bias_v, comes from the core_stress bench, which
 holds the extracted core in the schematic stage and enters power-down in mid-p1 and mid-p2 with the clock stopped.
 
@@ -205,9 +233,9 @@ holds the extracted core in the schematic stage and enters power-down in mid-p1 
 |---|---|
 | drc | no violation in the kit's KLayout deck and in Magic's full rules |
 | lvs | devices and 13 ports match |
-| pex | capacitance only, 724 fF of wiring |
+| pex | capacitance only, 748 fF of wiring |
 | Area | 10,397 um2 (100.9 x 103.0 um) |
-| core_stress.forward_bias_v (V) | 0.14 at tt, 0.14 at ss, 0.16 at ff |
+| core_stress.forward_bias_v (V) | 0.19 at tt, 0.19 at ss, 0.23 at ff, 0.20 at sf |
 
 ![reset_core layout drawn by layout/reset_core.py](doc/reset_core_layout.png)
 
@@ -228,6 +256,6 @@ make test
 `make test` runs the measurement tests, draws the reset core (`make layout`), builds the sequencer's netlist (`make
 sequencer`) and then runs `signoff run`, whole, on each configuration in signoff/ (renewsampler.toml and
 reset_core.toml). `make thd` runs the THD bench at typical and prints its figures, `make BENCH CORNER=ss` runs one
-bench at one corner, and `make crossings` runs the crossings of Corner crossings, section 2. `make spectrum`, `make sweeps`, `make box`, `make mismatch`, `make noise`, `make power-split`, `make letter` and
-`make model-sweep` run the curves of the datasheet outside CI and record them in doc/data/, and `make plots` draws their
-figures in doc/.
+bench at one corner, and `make crossings` runs the crossings of Corner crossings, section 2. `make spectrum`, `make
+sweeps`, `make box`, `make mismatch`, `make noise`, `make power-split`, `make letter` and `make model-sweep` run the
+curves of the datasheet outside CI and record them in doc/data/, and `make plots` draws their figures in doc/.
