@@ -48,7 +48,8 @@ XCLP2  voutp2  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLN2  voutn2  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLS2  sample2 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-.tran 0.1n {80*period + period/2} 0 0.2n
+* 8 settling cycles and 64 recorded, as in thd.sp
+.tran 0.1n {72*period + period/2} 0 0.2n
 
 .control
 set num_threads=1

@@ -30,7 +30,7 @@ r1n    vinn  voutn  20k
 c1p    voutp 0      1p
 c1n    voutn 0      1p
 
-.tran 0.1n {80*period + period/2} 0 0.2n
+.tran 0.1n {72*period + period/2} 0 0.2n
 
 .control
 set num_threads=1

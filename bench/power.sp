@@ -17,7 +17,7 @@ renewsampler power: average supply power at 5 MS/s
 .param fin     = {31/(64*period)}
 .param peak    = 0.15
 .param release = 0.43u
-.param start   = {release + 20*period + 0.07u}
+.param start   = {release + 14*period + 0.07u}
 
 * supply
 vdd    vdd   0 {vdd}
@@ -44,8 +44,8 @@ XCLP   voutp  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLN   voutn  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* 20 whole cycles of wake-up, then 20 measured
-.tran 0.1n {start + 20*period} 0 0.2n
+* 14 whole cycles of wake-up, past ready, then 20 measured
+.tran 0.1n {start + 20*period} 0 1n
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(tfrom) v(tto)

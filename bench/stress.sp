@@ -27,9 +27,9 @@ renewsampler stress: forward bias of G and device voltages
 *                 stage running from 6.1 us
 * 9.05 us         clock stopped low (mid-p2), pd raised 10 ns later
 * 10.05 us        pd low at 10 us, clock running, stage running from 10.9 us
-* 13.15 us        clock stopped high for 2 us, pd low
-* 17.05 us        clock stopped low for 2 us, pd low
-* 20 us           end
+* 12.15 us        clock stopped high for 1 us, pd low
+* 14.05 us        clock stopped low for 1 us, pd low
+* 16 us           end
 *
 * clk_en rises at the fourth falling clock edge after pd falls, two in the
 * release synchroniser and two of the bias count, and the stage starts at the
@@ -41,8 +41,8 @@ vdd    vdd   0 pwl(0 0 2u {vdd})
 * clock: a square wave gated by run, held at hold while stopped
 vsq    sq    0 pulse(0 1 {period/2} 1n 1n {period/2-1n} {period})
 vrun   run   0 pwl(0 1 4.15u 1 4.151u 0 5.25u 0 5.251u 1 9.05u 1 9.051u 0 10.05u 0 10.051u 1
-+                  13.15u 1 13.151u 0 15.15u 0 15.151u 1 17.05u 1 17.051u 0 19.05u 0 19.051u 1)
-vhold  hold  0 pwl(0 0 4.1u 0 4.101u 1 5.2u 1 5.201u 0 13.1u 0 13.101u 1 15.2u 1 15.201u 0)
++                  12.15u 1 12.151u 0 13.15u 0 13.151u 1 14.05u 1 14.051u 0 15.05u 0 15.051u 1)
+vhold  hold  0 pwl(0 0 4.1u 0 4.101u 1 5.2u 1 5.201u 0 12.1u 0 12.101u 1 13.2u 1 13.201u 0)
 bclk   clkd  0 v = v(vdd) * (v(run) * v(sq) + (1 - v(run)) * v(hold))
 rclk   clkd  clk 1k
 
@@ -67,7 +67,7 @@ XCLP   voutp  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLN   voutn  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-.tran 0.2n 20u 0 0.5n
+.tran 0.2n 16u 0 0.5n
 
 .control
 set num_threads=1

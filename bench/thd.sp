@@ -40,10 +40,10 @@ XCLP   voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLN   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* 16 settling cycles and 64 recorded, ending just after the last sample
-* Keep the step at 0.2 ns. At 0.25 ns THD at tt moves by 2.5 dB and at 0.5 ns
-* by 18 dB, while the floor bench still reads below -127 dBc at both.
-.tran 0.1n {80*period + period/2} 0 0.2n
+* 8 settling cycles and 64 recorded, ending just after the last sample
+* Keep the step at 0.2 ns. At 0.25 ns THD at tt moved by 2.5 dB and at 0.5 ns
+* by 18 dB, while the floor bench still read below -127 dBc at both.
+.tran 0.1n {72*period + period/2} 0 0.2n
 
 .control
 set num_threads=1

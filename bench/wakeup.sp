@@ -42,8 +42,9 @@ XCLP   voutp  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLN   voutn  0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* 40 cycles after the release
-.tran 0.1n {release + 40*period} 0 0.5n
+* 28 cycles after the release, so that a settle count past the 20-cycle limit
+* still leaves the four samples that give the settled value
+.tran 0.1n {release + 28*period} 0 0.5n
 
 .control
 set num_threads=1

@@ -159,7 +159,7 @@ these figures. The dc_gain row is the project's own too, the stage's
 closed-loop gain at two DC inputs.
 
 The model row compares the real-number model with a transistor record that
-the model bench takes at reltol 1e-6 (section 10). The flow and sequencer rows
+the model bench takes at reltol 1e-5 (section 10). The flow and sequencer rows
 come from runs that do not depend on the analog corner and are given at tt.
 
 6. Typical performance curves
@@ -298,7 +298,10 @@ The draw below was made on the design before the changes for the sf corner
 (the X-side switches, the op-amp's loads and bias filters) and has not been
 run on the present netlists. On them, the 16 samples of the hd2_mismatch row
 in CI read -62.3 dBc at worst (sample 7), against -66.8 dBc before, so the
-row holds by 0.3 dB and the draw must be run again.
+row holds by 0.3 dB and the draw must be run again. The op-amp's tail floats
+in p2 on a leakage balance that each device's threshold moves, and the input
+pair's gate charge carries it into Vb, so a half's HD2 moves by 10 dB
+between samples (Design failures, section 11).
 
 ``make mismatch`` draws 100 fixed-seed mismatch samples of the thd bench at
 typical. Sample k runs with seed k, as in sign-off, so its first 16 samples
@@ -436,7 +439,7 @@ Ron(X), fifth order            Reset core, clock generator, R1 and R2 at
 r(X2), fifth order             Same run, Vb on Z against the reset level
 e(vin), linear part           The stage at three DC inputs, X at the
                                sample edge against Vb
-e(vin, slope), higher terms    The thd deck at 0.1 V peak and reltol 1e-6,
+e(vin, slope), higher terms    The thd deck at 0.1 V peak and reltol 1e-5,
                                Z - X at the sample edges
 =============================  ===========================================
 
@@ -500,6 +503,8 @@ section 5. The items below are known and open.
   gain (-0.38 against -0.15 dB), and has not been run over the supply and
   temperature sweeps (section 10).
 - The 100-sample mismatch draw has not been run on the present netlists
-  (section 7). The 16 samples of CI hold the HD2 row by only 0.3 dB.
+  (section 7). The 16 samples of CI hold the HD2 row by only 0.3 dB. The
+  cause is the op-amp's floating tail in p2, and no fix that holds every
+  other row has been found yet (Design failures, section 11).
 - The op-amp's DC gain is 46 to 50 dB, below the plan's 50 dB (Design
   review, finding V3).

@@ -370,7 +370,110 @@ within 0.1 mV 4 to 5 cycles after the bias is released. The powerdown,
 wakeup, stress, power, startup and dcgain benches were not run in this
 review, and THD was not run with the loads at 0.2 um.
 
-7. Status of the findings
+7. Review of the stage held at sf
+---------------------------------
+
+The stage signed off at tt, ss, ff and sf was read (the op-amp, bias, stage
+and reset-core netlists, the box table, the failure record and the README's
+run) and run: a clean clone's CI with an empty HOME on another machine of the
+same kind, twenty cycles of the thd deck at tt with ngspice's resource report,
+and the thd bench at tt and sf with a 0.4 ns maximum step. Every locked row
+was met. The findings are about cost and margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - CI failed after 127 min on another machine of the same kind, where
+       the conventional and stress benches ran past signoff's 30 minutes a
+       run, against 57 min here. The clock generator holds 234 of the 346
+       MOS devices of every stage bench, and the 0.2 ns step alone sets
+       20,000 of the 24,345 points of twenty thd cycles.
+     - The CI of a slower machine fails
+     - Each long bench is profiled and cut to what its rows need, each cut
+       compared with the old deck and a 0.1 ns reference (Design failures,
+       section 12). The rest waits for a clock generator with fewer gates.
+     - CI wall time and the table of bench times in the README
+   * - R22
+     - The box reads -67.1 dBc at tt, 1.20 V and 0 C and -68.1 dBc at ss,
+       1.20 V and 27 C, 5 to 28 dB worse than the same corner at 1.14 and
+       1.26 V, and sample falls only 0.87 to 2.05 ns ahead of p1.
+     - Three of 45 points miss the -70 dBc target
+     - Open. The supply sweep in 10 mV steps and the waveform runs at a
+       peak belong to the clock generator's step.
+     - make box, the supply sweep
+   * - R23
+     - hd2_mismatch holds by 0.3 dB (sample 7, -62.3 dBc), and a change of
+       devices anywhere redraws every sample.
+     - The row's verdict rests on the draw
+     - Not fixed. The cause is the op-amp's floating tail in p2 (Design
+       failures, section 11). Every change that fixed the tail's level
+       removed the term but missed another met row, so none is kept. With
+       the clock generator and the bias moved after the op-amps and the
+       core, sample 1 read -61.1 dBc, so the old device order is kept too.
+     - hd2_mismatch in CI (16 samples)
+   * - R24
+     - model_agreement holds by 0.4 dB at tt, the model is not run over the
+       tt sweeps, and the op-amp's V1 fix was held back for the model's sake.
+     - The model's margin steers the circuit
+     - In part. The model's transistor record and tracking run now keep
+       their own length and step, so a change of the thd deck leaves them
+       alone. Edges from block runs and the sweeps belong to the model's
+       step.
+     - model bench in CI
+   * - R25
+     - SNR 50.9 dB at tt and 48.4 dB at ff, set by the input pair and R1
+       and R2 over the loop's bandwidth of 26 to 74 MHz.
+     - A single record is noise-limited near -51 dBc
+     - Open, for a later step (closed-loop bandwidth set by passives).
+     - noise bench, snr rows in signoff/pending
+
+The plan for R21 to R24 was read once more, against the specification and
+the findings above. Its findings changed the plan as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - ID
+     - Failing case
+     - Fix in the plan
+   * - P1
+     - A sample that misses HD2 after a change of devices would be listed
+       as pending, but a met row fails CI when missed, and every change
+       redraws the samples.
+     - hd2_mismatch stays binding. The device that sets HD2 is looked for
+       first, and the clock generator and the bias move after the op-amps
+       and the core in the netlist.
+   * - P2
+     - The model's edges are typed in and its record copies the thd deck,
+       so a faster deck moves model_agreement, which holds by 0.4 dB.
+     - The model's record and tracking run keep their own length and step.
+       Edges from block runs belong to the model's step.
+   * - P3
+     - A generator with fewer gates that meets the clock rows at four
+       corners alone can lose the paths kept for the crossings.
+     - Targets for the new generator come from today's generator first.
+       This belongs to the clock generator's step.
+   * - P4
+     - Coarser decks checked only at tt and sf can move a row where it is
+       tightest.
+     - Each changed deck is run beside the old one and a 0.1 ns reference
+       where each of its rows is tightest, and kept only if every figure
+       moves by less than a quarter of its margin.
+   * - P5
+     - Wall time on 8 cores alone lets CPU time grow, and signoff, not the
+       project, orders the runs.
+     - CPU-minutes are given beside wall time, and idle cores are filled by
+       shorter runs, not by a runner of the project's own.
+
+8. Status of the findings
 -------------------------
 
 The table gives every finding with the run that now covers it and whether it
@@ -448,6 +551,21 @@ reset core extracted.
      - Open
    * - R20
      - CI wall time, recorded in the README
+     - Open
+   * - R21
+     - CI wall time and CPU-minutes, with each bench's time, in the README
+     - Open
+   * - R22
+     - the supply sweep and ``make box``, in the clock generator's step
+     - Open
+   * - R23
+     - hd2_mismatch in CI, 16 samples, still 0.3 dB inside the row
+     - Open
+   * - R24
+     - model bench in CI, with its own record length and step
+     - Open
+   * - R25
+     - noise bench, snr rows in signoff/pending
      - Open
    * - V1
      - thd bench at sf. The fix is measured but not taken

@@ -398,3 +398,175 @@ attempts keep their best figure here and in signoff/pending.
    A minimum NMOS now grounds ibf in power-down, driven by a local inverter
    of pdb. The powerdown bench reads 0.068 uA at ff and 0.003 uA at tt
    (schematic op-amp and bias, extracted core).
+
+11. HD2 over mismatch
+---------------------
+
+11.1 Floating tail in p2
+   hd2_mismatch held by 0.3 dB in CI, sample 7 reading -62.3 dBc against
+   the limit of -62 dBc. Sample 7 of the thd deck at tt was run again with
+   the mismatch of one block or device group set to zero at a time, every
+   other device keeping its draw. The kit's mismatch_factor was set to 0
+   inside the block's subcircuit, which leaves the random sequence as it
+   was (a clock-generator-only run read the same HD2 to 0.001 dB). The table
+   gives HD2 of each run (thd deck, tt, seed 7, reset core extracted, old
+   device order).
+
+   ==============================================  ===========
+   Mismatch set to zero in                         HD2
+   ==============================================  ===========
+   nothing                                         -62.3 dBc
+   op-amps                                         -90.6 dBc
+   bias                                            -73.1 dBc
+   reset core                                      -62.0 dBc
+   clock generator                                 -62.3 dBc
+   resistors, Cff and pull-ups                     -62.3 dBc
+   op-amps' XMt                                    -81.9 dBc
+   op-amps' XMb                                    -69.0 dBc
+   op-amps' XMpb, XMpd and XMq                     -72.8 dBc
+   op-amps' loads XMl1 and XMl2                    -73.7 dBc
+   op-amps' input pair                             -64.8 dBc
+   op-amps' XMn                                    -67.5 dBc
+   op-amps' other devices                          -67.8 dBc
+   bias outputs XMo1 and XMo2                      -82.6 dBc
+   ==============================================  ===========
+
+   No single device sets it, and most groups take HD2 well below the limit
+   on their own, so the row does not follow a sum of small terms. Each
+   half's own HD2 is about -55 dBc. In sample 7 the P half read -65.2 dBc
+   with HD3 at -66.5 dBc, where the other half and the nominal run read -55
+   and -80 to -87 dBc. The same sample with both op-amps' nodes saved, fitted
+   over the 64 sample edges, shows Z of the P half with +0.14 mV of the
+   input's square just before p1, against -0.15 to -0.19 mV in the N half
+   and in the run with the bias outputs' mismatch at zero. The difference is
+   there before the op-amp turns on. In p2 XMts is off, the tail sits near
+   0.70 V on the pair's subthreshold current, and XMt, in subthreshold too,
+   charges its source ts (0.46 V at sf). The pair's current at the end of
+   reset therefore follows the thresholds of XMt and the pair and the level
+   of ibf exponentially, the pair's gate charge on X and Z follows it, and C1
+   and C2 carry it into Vb.
+
+   The attempts below changed the op-amp's p2 state or the areas of its
+   current-setting devices. Seeds 7 and 54 keep the draws of the run above
+   except where a device was added. The THD columns are nominal runs of the
+   thd deck at tt and sf (reset core extracted).
+
+   =====================================================  ==========  ==========  ==========  ==========
+   Attempt                                                HD2 s7      HD2 s54     THD tt      THD sf
+   =====================================================  ==========  ==========  ==========  ==========
+   Before                                                 -62.3       -66.5       -86.8       -69.0
+   XMb, XMt, XMpb at L = 0.5 um, four times the area      -66.6       -66.8       -67.2       -72.4
+   bias outputs and diode at L = 0.36 um, four times      -67.4
+   both of the above                                      -71.8
+   whole tail current on in p2 (XMts gate at vdd)         -102.5      -90.8       -72.1       -54.0
+   2.5 uA keep-alive XMtk beside XMt                      -82.4 [1]               -78.2       -65.4
+   0.6 uA keep-alive                                                              -78.0       -65.4
+   XMts above XMt, so the tail floats alone in p2         -89.2       -83.9       -85.4       -61.3
+   =====================================================  ==========  ==========  ==========  ==========
+
+   [1] XMtk adds one device, so the later draws of seed 7 move.
+
+   Every change that fixes the tail's level in p2 removes the mismatch
+   term, and with it an HD3 term that the nominal stage leans on. With the
+   2.5 uA keep-alive the worst of the 16 samples read -73.2 dBc of HD2
+   (sample 11, device order of section 11.2), and THD read -78.2, -77.1, -73.4 and -65.4 dBc at tt, ss, ff
+   and sf. The model bench then read -82.6 against -78.1 dBc, 4.5 dB apart
+   and outside model_agreement, because the model's reset run holds no
+   op-amp and so has no term for the pair's charge. The conventional bench
+   with it ran past signoff's 30 minutes on a loaded machine and gave no
+   figure. With XMts above XMt the tail floats alone and its level no longer
+   follows XMt, and sf fell to -61.3 dBc, 1.3 dB inside the thd row. The
+   larger mirror devices leave the floating level as it was and cost 19 dB
+   of HD3 at tt, and PMOS devices at 0.36 um leave the bias no headroom at
+   ss.
+
+   None of these is kept, since each one misses a met row or gives up
+   more THD margin at sf than the HD2 margin it buys. The stage keeps its
+   floating tail. A stage that holds without this term needs the HD3 term
+   behind it found first, and the model needs the pair's charge in its
+   reset run, so hd2_mismatch still holds by 0.3 dB.
+
+11.2 Device order of the mismatch draws
+   The draws of a sample follow the order in which the devices are
+   expanded, and the clock generator and the bias come first in
+   stage_frame. With both moved after the op-amps and the reset core, so
+   that a later change of either would keep the others' draws, every sample
+   is drawn anew. Sample 1 then read -61.1 dBc of HD2 and missed the row
+   (thd bench, old deck, tt, seed 1, reset core extracted), while samples 2
+   to 7 read -67.8 to -89.2 dBc. The new order is not kept, and the clock
+   generator's step must keep the draws of the op-amps and the core by
+   another means or fix the term of section 11.1 first.
+
+12. Length and step of the benches
+----------------------------------
+
+12.1 Profile of the long benches
+   A clean clone's CI took 57 min here and failed after 127 min on another
+   machine of the same kind, where the conventional and stress benches ran
+   past signoff's 30 minutes a run. The long benches were run once more
+   with ngspice's resource report, each at the corner where its rows are
+   tightest (old decks, reset core extracted, eight runs side by side). The
+   table gives the counts.
+
+   ============  ======  ========  ========  ==========  =========  ========
+   Bench         Corner  Accepted  Rejected  Iterations  Equations  Time (s)
+   ============  ======  ========  ========  ==========  =========  ========
+   thd           sf      94,628    11,597    375,263     1,940      428
+   conventional  tt      100,111   12,035    381,874     3,723      1,197
+   stress        ff      55,441    8,041     215,881     3,780      1,011
+   wakeup        sf      32,497    5,729     141,756     3,772      596
+   power         tt      50,744    5,618     193,590     3,772      907
+   ============  ======  ========  ========  ==========  =========  ========
+
+   The maximum step sets most of the accepted points (80,000 of the thd
+   bench's, 40,000 of the stress bench's). In the stage benches the clock
+   generator holds 234 of the 346 MOS devices and switches at every edge of
+   every phase. The sequencer's 343 extracted transistors double the
+   equations of the top-level benches, so a point there costs about four
+   times as much as in the thd bench (16 against 4 ms). The model bench's
+   record at reltol 1e-6 ran for 1,729 s and its tracking run for 1,056 s,
+   against 528 s and 449 s for the reset and op-amp runs (model bench, tt,
+   16 runs side by side).
+
+12.2 Changes against the old decks
+   Each change below keeps the step of its deck, or was run beside the old
+   deck and a 0.1 ns reference. The record of a transient is causal, so a
+   deck that only ends sooner reads what the longer deck read over the same
+   span. Records that start 8 cycles after the start in place of 16 were
+   therefore read from the old decks' own runs.
+
+   ============  ==========================  ====================  =========  =========  =========  ======
+   Bench         Change                      Figure, corner        Old deck   New deck   0.1 ns     Margin
+   ============  ==========================  ====================  =========  =========  =========  ======
+   thd           16 settling cycles to 8     thd_dbc, sf           -68.953    -68.953               8.95
+   thd           16 settling cycles to 8     thd_dbc, tt           -86.839    -86.928               16.8
+   thd           16 settling cycles to 8     hd2_dbc, worst of 16  -62.301   -62.307              0.30
+   conventional  16 settling cycles to 8     improvement_db, tt    17.344     17.344                7.34
+   wakeup        40 cycles after pd to 28    settle, ready, sf     9, 13      9, 13                 11, 4
+   stress        20 us to 16 us              forward_bias_v, ff    0.2082     0.2082                0.092
+   stress        20 us to 16 us              device_max_v, ff      1.7774     1.7774                0.173
+   power         wake-up 20 to 14 cycles,    power_mw, tt          0.23579    0.23593    0.23579    0.364
+                 step 0.2 to 1 ns
+   model         record and tracking run at  thd_error_db, tt      3.587      3.540                 0.41
+                 reltol 1e-5, record 72
+                 cycles
+   ============  ==========================  ====================  =========  =========  =========  ======
+
+   Every figure moves by less than a quarter of its margin. The largest
+   move of HD2 between the two record starts is 0.050 dB (sample
+   6), against a quarter of the row's 0.30 dB. The wakeup and
+   stress decks keep their step of 0.5 ns, since their 0.1 ns references
+   would have run for about an hour and were stopped. The thd deck keeps
+   its 0.2 ns step for the same reason. The review's 0.4 ns step, which
+   read -87.79 and -69.18 dBc at tt and sf, needs a 0.1 ns reference over
+   all 16 samples and was not taken. The model's figure at reltol 1e-5
+   with 80 cycles read 3.507 dB (record -87.126 against -87.100 dBc at
+   1e-6), and the record at reltol 1e-4, which is the thd bench's deck at
+   tt, reads -86.839 dBc, 0.26 dB from the 1e-6 record, more than a quarter
+   of the row's margin, so the model keeps a finer tolerance than the thd
+   bench.
+
+   The run times of the changed decks are those of the CI run in the
+   README. The conventional, stress and model benches still run for more
+   than 10 minutes there, and the clock generator's 234 devices and the
+   sequencer's cells set most of their cost.

@@ -31,10 +31,13 @@ SAMPLE_FALL = 102.27e-9     # sample edge after the rising clock edge
 START = 6                   # cycles before the first step
 HOLD = 4                    # cycles of each step of the input
 TOLERANCE = ".option reltol=1e-6 abstol=1e-14 vntol=1e-8"
+RECORD_TOLERANCE = ".option reltol=1e-5 abstol=1e-14 vntol=1e-8"
 ORDER = 5                   # of every fitted polynomial
 LEVELS = ("x2p", "x2n", "zp", "zn", "xp", "xn")
 TRACKING_PEAK = 0.1         # V, below the record's 0.15 V
 TRACKING_CYCLES = 48
+RECORD_CYCLES = 72          # 8 settling and 64 recorded
+RECORD_STEP = "0.2n"
 TRACKING_COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn", "x", "z"]
 
 # parts of stage_frame that the reset and op-amp runs hold
@@ -241,22 +244,26 @@ def opamp_deck(header, netlist, vdd, offsets):
     return text
 
 
-def record_deck(header, netlist):
-    """The thd bench's deck on the corner's netlists, at the model's tolerance."""
+def record_deck(header, netlist, cycles=RECORD_CYCLES):
+    """The thd bench's circuit and sources on the corner's netlists, at the
+    model's own tolerance, length and step."""
     with open(os.path.join(ROOT, "bench", "thd.sp")) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    runs = [index for index, line in enumerate(body) if line.lower().startswith(".tran")]
+    if len(runs) != 1:
+        raise MeasureError(f"bench/thd.sp: {len(runs)} .tran lines, one expected")
+    body[runs[0]] = f".tran 0.1n {{{cycles}*period + period/2}} 0 {RECORD_STEP}"
     stage = os.path.join(ROOT, "spice", "stage.spice")
-    return "\n".join([lines[0], f".include {header}", TOLERANCE, f".include {netlist}",
+    return "\n".join([lines[0], f".include {header}", RECORD_TOLERANCE, f".include {netlist}",
                       f".include {stage}"] + body + [""])
 
 
 def tracking_deck(header, netlist):
     """The thd deck at a smaller input and a shorter record, for the op-amp's
     tracking error against the input and its slope."""
-    text = record_deck(header, netlist)
+    text = record_deck(header, netlist, TRACKING_CYCLES)
     changes = [(".param peak   = 0.15", f".param peak   = {TRACKING_PEAK}"),
-               (".tran 0.1n {80*period + period/2} 0 0.2n", f".tran 0.1n {{{TRACKING_CYCLES}*period + period/2}} 0 0.2n"),
                ("wrdata thd.dat", "wrdata tracking.dat")]
     for old, new in changes:
         if old not in text:

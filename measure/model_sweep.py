@@ -113,7 +113,8 @@ def main(argv=None):
         return 1
 
     with open(args.output, "w") as handle:
-        handle.write(f"# written by measure/model_sweep.py (make model-sweep) from {args.run}\n")
+        source = os.path.relpath(os.path.abspath(args.run), model.ROOT)
+        handle.write(f"# written by measure/model_sweep.py (make model-sweep) from {source}\n")
         handle.write("# model: 1024-point records; transistors: 64-point thd record at 31/64 fs, 0 dB, tt\n")
         handle.write("sweep,fin_over_fs,level_db,stage_model_dbc,conventional_model_dbc,stage_meets,conventional_meets\n")
         for sweep, ratio, level, stage, other in rows:
