@@ -32,7 +32,7 @@ and the supply.
 2. Features
 -----------
 
-- THD -86.8 dBc at typical and at most -69.0 dBc over the four sign-off
+- THD -86.9 dBc at typical and at most -69.0 dBc over the four sign-off
   corners, 0.6 Vppd at 31/64 of 5 MS/s (section 5)
 - 17.4 dB lower THD than the conventional stage of the same sizes, at typical
 - 0.236 mW at 5 MS/s, bias, clocks and sequencer included
@@ -128,8 +128,8 @@ is that of the worst corner.
 Row                      tt        ss        ff        sf        Limit           Margin     Bench
 =======================  ========  ========  ========  ========  ==============  =========  ============
 gain (dB)                -0.15     -0.18     -0.18     -0.22     -0.5 to 0.5     0.28       thd
-thd (dBc)                -86.8     -79.4     -81.4     -69.0     at most -60     9.0        thd
-thd_typical (dBc)        -86.8                                   at most -70     16.8       thd, stretch
+thd (dBc)                -86.9     -79.4     -81.4     -69.0     at most -60     9.0        thd
+thd_typical (dBc)        -86.9                                   at most -70     16.9       thd, stretch
 thd_improvement (dB)     17.4                                    at least 10     7.4        conventional
 hd2_mismatch (dBc)       -62.3                                   at most -62     0.3        thd, 16 samples
 bootstrap_forward_bias   0.15 V    0.13 V    0.21 V    0.17 V    at most 0.3 V   0.09 V     stress
@@ -142,7 +142,7 @@ power (mW)               0.236                                   at most 0.6    
 powerdown_current (uA)   0.003     0.002     0.068     0.003     at most 1       0.93       powerdown
 phase_margin (deg)       81.2      81.1      79.9      74.6      at least 60     14.6       loop
 bias_startup (ns)        161       235       106       256       at most 1000    744        startup
-model_agreement (dB)     3.6                                     at most 4       0.4        model
+model_agreement (dB)     3.5                                     at most 4       0.5        model
 dc_gain (dB)             -0.53     -0.42     -0.63     -0.78     -1 to 1         0.22       dcgain
 snr (dB)                 50.9      52.7      48.4      53.2      at least 52     unmet      noise
 snr_typical (dB)         50.9                                    at least 54     unmet      noise
@@ -449,8 +449,8 @@ inputs and, from a separate run of the thd deck at 0.1 V peak, terms in the
 square and cube of the input, of the input's slope and their product
 (Design failures, section 8.2). The slope sets the current through Cc and so
 the input pair's tracking error, which the pair bends. At tt the model reads
--83.5 dBc against -87.1 dBc for the transistors (model bench, tt, extracted
-core), 3.6 dB apart, and its gain -0.38 dB against -0.15 dB. The model serves
+-83.6 dBc against -87.2 dBc for the transistors (model bench, tt, extracted
+core), 3.5 dB apart, and its gain -0.38 dB against -0.15 dB. The model serves
 for trends and for records too long for transistors, to within about 4 dB.
 
 11. Wake-up sequencer
@@ -499,7 +499,7 @@ section 5. The items below are known and open.
 - The project's noise rows are not met: 50.9 dB at tt against 54 dB, and
   48.4 dB at ff against 52 dB (section 8). One measured record is
   noise-limited.
-- The model agrees with the transistors within 3.6 dB at tt, not on the
+- The model agrees with the transistors within 3.5 dB at tt, not on the
   gain (-0.38 against -0.15 dB), and has not been run over the supply and
   temperature sweeps (section 10).
 - The 100-sample mismatch draw has not been run on the present netlists

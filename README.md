@@ -90,8 +90,8 @@ schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
 | gain_typical, gain (dB) | -0.15 | -0.18 | -0.18 | -0.22 | -0.5 to 0.5 | thd |
-| thd (dBc) | -86.8 | -79.4 | -81.4 | -69.0 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -86.8 | | | | at most -70 | thd |
+| thd (dBc) | -86.9 | -79.4 | -81.4 | -69.0 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -86.9 | | | | at most -70 | thd |
 | thd_improvement (dB) | 17.4 | | | | at least 10 | conventional |
 | hd2_mismatch (dBc) | -62.3 (sample 7) | | | | at most -62 | thd |
 | bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.17 | at most 0.3 | stress |
@@ -104,7 +104,7 @@ schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 | powerdown_current (uA) | 0.003 | 0.002 | 0.068 | 0.003 | at most 1 | powerdown |
 | phase_margin (deg) | 81.2 | 81.1 | 79.9 | 74.6 | at least 60 | loop |
 | bias_startup (ns) | 161 | 235 | 106 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 3.6 | | | | at most 4 | model |
+| model_agreement (dB) | 3.5 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
@@ -132,8 +132,8 @@ transient. THD at tt no longer sits in a null of two HD3 terms. The worst corner
 have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
 the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
 
-The model bench compares the real-number model with its own transistor record at reltol 1e-6 and reads -83.5
-against -87.1 dBc at tt, 3.6 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
+The model bench compares the real-number model with its own transistor record at reltol 1e-5 and reads -83.6
+against -87.2 dBc at tt, 3.5 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
 the transistors' (Design failures, section 8.2). The model has not been run over the supply and temperature sweeps
 at tt. The worst of the 16 mismatch samples of CI, sample 7, reads -62.3 dBc of HD2, only 0.3 dB inside the row.
 Runs of that sample with one block's mismatch set to zero put the cause in the op-amps and the bias. In p2 the
@@ -145,7 +145,7 @@ order of the devices in the netlist. With the clock generator and the bias moved
 sample 1 read -61.1 dBc and missed the row, so the old order is kept too. The
 100-sample draw of the datasheet (`make mismatch`) was made on the design before the changes of this step, in which
 sample 54 missed the row at -60.7 dBc, and it has not been run again. The conventional bench reads -70.1 dBc for the
-conventional stage against -87.5 dBc for the stage in the same run (tt, stage core extracted, conventional stage
+conventional stage against -87.4 dBc for the stage in the same run (tt, stage core extracted, conventional stage
 schematic). The letter's conventional circuit without MPC has its own bench outside CI (`make letter`), which read
 -65.9 dBc for it against -86.8 dBc for the stage. dc_gain is the closed-loop gain of the stage at two DC inputs,
 which lies 0.2 to 0.6 dB below the gain at 31/64 of fs. device_voltage is the largest voltage between any two
@@ -183,30 +183,37 @@ the bins of the thd record between the harmonics lie near -125 dBc at tt, so the
 to the simulator's own error (datasheet, section 6.1). The model bench takes its own record and tracking run at
 reltol 1e-5, with their own length and step, so a change of the thd deck no longer moves model_agreement.
 
-The whole .ci/run on a clean clone with an empty HOME took 57 min 25 s on 8 cores (354 CPU-minutes), against an
-aim of 30 minutes. Its verdicts were SIGNOFF OPEN for renewsampler, whose only open items are the two snr rows of
-signoff/pending, and SIGNOFF PASS for reset_core. The lock check read N/A there, because that clone had no lock
-beside it, and `signoff lock` in the work tree reads LOCK PASS. The spec check took 3,091 s, the faults 206 s. The
-table gives each bench's simulation time in that run, summed over its corners and samples, with its longest single
-run.
+The whole .ci/run on a clean clone of commit c3d0149 with an empty HOME took 52 min 44 s on 8 cores, against an
+aim of 30 minutes (57 min 25 s before the benches were cut). Its verdicts were SIGNOFF OPEN for renewsampler, whose
+only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core. The lock check read N/A
+there, because that clone had no lock beside it, and `signoff lock` in the work tree reads LOCK PASS. The spec
+check took 2,744 s (3,091 s before), the faults 258 s and the reset core's configuration about 2.5 minutes. The
+table gives each bench's wall time in that run, summed over its corners and samples, with its longest single run.
+The runs share the 8 cores one ngspice each, so the sum is also the CPU time, except for the model bench, whose
+four block runs go side by side.
 
-| Bench | Runs | Total (s) | Longest (s) |
-|---|---|---|---|
-| thd | 4 corners and 16 samples | 8,680 | 477 |
-| stress | 4 | 3,625 | 956 |
-| wakeup | 4 | 2,160 | 558 |
-| conventional | 1 | 1,104 | 1,104 |
-| model | 1 | 1,088 | 1,088 |
-| power | 1 | 850 | 850 |
-| dcgain | 4 | 594 | 156 |
-| powerdown | 4 | 443 | 119 |
-| flow | 1 | 349 | 349 |
-| clock | 4 | 330 | 92 |
-| startup | 4 | 148 | 46 |
-| loop, noise | 4 each | 3, 4 | 1 |
+| Bench | Runs | Total (s) | CPU-minutes | Longest (s) |
+|---|---|---|---|---|
+| thd | 4 corners and 16 samples | 9,452 | 157.5 | 542 (sample 1) |
+| stress | 4 | 3,498 | 58.3 | 896 (sf) |
+| wakeup | 4 | 1,751 | 29.2 | 463 (tt) |
+| conventional | 1 | 1,253 | 20.9 | 1,253 |
+| model | 1 | 700 | 34.7 | 700 |
+| dcgain | 4 | 573 | 9.5 | 161 (ff) |
+| powerdown | 4 | 560 | 9.3 | 174 (sf) |
+| power | 1 | 498 | 8.3 | 498 |
+| flow | 1 | 368 | 6.1 | 368 |
+| clock | 4 | 309 | 5.2 | 83 (tt) |
+| startup | 4 | 191 | 3.2 | 58 (sf) |
+| loop, noise | 4 each | 2, 2 | 0.1 | 1 |
+| Spec check | 57 | 19,157 | 342 | |
 
-The model bench starts late in the run and its record at reltol 1e-6 then sets the end of the spec check, and the
-thd bench's 16 mismatch samples hold the most CPU time.
+The spec check is about 10 % shorter than before, while the thd runs took longer per simulated cycle than in the run
+before (473 against 434 s on average, so the machines differ). The conventional, stress and model benches still run
+for more than 10 minutes, and the model bench runs alone at the end of the spec check with seven cores idle. In every
+stage bench the clock generator holds 234 of the 346 MOS devices, and the sequencer's extracted cells double the
+equations of the top-level benches (Design failures, section 12), so the 30-minute aim waits for a clock generator
+with fewer gates.
 
 ## 4. Reset core layout
 
