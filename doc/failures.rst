@@ -441,7 +441,7 @@ attempts keep their best figure here and in signoff/pending.
    and in the run with the bias outputs' mismatch at zero. The difference is
    there before the op-amp turns on. In p2 XMts is off, the tail sits near
    0.70 V on the pair's subthreshold current, and XMt, in subthreshold too,
-   charges its source ts (0.46 V at sf). The pair's current at the end of
+   charges its source ts (0.46 V in the operating point at sf). The pair's current at the end of
    reset therefore follows the thresholds of XMt and the pair and the level
    of ibf exponentially, the pair's gate charge on X and Z follows it, and C1
    and C2 carry it into Vb.
@@ -505,7 +505,8 @@ attempts keep their best figure here and in signoff/pending.
    machine of the same kind, where the conventional and stress benches ran
    past signoff's 30 minutes a run. The long benches were run once more
    with ngspice's resource report, each at the corner where its rows are
-   tightest (old decks, reset core extracted, eight runs side by side). The
+   tightest (old decks, reset core extracted, eight to thirteen runs side by
+   side). The
    table gives the counts.
 
    ============  ======  ========  ========  ==========  =========  ========

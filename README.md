@@ -208,8 +208,8 @@ four block runs go side by side.
 | loop, noise | 4 each | 2, 2 | 0.1 | 1 |
 | Spec check | 57 | 19,157 | 342 | |
 
-The spec check is about 10 % shorter than before, while the thd runs took longer per simulated cycle than in the run
-before (473 against 434 s on average, so the machines differ). The conventional, stress and model benches still run
+The spec check is about 10 % shorter than before, although the thd runs took longer on average than in the run
+before (473 against 434 s for 10 % fewer cycles), so the machine or its load differed between the two runs. The conventional, stress and model benches still run
 for more than 10 minutes, and the model bench runs alone at the end of the spec check with seven cores idle. In every
 stage bench the clock generator holds 234 of the 346 MOS devices, and the sequencer's extracted cells double the
 equations of the top-level benches (Design failures, section 12), so the 30-minute aim waits for a clock generator
