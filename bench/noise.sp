@@ -19,6 +19,9 @@ Vb     z       0        {0.58*vdd}
 * ------------------------------------------------------------------------------
 * Z is held by a source, because its sampled charge is a kT/C term that the
 * post script adds. A resistor on Z would count that noise twice.
+* In the stage both bias outputs and both op-amps share one line, so the
+* bias's noise is common to the halves. This half takes one output alone and
+* counts that noise in full.
 xbias  0       ib       ibn      pdb      vdd 0 bias
 Vin    vin     0        dc {vdd/2} ac 1
 Rs     vin     src      200

@@ -462,9 +462,16 @@ attempts keep their best figure here and in signoff/pending.
    2.5 uA keep-alive XMtk beside XMt                      -82.4 [1]               -78.2       -65.4
    0.6 uA keep-alive                                                              -78.0       -65.4
    XMts above XMt, so the tail floats alone in p2         -89.2       -83.9       -85.4       -61.3
+   bias XMp1, XMp2, XMo1 and XMo2 four times as wide      -61.5       -77.7       -83.4       -66.7
    =====================================================  ==========  ==========  ==========  ==========
 
    [1] XMtk adds one device, so the later draws of seed 7 move.
+
+   The wider bias mirrors keep their lengths and the draws of every sample,
+   and scale each draw down by half. Sample 7 still moved the wrong way and
+   missed the row, and the nominal THD moved by 3.5 dB at tt and 2.3 dB at
+   sf with the mirrors' ratios unchanged, which shows how near a null the
+   nominal figures sit (section 11.3).
 
    Every change that fixes the tail's level in p2 removes the mismatch
    term, and with it an HD3 term that the nominal stage leans on. With the
@@ -493,9 +500,131 @@ attempts keep their best figure here and in signoff/pending.
    that a later change of either would keep the others' draws, every sample
    is drawn anew. Sample 1 then read -61.1 dBc of HD2 and missed the row
    (thd bench, old deck, tt, seed 1, reset core extracted), while samples 2
-   to 7 read -67.8 to -89.2 dBc. The new order is not kept, and the clock
-   generator's step must keep the draws of the op-amps and the core by
-   another means or fix the term of section 11.1 first.
+   to 7 read -67.8 to -89.2 dBc. The new order was not kept then.
+
+   With one bias line for both halves (section 11.4) the new order was run
+   again over the 16 samples of the row (thd bench, tt, reset core
+   extracted, on a copy of the project). The worst sample, 2, read -68.64
+   dBc of HD2 and THD -63.9 dBc, samples 9 and 11 -72.1 and -70.8 dBc, and
+   the other thirteen -77.2 to -98.2 dBc. The nominal record read -87.06
+   against -86.88 dBc in the old order. The core now comes first in the
+   stage and the clock generator and the bias last in the frame, so that
+   the clock generator's step leaves the draws of the core and the op-amps
+   as they are. hd2_mismatch holds by 6.6 dB in that run.
+
+11.3 What the floating tail cancels
+   The output of the P half was split at its 64 sample edges into twice the
+   level held on Z and twice the op-amp's error X - Z. Their harmonics add
+   as vectors to the output's within 0.6 dB in every run below. The table
+   gives HD3 of each part in dBc of the output's fundamental, with its phase
+   in degrees where the two parts are of a size (thd deck, nominal, reset
+   core extracted; the changed stages are copies of the deck, not
+   committed).
+
+   ====================================  ======  ======  ============  ============
+   Stage                                 Corner  Output  2 Z           2 (X - Z)
+   ====================================  ======  ======  ============  ============
+   as built, tail floating in p2         tt      -87.3   -85.6 / 101   -81.4 / -107
+   as built, tail floating in p2         sf      -70.2   -69.6 / 52    -69.7 / -76
+   2.5 uA keep-alive XMtk                tt      -78.1   -91.6         -80.3
+   2.5 uA keep-alive XMtk                sf      -65.4   -74.8         -69.0
+   first stage on in p2 (XMts, XMu1)     tt      -72.2   -86.3         -72.6
+   first stage on in p2 (XMts, XMu1)     sf      -52.8   -75.5         -53.5
+   ====================================  ======  ======  ============  ============
+
+   At tt and sf the term that the pair's charge leaves on Z is as large as
+   the op-amp's own error and 130 to 150 degrees from it, so the two cancel.
+   With the pair held at a fixed current in p2, Z carries no cubic term of
+   note, the HD2 term of section 11.1 goes, and THD is the op-amp's error
+   alone. Z floats on C1 and C2 (0.97 pF) in p1 with the pair's 30 um2 of
+   gate on it, so each move of the tail between the end of p2 and the
+   sample edge reaches Z through the pair's gate. In sample 7 (thd bench,
+   tt, P half) Z falls by 0.38 V at pre, rises by 8 mV over the next 4 ns
+   while the op-amp turns on and the tail falls, and settles back by 5 mV
+   within 30 ns. In that sample 2 Z carries -68.0 dBc of HD3 and -71.2 dBc
+   of HD2.
+
+   The op-amp's error was probed further on the keep-alive copy at sf:
+
+   =================================================  ==========
+   Change on top of the 2.5 uA keep-alive             THD sf
+   =================================================  ==========
+   none                                               -65.4
+   tail 75 uA (XMt 60 um)                             -65.9
+   tail 100 uA (XMt 80 um)                            -66.0
+   XMq, XMpd and XMc twice as wide                    -64.9
+   ib line filter's resistor at 0.5 um (no filter)    -65.7
+   ib line filter's capacitance four times            -65.8
+   input at 3/64 of fs in place of 31/64              -72.8
+   =================================================  ==========
+
+   Neither the pair's transconductance, the output stage's headroom nor the
+   dip of ibf at the p1 edge sets the term. It is 7 dB larger at 31/64 of
+   fs than at 3/64 (tt: -78.1 against -82.1 dBc), so most of it follows the
+   input's slope. Its cause is not found yet.
+
+   With the keep-alive the conventional stage, which has the same op-amps,
+   also read better, -73.1 dBc against -78.2 dBc for the stage, so
+   thd_improvement fell to 5.1 dB against the row's 10 (conventional deck,
+   tt, copy). The keep-alive is therefore still not kept. The stage keeps
+   its floating tail until the op-amp's error at 31/64 of fs is below about
+   -85 dBc at tt, and its HD2 margin comes from section 11.4 instead.
+
+   The model bench on the keep-alive stage read -82.9 against -78.2 dBc
+   (4.7 dB) with its tracking run at 0.1 V peak, -80.7 dBc (2.5 dB) with
+   the tracking run at the record's 0.15 V and -78.27 dBc (0.04 dB) with
+   0.15 V at 27/64 of fs (model bench, tt, copies of the project). The
+   cubic fitted at 0.1 V falls short at full scale, so the model's step
+   should fit the op-amp's error over the whole input range at a frequency
+   of its own.
+
+11.4 One bias line for both halves
+   In sample 7, the mismatch of the bias outputs set to zero took HD2 from
+   -62.3 to -82.6 dBc, and that of XMb to -69.0 (section 11.1). Each half had
+   its own output of the bias and its own diode XMb, and their mismatch set
+   the level of one op-amp's ibf against the other's and moved one floating
+   tail against the other. Both outputs now feed one line, and both XMb
+   diodes sit on it. The mismatch of the two outputs and of the two diodes
+   is then common to the halves, and only each op-amp's XMt, pair and loads
+   still differ. No device is
+   added or moved, so every sample keeps its draws. The nominal stage is
+   symmetric, so its operating point is as before: THD -86.88 against
+   -86.94 dBc at tt (thd bench, nominal) and -68.96 against -68.95 dBc at
+   sf (a copy of the thd deck with the same change), reset core extracted.
+
+   The table gives HD2 over the 16 samples of the row (thd bench, tt, reset
+   core extracted, ``signoff sim signoff/renewsampler.toml thd --corner tt
+   --samples 16``) and of sample 54 of the datasheet's draw (a copy of the
+   thd deck with the same change). The old figures of samples 1 to 8 are of
+   ``--samples 8`` on the stage before the change, sample 54's of a copy of
+   its deck.
+
+   ======  ==========  ==========
+   Sample  Before      One line
+   ======  ==========  ==========
+   1       -74.8       -80.0
+   2       -79.6       -82.9
+   3       -70.4       -70.1
+   4       -84.7       -79.7
+   5       -76.1       -77.3
+   6       -74.2       -78.7
+   7       -62.3       -64.1
+   8       -67.7       -79.1
+   9                   -85.7
+   10                  -86.9
+   11                  -85.0
+   12                  -78.6
+   13                  -102.6
+   14                  -78.5
+   15                  -89.0
+   16                  -78.1
+   54      -66.5       -68.6
+   ======  ==========  ==========
+
+   hd2_mismatch now holds by 2.1 dB (sample 7, -64.13 dBc). The term of
+   section 11.1 is still there, set now by each op-amp's own devices, and
+   goes only with a tail that no longer floats (section 11.3). The 100
+   samples of ``make mismatch`` were not run again on the new line.
 
 12. Length and step of the benches
 ----------------------------------

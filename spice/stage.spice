@@ -10,25 +10,33 @@
 .subckt stage_frame vinp vinn voutp voutn clk clk_en bias_pd sample xp xn zp zn
 + pre preb p2e p2d p2db p2ab zrst vdd vss
 
-* clocks and bias
-xclock clk clk_en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd vss clockgen
-xbias  bias_pd ibp ibn bias_pdb vdd vss bias
-
 * P half, drives voutn
 * R2 is longer than R1 by the 200 Ohm of the source, so that the gain from the
 * source is -1.
 XR1P   vinp  xp    vss  sky130_fd_pr__res_high_po w=1 l=60.5
 XR2P   xp    voutn vss  sky130_fd_pr__res_high_po w=1 l=61.1
 XCFP   xp    voutn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xopp   zp xp voutn p1 p1b ibp bias_pdb vdd vss opamp
+xopp   zp xp voutn p1 p1b ib bias_pdb vdd vss opamp
 XMPUP  voutn p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N half, drives voutp
 XR1N   vinn  xn    vss  sky130_fd_pr__res_high_po w=1 l=60.5
 XR2N   xn    voutp vss  sky130_fd_pr__res_high_po w=1 l=61.1
 XCFN   xn    voutp sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
-xopn   zn xn voutp p1 p1b ibn bias_pdb vdd vss opamp
+xopn   zn xn voutp p1 p1b ib bias_pdb vdd vss opamp
 XMPUN  voutp p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clocks and bias
+* Last in the frame, as the core is first in the stage: the mismatch draws
+* follow the order of expansion, so a change of either block leaves the draws
+* of the core and the op-amps as they are (Design failures, section 11.2).
+* Both bias outputs feed one line, and both op-amps' XMb diodes sit on it, so
+* that the mismatch of the two outputs and of the two diodes is common to the
+* halves. With a line for each half, that mismatch moved the floating tail of
+* one op-amp against the other's and set HD2 over mismatch (Design failures,
+* section 11.4).
+xclock clk clk_en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd vss clockgen
+xbias  bias_pd ib ib bias_pdb vdd vss bias
 
 * wire loads, estimated
 Cwxp   xp    vss  20f
@@ -41,7 +49,7 @@ Cwon   voutn vss  15f
 * Stage
 * ------------------------------------------------------------------------------
 .subckt stage vinp vinn voutp voutn clk clk_en bias_pd sample vdd vss
+xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd vss reset_core
 xframe vinp vinn voutp voutn clk clk_en bias_pd sample xp xn zp zn
 + pre preb p2e p2d p2db p2ab zrst vdd vss stage_frame
-xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd vss reset_core
 .ends stage

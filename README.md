@@ -22,7 +22,7 @@ circuit with improved linearity", Electronics Letters, 2001.
    vinn --[R1]--+-- XN ...
 
    clk, clk_en --> clockgen  --> p1 p1b pre preb p2e p2d p2db p2ab zrst sample
-   bias_pd     --> bias      --> ibp, ibn (5 uA into each op-amp)
+   bias_pd     --> bias      --> ib (one line, 5 uA into each op-amp)
    clk, pd     --> sequencer --> bias_pd, clk_en, ready
 ```
 
