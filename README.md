@@ -128,14 +128,19 @@ prints the two spreads of section 2, without limits, as the table gives them (sa
 Every row of the specification is met at every corner, and both stretch rows are met. The two noise rows of the
 project's own are not met and stand in signoff/pending with their best figures after three recorded attempts
 (Design failures, section 10.1). The SNR is an estimate from .noise and kT/C, since devices are silent in a
-transient. THD at tt no longer sits in a null of two HD3 terms. The worst corner is sf, where the X-side switches
+transient. THD at tt and sf still rests on a cancellation: the term that the op-amp's floating tail leaves on Z
+meets the op-amp's own error at the sample edge about 130 to 150 degrees apart (Design failures, section 11.3). The worst corner is sf, where the X-side switches
 have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
 the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
 
 The model bench compares the real-number model with its own transistor record at reltol 1e-5 and reads -83.6
 against -87.2 dBc at tt, 3.5 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
 the transistors' (Design failures, section 8.2). The model has not been run over the supply and temperature sweeps
-at tt. The worst of the 16 mismatch samples of CI, sample 7, reads -62.3 dBc of HD2, only 0.3 dB inside the row.
+at tt. The worst of the 16 mismatch samples in CI of c3d0149, sample 7, read -62.3 dBc of HD2, only 0.3 dB inside
+the row. Since 9f66679 both op-amps hang on one bias line, the core comes first in the stage and the clock generator
+and the bias last, and `signoff sim signoff/renewsampler.toml thd --corner tt --samples 16` on a copy of the project
+with that netlist read -68.64 dBc at worst (sample 2, 6.6 dB inside the row; Design failures, sections 11.2 and
+11.4). The table above is still that of c3d0149 until CI fills it again.
 Runs of that sample with one block's mismatch set to zero put the cause in the op-amps and the bias. In p2 the
 op-amp's tail floats on the pair's subthreshold current, so the pair's gate charge on X and Z at the end of reset
 follows the thresholds of XMt and the pair and the level of ibf, and C1 and C2 carry it into Vb. Every change that
