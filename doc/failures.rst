@@ -468,7 +468,7 @@ attempts keep their best figure here and in signoff/pending.
    [1] XMtk adds one device, so the later draws of seed 7 move.
 
    The wider bias mirrors keep their lengths and the draws of every sample,
-   and scale each draw down by half. Sample 7 still moved the wrong way and
+   and scale each draw down by half. Sample 7 moved the wrong way and
    missed the row, and the nominal THD moved by 3.5 dB at tt and 2.3 dB at
    sf with the mirrors' ratios unchanged, which shows how near a null the
    nominal figures sit (section 11.3).
@@ -538,8 +538,8 @@ attempts keep their best figure here and in signoff/pending.
    note, the HD2 term of section 11.1 goes, and THD is the op-amp's error
    alone. Z floats on C1 and C2 (0.97 pF) in p1 with the pair's 30 um2 of
    gate on it, so each move of the tail between the end of p2 and the
-   sample edge reaches Z through the pair's gate. In sample 7 (thd bench,
-   tt, P half) Z falls by 0.38 V at pre, rises by 8 mV over the next 4 ns
+   sample edge reaches Z through the pair's gate. In sample 7 of the stage
+   before section 11.4 (thd bench, tt, P half) Z falls by 0.38 V at pre, rises by 8 mV over the next 4 ns
    while the op-amp turns on and the tail falls, and settles back by 5 mV
    within 30 ns. In that sample 2 Z carries -68.0 dBc of HD3 and -71.2 dBc
    of HD2.
@@ -586,8 +586,8 @@ attempts keep their best figure here and in signoff/pending.
    tail against the other. Both outputs now feed one line, and both XMb
    diodes sit on it. The mismatch of the two outputs and of the two diodes
    is then common to the halves, and only each op-amp's XMt, pair and loads
-   still differ. No device is
-   added or moved, so every sample keeps its draws. The nominal stage is
+   still differ. This change alone adds and moves no device, so every
+   sample keeps its draws in the runs below. The nominal stage is
    symmetric, so its operating point is as before: THD -86.88 against
    -86.94 dBc at tt (thd bench, nominal) and -68.96 against -68.95 dBc at
    sf (a copy of the thd deck with the same change), reset core extracted.
@@ -621,7 +621,9 @@ attempts keep their best figure here and in signoff/pending.
    54      -66.5       -68.6
    ======  ==========  ==========
 
-   hd2_mismatch now holds by 2.1 dB (sample 7, -64.13 dBc). The term of
+   In the old device order hd2_mismatch holds by 2.1 dB (sample 7, -64.13
+   dBc), and in the new order of section 11.2, which the netlist now has, by
+   6.6 dB (sample 2, -68.64 dBc). The term of
    section 11.1 is still there, set now by each op-amp's own devices, and
    goes only with a tail that no longer floats (section 11.3). The 100
    samples of ``make mismatch`` were not run again on the new line.

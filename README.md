@@ -129,8 +129,8 @@ Every row of the specification is met at every corner, and both stretch rows are
 project's own are not met and stand in signoff/pending with their best figures after three recorded attempts
 (Design failures, section 10.1). The SNR is an estimate from .noise and kT/C, since devices are silent in a
 transient. THD at tt and sf still rests on a cancellation: the term that the op-amp's floating tail leaves on Z
-meets the op-amp's own error at the sample edge about 130 to 150 degrees apart (Design failures, section 11.3). The worst corner is sf, where the X-side switches
-have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
+meets the op-amp's own error at the sample edge about 130 to 150 degrees apart (Design failures, section 11.3).
+The worst corner is sf, where the X-side switches have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
 the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
 
 The model bench compares the real-number model with its own transistor record at reltol 1e-5 and reads -83.6
@@ -146,8 +146,9 @@ op-amp's tail floats on the pair's subthreshold current, so the pair's gate char
 follows the thresholds of XMt and the pair and the level of ibf, and C1 and C2 carry it into Vb. Every change that
 fixed the tail's level removed the term but missed another met row (THD at sf, model_agreement) or gave up more THD
 at tt than it gained in HD2, so none is kept (Design failures, section 11). The draws of the samples follow the
-order of the devices in the netlist. With the clock generator and the bias moved after the op-amps and the core,
-sample 1 read -61.1 dBc and missed the row, so the old order is kept too. The
+order of the devices in the netlist. With the clock generator and the bias moved after the op-amps and the core
+and a bias line for each half, sample 1 read -61.1 dBc and missed the row. With one line for both halves that order
+holds the row by 6.6 dB in the run above, and it is the netlist's order since 9f66679. The
 100-sample draw of the datasheet (`make mismatch`) was made on the design before the changes of this step, in which
 sample 54 missed the row at -60.7 dBc, and it has not been run again. The conventional bench reads -70.1 dBc for the
 conventional stage against -87.4 dBc for the stage in the same run (tt, stage core extracted, conventional stage
