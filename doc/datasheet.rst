@@ -128,10 +128,10 @@ is that of the worst corner.
 Row                      tt        ss        ff        sf        Limit           Margin     Bench
 =======================  ========  ========  ========  ========  ==============  =========  ============
 gain (dB)                -0.15     -0.18     -0.18     -0.22     -0.5 to 0.5     0.28       thd
-thd (dBc)                -86.9     -79.4     -81.4     -69.0     at most -60     9.0        thd
-thd_typical (dBc)        -86.9                                   at most -70     16.9       thd, stretch
-thd_improvement (dB)     17.4                                    at least 10     7.4        conventional
-hd2_mismatch (dBc)       -62.3                                   at most -62     0.3        thd, 16 samples
+thd (dBc)                -87.1     -78.9     -81.3     -68.9     at most -60     8.9        thd
+thd_typical (dBc)        -87.1                                   at most -70     17.1       thd, stretch
+thd_improvement (dB)     17.2                                    at least 10     7.2        conventional
+hd2_mismatch (dBc)       -68.6                                   at most -62     6.6        thd, 16 samples
 bootstrap_forward_bias   0.15 V    0.13 V    0.21 V    0.17 V    at most 0.3 V   0.09 V     stress
 device_voltage           1.71 V    1.62 V    1.78 V    1.55 V    at most 1.95 V  0.17 V     stress
 wakeup (cycles)          7         8         6         9         at most 20      11         wakeup
@@ -142,7 +142,7 @@ power (mW)               0.236                                   at most 0.6    
 powerdown_current (uA)   0.003     0.002     0.068     0.003     at most 1       0.93       powerdown
 phase_margin (deg)       81.2      81.1      79.9      74.6      at least 60     14.6       loop
 bias_startup (ns)        161       235       106       256       at most 1000    744        startup
-model_agreement (dB)     3.5                                     at most 4       0.5        model
+model_agreement (dB)     3.9                                     at most 4       0.1        model
 dc_gain (dB)             -0.53     -0.42     -0.63     -0.78     -1 to 1         0.22       dcgain
 snr (dB)                 50.9      52.7      48.4      53.2      at least 52     unmet      noise
 snr_typical (dB)         50.9                                    at least 54     unmet      noise
@@ -297,8 +297,10 @@ pd and ready.
 The draw below was made on the design before the changes for the sf corner
 (the X-side switches, the op-amp's loads and bias filters) and has not been
 run on the present netlists. On them, the 16 samples of the hd2_mismatch row
-in CI read -62.3 dBc at worst (sample 7), against -66.8 dBc before, so the
-row holds by 0.3 dB and the draw must be run again. The op-amp's tail floats
+in CI of c3d0149 read -62.3 dBc at worst (sample 7). With one bias line for
+both halves and the new device order (Design failures, sections 11.2 and
+11.4) the 16 samples in CI of af30d63 read -68.6 dBc at worst (sample 2), and
+the draw below must be run again. The op-amp's tail floats
 in p2 on a leakage balance that each device's threshold moves, and the input
 pair's gate charge carries it into Vb, so a half's HD2 moves by 10 dB
 between samples (Design failures, section 11).
@@ -449,8 +451,8 @@ inputs and, from a separate run of the thd deck at 0.1 V peak, terms in the
 square and cube of the input, of the input's slope and their product
 (Design failures, section 8.2). The slope sets the current through Cc and so
 the input pair's tracking error, which the pair bends. At tt the model reads
--83.6 dBc against -87.2 dBc for the transistors (model bench, tt, extracted
-core), 3.5 dB apart, and its gain -0.38 dB against -0.15 dB. The model serves
+-83.4 dBc against -87.3 dBc for the transistors (model bench, tt, extracted
+core), 3.9 dB apart and 0.11 dB inside the row, and its gain -0.38 dB against -0.15 dB. The model serves
 for trends and for records too long for transistors, to within about 4 dB.
 
 11. Wake-up sequencer
@@ -499,12 +501,14 @@ section 5. The items below are known and open.
 - The project's noise rows are not met: 50.9 dB at tt against 54 dB, and
   48.4 dB at ff against 52 dB (section 8). One measured record is
   noise-limited.
-- The model agrees with the transistors within 3.5 dB at tt, not on the
+- The model agrees with the transistors within 3.9 dB at tt, 0.11 dB inside
+  the row, not on the
   gain (-0.38 against -0.15 dB), and has not been run over the supply and
   temperature sweeps (section 10).
 - The 100-sample mismatch draw has not been run on the present netlists
-  (section 7). The 16 samples of CI hold the HD2 row by only 0.3 dB. The
-  cause is the op-amp's floating tail in p2, and no fix that holds every
-  other row has been found yet (Design failures, section 11).
+  (section 7). The 16 samples of CI hold the HD2 row by 6.6 dB. The
+  op-amp's floating tail in p2, which sets the term, is still there, and
+  THD at tt and sf rests on its cancellation with the op-amp's own error
+  (Design failures, sections 11.3 and 11.4).
 - The op-amp's DC gain is 46 to 50 dB, below the plan's 50 dB (Design
   review, finding V3).

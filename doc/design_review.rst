@@ -418,7 +418,9 @@ was met. The findings are about cost and margin.
        the clock generator and the bias moved after the op-amps and the
        core, sample 1 read -61.1 dBc. Since both op-amps share one bias
        line, that order is kept and the 16 samples hold the row by 6.6 dB
-       (Design failures, sections 11.2 and 11.4; not yet through CI).
+       (CI of af30d63, sample 2, -68.6 dBc; Design failures, sections 11.2
+       and 11.4). The term itself stays, and THD rests on its cancellation
+       (section 11.3).
      - hd2_mismatch in CI (16 samples)
    * - R24
      - model_agreement holds by 0.4 dB at tt, the model is not run over the
@@ -561,8 +563,8 @@ reset core extracted.
      - the supply sweep and ``make box``, in the clock generator's step
      - Open
    * - R23
-     - hd2_mismatch in CI, 16 samples, still 0.3 dB inside the row
-     - Open
+     - hd2_mismatch in CI, 16 samples, 6.6 dB inside the row
+     - In part
    * - R24
      - model bench in CI, with its own record length and step
      - Open

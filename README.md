@@ -90,10 +90,10 @@ schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
 | gain_typical, gain (dB) | -0.15 | -0.18 | -0.18 | -0.22 | -0.5 to 0.5 | thd |
-| thd (dBc) | -86.9 | -79.4 | -81.4 | -69.0 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -86.9 | | | | at most -70 | thd |
-| thd_improvement (dB) | 17.4 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -62.3 (sample 7) | | | | at most -62 | thd |
+| thd (dBc) | -87.1 | -78.9 | -81.3 | -68.9 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -87.1 | | | | at most -70 | thd |
+| thd_improvement (dB) | 17.2 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -68.6 (sample 2) | | | | at most -62 | thd |
 | bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.17 | at most 0.3 | stress |
 | device_voltage (V) | 1.71 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
 | wakeup, wakeup_fast (cycles) | 7 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
@@ -104,7 +104,7 @@ schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 | powerdown_current (uA) | 0.003 | 0.002 | 0.068 | 0.003 | at most 1 | powerdown |
 | phase_margin (deg) | 81.2 | 81.1 | 79.9 | 74.6 | at least 60 | loop |
 | bias_startup (ns) | 161 | 235 | 106 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 3.5 | | | | at most 4 | model |
+| model_agreement (dB) | 3.9 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
@@ -113,7 +113,7 @@ schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 | snr_typical, unmet (dB) | 50.9 | | | | at least 54 | noise |
 | clock_gap, smallest gap (ns) | 2.65 | 5.01 | 1.60 | 4.09 | at least 1.5 | clock |
 | clock_gap_max, largest gap (ns) | 3.72 | 6.90 | 2.32 | 5.88 | at most 8 | clock |
-| clock_p2e (ns) | 10.5 | 13.2 | 8.21 | 10.2 | 8 to 15 | clock |
+| clock_p2e (ns) | 10.5 | 13.2 | 8.20 | 10.2 | 8 to 15 | clock |
 | clock_p2a_lead (ns) | 3.83 | 6.82 | 2.34 | 4.45 | at least 2 | clock |
 | clock_sample_lead (ns) | 1.27 | 2.00 | 0.87 | 2.05 | at least 0 | clock |
 
@@ -130,17 +130,18 @@ project's own are not met and stand in signoff/pending with their best figures a
 (Design failures, section 10.1). The SNR is an estimate from .noise and kT/C, since devices are silent in a
 transient. THD at tt and sf still rests on a cancellation: the term that the op-amp's floating tail leaves on Z
 meets the op-amp's own error at the sample edge about 130 to 150 degrees apart (Design failures, section 11.3).
-The worst corner is sf, where the X-side switches have the least overdrive, and it reads -69.0 dBc against the design target of -70 dBc. `make box` (outside CI) runs
+The worst corner is sf, where the X-side switches have the least overdrive, and it reads -68.9 dBc against the design target of -70 dBc. `make box` (outside CI) runs
 the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
 
-The model bench compares the real-number model with its own transistor record at reltol 1e-5 and reads -83.6
-against -87.2 dBc at tt, 3.5 dB apart, inside the row with little to spare. Its gain, -0.38 dB, is 0.23 dB below
+The model bench compares the real-number model with its own transistor record at reltol 1e-5 and reads -83.4
+against -87.3 dBc at tt, 3.9 dB apart, 0.11 dB inside the row (3.5 dB before 9f66679). The transistor record
+moved by 0.16 dB with the new device order alone and the model by 0.2 dB with it, and both rest on the cancellation
+above, which the model's reset run, holding no op-amp, does not carry (Design failures, section 11.3). Its gain, -0.38 dB, is 0.23 dB below
 the transistors' (Design failures, section 8.2). The model has not been run over the supply and temperature sweeps
 at tt. The worst of the 16 mismatch samples in CI of c3d0149, sample 7, read -62.3 dBc of HD2, only 0.3 dB inside
 the row. Since 9f66679 both op-amps hang on one bias line, the core comes first in the stage and the clock generator
-and the bias last, and `signoff sim signoff/renewsampler.toml thd --corner tt --samples 16` on a copy of the project
-with that netlist read -68.64 dBc at worst (sample 2, 6.6 dB inside the row; Design failures, sections 11.2 and
-11.4). The table above is still that of c3d0149 until CI fills it again.
+and the bias last, and the worst sample of CI now reads -68.6 dBc (sample 2, 6.6 dB inside the row; Design
+failures, sections 11.2 and 11.4).
 Runs of that sample with one block's mismatch set to zero put the cause in the op-amps and the bias. In p2 the
 op-amp's tail floats on the pair's subthreshold current, so the pair's gate charge on X and Z at the end of reset
 follows the thresholds of XMt and the pair and the level of ibf, and C1 and C2 carry it into Vb. Every change that
@@ -151,7 +152,7 @@ and a bias line for each half, sample 1 read -61.1 dBc and missed the row. With 
 holds the row by 6.6 dB in the run above, and it is the netlist's order since 9f66679. The
 100-sample draw of the datasheet (`make mismatch`) was made on the design before the changes of this step, in which
 sample 54 missed the row at -60.7 dBc, and it has not been run again. The conventional bench reads -70.1 dBc for the
-conventional stage against -87.4 dBc for the stage in the same run (tt, stage core extracted, conventional stage
+conventional stage against -87.3 dBc for the stage in the same run (tt, stage core extracted, conventional stage
 schematic). The letter's conventional circuit without MPC has its own bench outside CI (`make letter`), which read
 -65.9 dBc for it against -86.8 dBc for the stage. dc_gain is the closed-loop gain of the stage at two DC inputs,
 which lies 0.2 to 0.6 dB below the gain at 31/64 of fs. device_voltage is the largest voltage between any two
@@ -189,30 +190,31 @@ the bins of the thd record between the harmonics lie near -125 dBc at tt, so the
 to the simulator's own error (datasheet, section 6.1). The model bench takes its own record and tracking run at
 reltol 1e-5, with their own length and step, so a change of the thd deck no longer moves model_agreement.
 
-The whole .ci/run on a clean clone of commit c3d0149 with an empty HOME took 52 min 44 s on 8 cores, against an
-aim of 30 minutes (57 min 25 s before the benches were cut). Its verdicts were SIGNOFF OPEN for renewsampler, whose
-only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core. The lock check read N/A
-there, because that clone had no lock beside it, and `signoff lock` in the work tree reads LOCK PASS. The spec
-check took 2,744 s (3,091 s before), the faults 258 s and the reset core's configuration about 2.5 minutes. The
-table gives each bench's wall time in that run, summed over its corners and samples, with its longest single run.
-The runs share the 8 cores one ngspice each, so the sum is also the CPU time, except for the model bench, whose
-four block runs go side by side.
+The whole .ci/run on a clean clone of commit af30d63 with an empty HOME took 42 min 53 s on 8 cores, against an
+aim of 30 minutes (52 min 44 s for c3d0149, 57 min 25 s before the benches were cut). Its verdicts were SIGNOFF OPEN
+for renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core.
+The lock check read N/A there, because that clone had no lock beside it. The spec check took 1,997 s (2,744 s for
+c3d0149), the faults 347 s and the reset core's configuration about 4 minutes. No deck changed between the two
+runs, only the netlist (one bias line and a new device order). Nothing else ran on the machine during this run, and
+the load during c3d0149's run was not recorded, so the difference is not claimed as a gain of the benches. The table gives each bench's wall time in that run, summed over its
+corners and samples, with its longest single run. The runs share the 8 cores one ngspice each, so the sum is also
+the CPU time, except for the model bench, whose four block runs go side by side.
 
 | Bench | Runs | Total (s) | CPU-minutes | Longest (s) |
 |---|---|---|---|---|
-| thd | 4 corners and 16 samples | 9,452 | 157.5 | 542 (sample 1) |
-| stress | 4 | 3,498 | 58.3 | 896 (sf) |
-| wakeup | 4 | 1,751 | 29.2 | 463 (tt) |
-| conventional | 1 | 1,253 | 20.9 | 1,253 |
-| model | 1 | 700 | 34.7 | 700 |
-| dcgain | 4 | 573 | 9.5 | 161 (ff) |
-| powerdown | 4 | 560 | 9.3 | 174 (sf) |
-| power | 1 | 498 | 8.3 | 498 |
-| flow | 1 | 368 | 6.1 | 368 |
-| clock | 4 | 309 | 5.2 | 83 (tt) |
-| startup | 4 | 191 | 3.2 | 58 (sf) |
-| loop, noise | 4 each | 2, 2 | 0.1 | 1 |
-| Spec check | 57 | 19,157 | 342 | |
+| thd | 4 corners and 16 samples | 6,048 | 100.8 | 331 (ff) |
+| stress | 4 | 2,469 | 41.1 | 674 (sf) |
+| wakeup | 4 | 1,344 | 22.4 | 364 (ff) |
+| conventional | 1 | 785 | 13.1 | 785 |
+| model | 1 | 633 | not measured | 633 |
+| dcgain | 4 | 403 | 6.7 | 120 (sf) |
+| powerdown | 4 | 397 | 6.6 | 105 (ff) |
+| power | 1 | 355 | 5.9 | 355 |
+| clock | 4 | 324 | 5.4 | 94 (tt) |
+| flow | 1 | 300 | 5.0 | 300 |
+| startup | 4 | 128 | 2.1 | 43 (sf) |
+| loop, noise | 4 each | 1, 3 | 0.1 | 1 |
+| Spec check | 57 | 13,190 | 220 and the model's | |
 
 The spec check is about 10 % shorter than before, although the thd runs took longer on average than in the run
 before (473 against 434 s for 10 % fewer cycles), so the machine or its load differed between the two runs. The conventional, stress and model benches still run
