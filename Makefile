@@ -105,7 +105,7 @@ TEMPS     := 0,27,45,70
 DRAWN     := 100
 JOBS      ?= 1
 
-.PHONY: spectrum sweeps box mismatch noise power-split wakeup-curve letter plots
+.PHONY: spectrum sweeps supply-sweep clock-box box mismatch noise power-split wakeup-curve letter plots
 
 # wake-up waveform with ready, sequencer as cells
 wakeup-curve: layout sequencer
@@ -131,6 +131,20 @@ BOX_TEMPS := 0,27,70
 box: layout
 	-signoff sim $(SHEET) thd --corner $(PROCESSES) --at vdd=$(BOX_VDD) --at temp=$(BOX_TEMPS) --samples 0 -j $(JOBS) --out $(DATASHEET)/box
 	$(RECORD) box $(DATASHEET)/box doc/data/box.csv --target box
+
+# thd and clock at tt over the supply in 10 mV steps, at 0 C and 27 C
+# 26 points of each bench, about 250 CPU-minutes.
+SUPPLY_STEPS := 1.14,1.15,1.16,1.17,1.18,1.19,1.20,1.21,1.22,1.23,1.24,1.25,1.26
+SUPPLY_TEMPS := 0,27
+
+supply-sweep: layout
+	-signoff sim $(SHEET) thd clock --corner tt --at vdd=$(SUPPLY_STEPS) --at temp=$(SUPPLY_TEMPS) --samples 0 -j $(JOBS) --out $(DATASHEET)/supply
+	$(RECORD) supply $(DATASHEET)/supply doc/data/supply_sweep.csv --target supply-sweep
+
+# clock at the 45 points of the box, about 50 CPU-minutes
+clock-box: layout
+	-signoff sim $(SHEET) clock --corner $(PROCESSES) --at vdd=$(BOX_VDD) --at temp=$(BOX_TEMPS) --samples 0 -j $(JOBS) --out $(DATASHEET)/clock_box
+	$(RECORD) clock-box $(DATASHEET)/clock_box doc/data/clock_box.csv --target clock-box
 
 # about 500 CPU-minutes
 mismatch: layout

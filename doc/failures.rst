@@ -202,6 +202,32 @@ attempts keep their best figure here and in signoff/pending.
    clock edge and drives a receiver with a long nfet and a wide pfet, so p2e
    reads 8.7 ns at ff and 13.7 ns at ss (scratch bench of the block alone).
 
+6.3 Targets from the first generator
+   ``make clock-box`` ran the clock bench at the 45 points of the box on the
+   first generator (doc/data/clock_box.csv as committed with this section,
+   schematic generator, reset core extracted). The table gives its extremes.
+
+   ==============  =====  ==========  ==========================
+   Figure          Limit  Extreme     Point
+   ==============  =====  ==========  ==========================
+   gap_min_ns      1.5    1.601       ff, 1.26 V, 70 C
+   gap_max_ns      8      6.898       ss, 1.14 V, 0 C
+   p2e_ns          8      7.816       ff, 1.26 V, 27 C
+   p2e_ns          15     13.489      ss, 1.14 V, 70 C
+   p2a_lead_ns     2      2.336       ff, 1.26 V, 70 C
+   sample_lead_ns  0      0.874       ff, 1.26 V, 70 C
+   ==============  =====  ==========  ==========================
+
+   p2e misses its row at two points, ff at 1.26 V with 0 C (7.822 ns) and
+   27 C (7.816 ns), because its RC and receiver speed up with the supply
+   while the ff corner sits at 70 C. The second generator is held to these
+   targets: every clock row met at the 45 points and at the four crossings,
+   with gap_min, p2e, p2a_lead and sample_lead at ff no smaller than 1.601,
+   8.199, 2.336 and 0.874 ns, p2e inside 8 to 15 ns at ss with low R and C
+   and at ff with high R and C, sample_lead at least 0.5 ns at every point,
+   and p2d no shorter than 79.6 ns at ss. The power-down order and its gap
+   are judged in the same bench.
+
 7. Reset core layout
 --------------------
 
@@ -357,6 +383,52 @@ attempts keep their best figure here and in signoff/pending.
    and 1.26 V read 5 to 28 dB better. No waveform run of those points has
    been made yet, so their cause is open and the target stays unmet with the
    worst figure, -67.1 dBc.
+
+9.4 Peaks over the supply at tt
+   ``make supply-sweep`` ran the thd and clock benches at tt from 1.14 to
+   1.26 V in 10 mV steps at 0 C and 27 C (doc/data/supply_sweep.csv,
+   reset core extracted, first clock generator). THD is not a smooth
+   function of the supply. At 0 C it reads -74.8, -67.2, -81.1, -65.3 and
+   -70.3 dBc from 1.19 to 1.23 V, and at 27 C -66.6, -74.2, -66.1 and -66.4
+   dBc from 1.15 to 1.18 V, while 1.20 V at 27 C reads -87.1 dBc. The
+   pattern at 27 C is that of 0 C moved about 50 mV lower. HD5 rises with
+   HD3 at every peak (-76.5 against -94.8 dBc at 1.22 and 1.21 V, 0 C).
+   The clock figures move smoothly, by about 30 ps per 10 mV.
+
+   Three 24-cycle copies of the thd deck at tt and 0 C (1.21, 1.22 and 1.23
+   V, inner nodes of the P half saved, 16 recorded edges each) timed every
+   edge against the fall of sample. p1 falls 1.304, 1.273 and 1.243 ns after
+   it, p1b rises 0.67, 0.66 and 0.64 ns after it, pre falls 0.87, 0.84 and
+   0.81 ns after it, and the op-amp's tail switch opens (ts 0.1 V above its
+   p1 level) 2.85, 2.78 and 2.72 ns after it. Each of these moved by less
+   than 7 ps over the 16 edges of a run, so sample falls ahead of every other
+   edge at every input and no edge races another at the peak.
+
+   The harmonics of the output were split into 2Z and 2(X - Z) at the 64
+   sample edges of each sweep point (section 11.3). The op-amp's term
+   2(X - Z) moves smoothly (HD3 -77.1 to -81.1 dBc at 0 C, phase -89 to -97
+   degrees). The term on Z makes every peak. Z and X agree within 10 uV and
+   carry no HD3 above -100 dBc just before the Z switch (XMZX) opens, 100.4
+   ns ahead of the sample edge. Across the opening (from 0.5 ns before to
+   0.6 ns after it) Z steps by 25 to 28 mV, a smooth function of the supply,
+   but the input-dependent part of that step, 2.4 mV peak to peak, depends
+   on the input's slope as well as on X, and its HD3 keeps one phase while
+   its sign and size change from one step of the supply to the next (in
+   units of 1e-4 of the fundamental at 0 C, 5.4, 1.3, -6.5, -4.4, 3.9, 1.1
+   and -0.2 from 1.18 to 1.24 V). Z holds that charge through p1, and the
+   output's HD3 follows it.
+
+   The peak at 1.22 V and 0 C is no artefact of the simulator: -65.35 dBc
+   at a 0.1 ns step, at reltol 1e-5 and -65.44 dBc with Gear integration,
+   against -81.5, -83.2 and -83.5 dBc at 1.21 V. Nor is it set by the Z
+   switch's gate edge: with the p2ab driver's pfet at 4 um or 24 um in place
+   of 12 um it read -65.4 and -65.3 dBc (1.21 V: -80.3 and -81.2), and an
+   input 1 % smaller moved it by 0.01 dB. The cause therefore lies in the
+   charge that XMZX leaves on Z while X moves with the input, not in the
+   clock generator's timing, and a new generator is not expected to remove
+   it. What makes its third-order part swing with the supply has not been
+   found. The peaks stay as a miss of the design target, worst -65.3 dBc at
+   tt, 1.22 V and 0 C, still inside the specification's -60 dBc.
 
 10. Noise
 ---------

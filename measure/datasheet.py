@@ -3,7 +3,7 @@
 # ==============================================================================
 """Usage: python3 -m measure.datasheet KIND RUN OUT [--target NAME]
 
-KIND is spectrum, sweep, box, mismatch, noise, power or wakeup. RUN is the folder that
+KIND is spectrum, sweep, supply, box, clock-box, mismatch, noise, power or wakeup. RUN is the folder that
 `signoff sim --out` filled, and OUT the CSV to write. The first lines of the
 CSV name the make target, bench, corner and netlist of the run.
 """
@@ -200,6 +200,67 @@ def record_box(run, out, target, expected=45):
     print(f"box: worst thd_dbc = {worst[3]} at {worst[0]}, {worst[1]} V, {worst[2]} C")
 
 
+CLOCK_FIGURES = ["p1_ns", "p2e_ns", "p2d_ns", "p2a_lead_ns", "sample_lead_ns", "gap_p1_p2e_ns", "gap_p2e_p2d_ns",
+                 "gap_p2d_p1_ns", "gap_pre_p2e_ns", "gap_p2d_pre_ns", "gap_down_ns", "gap_min_ns", "gap_max_ns"]
+
+
+def point_figures(run, bench, names):
+    """Figures of every point of one bench, keyed by process, supply and temperature."""
+    found, nets = {}, set()
+    for folder in points(run, bench):
+        corner = conditions(folder)
+        key = (corner["process"], corner["vdd"], corner["temp"])
+        if key in found:
+            raise MeasureError(f"{folder}: a second run of {describe(corner)}")
+        values = figures(folder)
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise MeasureError(f"{folder}: no {', '.join(missing)}")
+        found[key] = [values[name] for name in names]
+        nets.add(netlist(folder))
+    return found, nets
+
+
+def record_supply(run, out, target, temperatures=2, step=0.01):
+    """THD and the clock figures at tt over the supply, in steps of 10 mV."""
+    thd, thd_nets = point_figures(run, "thd", THD_FIGURES)
+    clock, clock_nets = point_figures(run, "clock", CLOCK_FIGURES)
+    if set(thd) != set(clock):
+        raise MeasureError(f"{run}: thd and clock ran at different points")
+    if {key[0] for key in thd} != {"tt"} or len({key[2] for key in thd}) != temperatures:
+        raise MeasureError(f"{run}: not a sweep of tt at {temperatures} temperatures")
+    for temp in {key[2] for key in thd}:
+        supplies = sorted(key[1] for key in thd if key[2] == temp)
+        if len(supplies) < 2 or any(not math.isclose(b - a, step) for a, b in zip(supplies, supplies[1:])):
+            raise MeasureError(f"{run}: supplies at {temp:g} C are not in steps of {step * 1000:g} mV")
+    rows = [[f"{vdd:.2f}", f"{temp:g}"] + [number(value) for value in thd[(process, vdd, temp)] + clock[(process, vdd, temp)]]
+            for process, vdd, temp in sorted(thd, key=lambda key: (key[2], key[1]))]
+    where = f"corner tt, supply {rows[0][0]} to {rows[-1][0]} V at {', '.join(sorted({row[1] for row in rows}, key=float))} C"
+    write(out, target, "thd and clock", run, where, "; ".join(sorted(thd_nets | clock_nets)),
+          ["vdd_v", "temp_c"] + THD_FIGURES + CLOCK_FIGURES, rows)
+    worst = max(rows, key=lambda row: float(row[2]))
+    print(f"supply: {len(rows)} points, worst thd_dbc = {worst[2]} at {worst[0]} V, {worst[1]} C")
+
+
+def record_clock_box(run, out, target, expected=45):
+    """Every clock figure over the processes, supplies and temperatures of the box."""
+    clock, nets = point_figures(run, "clock", CLOCK_FIGURES)
+    if len(clock) != expected:
+        raise MeasureError(f"{run}: {len(clock)} points of the box, {expected} expected")
+    rows = [[process, f"{vdd:.2f}", f"{temp:g}"] + [number(value) for value in clock[(process, vdd, temp)]]
+            for process, vdd, temp in sorted(clock, key=lambda key: (key[0], key[2], key[1]))]
+    write(out, target, "clock", run, f"{len({row[0] for row in rows})} processes, {len({row[1] for row in rows})} supplies, "
+          f"{len({row[2] for row in rows})} temperatures", "; ".join(sorted(nets)), ["process", "vdd_v", "temp_c"] + CLOCK_FIGURES, rows)
+    for name in ("gap_min_ns", "sample_lead_ns", "p2e_ns", "p2a_lead_ns"):
+        column = 3 + CLOCK_FIGURES.index(name)
+        least = min(rows, key=lambda row: float(row[column]))
+        print(f"clock-box: least {name} = {least[column]} at {least[0]}, {least[1]} V, {least[2]} C")
+    for name in ("gap_max_ns", "p2e_ns"):
+        column = 3 + CLOCK_FIGURES.index(name)
+        most = max(rows, key=lambda row: float(row[column]))
+        print(f"clock-box: most {name} = {most[column]} at {most[0]}, {most[1]} V, {most[2]} C")
+
+
 def record_mismatch(run, out, target, drawn):
     rows, nets, failed = [], set(), []
     for folder in points(run, "thd"):
@@ -299,7 +360,8 @@ def record_wakeup(run, out, target, step=5e-9, period=200e-9):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded results of the datasheet runs")
-    parser.add_argument("kind", choices=["spectrum", "sweep", "box", "mismatch", "noise", "power", "wakeup"])
+    parser.add_argument("kind", choices=["spectrum", "sweep", "supply", "box", "clock-box", "mismatch", "noise", "power",
+                                           "wakeup"])
     parser.add_argument("run")
     parser.add_argument("out")
     parser.add_argument("--target", help="make target named in the header")
@@ -312,8 +374,12 @@ def main(argv=None):
             record_spectrum(args.run, args.out, target)
         elif args.kind == "sweep":
             record_sweep(args.run, args.out, target)
+        elif args.kind == "supply":
+            record_supply(args.run, args.out, target)
         elif args.kind == "box":
             record_box(args.run, args.out, target)
+        elif args.kind == "clock-box":
+            record_clock_box(args.run, args.out, target)
         elif args.kind == "mismatch":
             record_mismatch(args.run, args.out, target, args.samples)
         elif args.kind == "noise":
