@@ -217,15 +217,27 @@ fs       -77.1 / -79.7 / -81.4 -78.4 / -79.8 / -71.4 -78.8 / -78.5 / -87.3
 Every point meets the THD row of -60 dBc, and the gain stays between -0.27 and
 -0.09 dB. The design target of -70 dBc at every point is missed at three:
 tt, 1.20 V and 0 C (-67.1 dBc), ss, 1.20 V and 27 C (-68.1 dBc) and sf, 1.14 V
-and 0 C (-69.0 dBc). Typical no longer sits in a null (HD3 -87.2 dBc), but
-THD still moves by up to 16 dB between neighbouring points, and the two
-points that read worst before the changes for sf (-65.9 and -66.8 dBc) read
-worst again. Their mechanism has not been found yet (Design failures, section
-9.3). The box was run before the clamp of the ib line was added (Design
-failures, section 10.2). The clamp is off in operation and moves THD at tt by
-0.1 dB (section 6.1), and the other points were not run again. The supply and
-temperature sweeps at tt of ``make sweeps`` were not run again either, so
-their figures are left out.
+and 0 C (-69.0 dBc). The box was run before the clamp of the ib line was
+added (Design failures, section 10.2). The clamp is off in operation and moves
+THD at tt by 0.1 dB (section 6.1), and the other points were not run again.
+
+``make supply-sweep`` runs the thd and clock benches at tt over the supply in
+10 mV steps at 0 C and 27 C (doc/data/supply_sweep.csv, reset core
+extracted, other blocks schematic). The table gives THD in dBc.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Temp    1.14   1.15   1.16   1.17   1.18   1.19   1.20   1.21   1.22   1.23   1.24   1.25   1.26
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+0 C     -72.8  -73.1  -72.8  -73.2  -74.2  -74.8  -67.2  -81.1  -65.3  -70.3  -84.1  -85.1  -82.9
+27 C    -78.7  -66.6  -74.2  -66.1  -66.4  -79.5  -87.1  -88.2  -84.4  -83.7  -84.4  -86.0  -90.5
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+THD at typical (1.20 V, 27 C) sits in a null between -66.1 dBc at 1.17 V and
+-79.5 dBc at 1.19 V, and the worst point of the sweep, -65.3 dBc at 1.22 V
+and 0 C, still meets the row. The clock figures move smoothly over the sweep
+(sample lead 1.12 to 1.60 ns). The peaks come from the charge that the Z
+switch leaves on Z when it opens while X moves with the input, not from the
+clock edges (Design failures, section 9.4).
 
 .. figure:: box.png
 

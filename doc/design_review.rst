@@ -405,9 +405,12 @@ was met. The findings are about cost and margin.
        1.20 V and 27 C, 5 to 28 dB worse than the same corner at 1.14 and
        1.26 V, and sample falls only 0.87 to 2.05 ns ahead of p1.
      - Three of 45 points miss the -70 dBc target
-     - Open. The supply sweep in 10 mV steps and the waveform runs at a
-       peak belong to the clock generator's step.
-     - make box, the supply sweep
+     - In part. ``make supply-sweep`` finds peaks down to -65.3 dBc at tt
+       (1.22 V, 0 C). Runs of a 24-cycle copy of the thd deck at the peak
+       and its neighbours show no race of the clock edges. The peaks are
+       made by the step the Z switch leaves on Z as it opens (Design
+       failures, section 9.4). The fix in the core is not made.
+     - make box, make supply-sweep
    * - R23
      - hd2_mismatch holds by 0.3 dB (sample 7, -62.3 dBc), and a change of
        devices anywhere redraws every sample.
@@ -560,8 +563,9 @@ reset core extracted.
      - CI wall time and CPU-minutes, with each bench's time, in the README
      - Open
    * - R22
-     - the supply sweep and ``make box``, in the clock generator's step
-     - Open
+     - ``make supply-sweep`` and ``make clock-box`` recorded, cause found in
+       the Z switch, no fix made
+     - In part
    * - R23
      - hd2_mismatch in CI, 16 samples, 6.6 dB inside the row
      - In part

@@ -228,6 +228,82 @@ attempts keep their best figure here and in signoff/pending.
    and p2d no shorter than 79.6 ns at ss. The power-down order and its gap
    are judged in the same bench.
 
+6.4 p2e of the second generator at ss
+   The second generator builds every delay from one device and a resistor
+   charging a MIM capacitor into a squaring inverter, reads each gap from
+   the real outputs, and holds 124 MOS devices against 234. In its first
+   cut p2e ended when a NAND gate with a strong nfet and a weak pfet saw both
+   of its ramps up, the one started by the falling clock edge and the least
+   one started by p2. It read 16.09 ns at ss against the row's 15 ns, with
+   8.30 ns at ff (clock bench, schematic generator, extracted core). A gate
+   that trips low trips later where the nfet threshold is high, so its
+   delay adds to the slow RC at ss. The attempts below were each run at tt,
+   ss, ff, sf, ss with low R and C, ff with high R and C, and ff at 1.26 V
+   with 0 C and 27 C.
+
+   =============================================  ======  ======  =========  =========  =========
+   Attempt                                        ss      ff      ff 1.26 V  ss low RC  ff high
+                                                                  27 C                  RC
+   =============================================  ======  ======  =========  =========  =========
+   First cut, low-tripping NAND, 125 um           16.09   8.30                8.77       14.60
+   NAND with a weak nfet and a strong pfet        25.95   10.73   10.84      15.09      18.34
+   Low-tripping NAND, 105 um                      13.47   6.89    6.97       7.93       12.21
+   Clock ramp into its own receiver, 100 um       12.76   7.38    7.14       7.60       12.84
+   Same receiver, 116 um                          14.68   8.73    8.41       8.32       15.17
+   Same receiver, 113 um (kept)                   14.26   8.47    8.17       8.13       14.73
+   =============================================  ======  ======  =========  =========  =========
+
+   The NAND with a weak nfet trips near vdd less the pfet threshold, but at
+   ss and 1.14 V that level leaves its stacked nfets in weak inversion, so
+   its output falls slowly. The receiver of the first generator (a long
+   nfet against a wide pfet, section 6.2) trips high with a single nfet,
+   and cut the spread of p2e from 1.94:1 to 1.73:1 between ss and ff. The
+   clock ramp now drives that receiver, and the least ramp keeps the NAND's
+   low-tripping input. ff with high R and C against ff at 1.26 V and 27 C
+   is the RC spread of the kit (R about 1.39:1, C 1.25:1) with the same
+   transistors, so p2e has 0.17 ns to spare below and 0.27 ns above there,
+   and neither side can gain without the other losing.
+
+6.5 Second generator held back by the model row
+   With the kept sizes the second generator met every clock row at the 45
+   points of the box (``make clock-box``: least gap 1.638 ns, sample lead
+   1.021 ns, p2a lead 3.065 ns, all at ff, 1.26 V, 70 C; p2e 8.174 to 14.299
+   ns, largest gap 7.429 ns at ss, 1.14 V, 0 C) and every row at the four
+   crossings (``make crossings``, THD -83.1 dBc at ss with low R and C). The
+   thd bench read -87.58 dBc at tt and -79.32 dBc at ss against -87.06 and
+   -78.95 dBc, a clock bench run took 31 to 44 s against 72 to 103 s, and
+   a thd run 250 to 260 s against 330 s and more. ``make box`` on it missed
+   the -70 dBc target at the same three points as the first generator (tt,
+   1.20 V, 0 C -67.2; ss, 1.20 V, 27 C -67.1; sf, 1.14 V, 0 C -69.1 dBc),
+   which section 9.4 expects.
+
+   The model bench at tt then read model_agreement 4.73 dB against its limit
+   of 4 dB (model -83.39 dBc, transistor record -88.13 dBc, schematic
+   generator, extracted core). The transistor record sits in the null of
+   section 11.3, which moved 0.8 dB deeper with the new edges, while the
+   model, which holds no op-amp and no floating Z, stayed where it was. The
+   model was tried four more ways on the second generator, each a model
+   bench run at tt.
+
+   ====================================================================  ==========  =========
+   Model change                                                          Model       Agreement
+   ====================================================================  ==========  =========
+   None                                                                  -83.39      4.73
+   Tracking run at 0.15 V and 27/64 of the clock                         -79.18      8.95
+   Tracking error taken against the model's held Vb, 0.1 V at 31/64      -96.72      8.59
+   Same, 0.15 V at 27/64                                                 -80.78      7.35
+   Z step fitted against the slope at the Z switch's opening, 27/64      -79.92      8.21
+   Sample edges taken from the tracking run in place of typed ones       -83.38      4.75
+   ====================================================================  ==========  =========
+
+   With one tone in the tracking run the slope at the opening is a fixed
+   mix of the input and its slope at the sample edge, so the step on Z and
+   the op-amp's error cannot be told apart, and a fit at one frequency or
+   amplitude does not carry to the record's. A met row may not fail, so the
+   second generator is not in the netlist, and the stage keeps the first
+   one. The generator waits for a model that carries the pair's charge on Z
+   and the Z switch's step over two tracking frequencies.
+
 7. Reset core layout
 --------------------
 

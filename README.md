@@ -131,7 +131,12 @@ project's own are not met and stand in signoff/pending with their best figures a
 transient. THD at tt and sf still rests on a cancellation: the term that the op-amp's floating tail leaves on Z
 meets the op-amp's own error at the sample edge about 130 to 150 degrees apart (Design failures, section 11.3).
 The worst corner is sf, where the X-side switches have the least overdrive, and it reads -68.9 dBc against the design target of -70 dBc. `make box` (outside CI) runs
-the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2).
+the thd bench at 45 points of process, supply and temperature (datasheet, section 6.2). `make supply-sweep` runs it at
+tt in 10 mV steps of the supply at 0 C and 27 C, and shows that typical (1.20 V, 27 C, -87.1 dBc) sits in a null
+between -66.1 dBc at 1.17 V and -79.5 dBc at 1.19 V. The worst point of that sweep is -65.3 dBc at 1.22 V and 0 C.
+The peaks come from the step that the Z switch leaves on Z as it opens, not from a race of the clock edges (Design
+failures, section 9.4). `make clock-box` runs the clock bench at the 45 points, where p2e reads 7.822 ns at 0 C and
+7.816 ns at 27 C at ff and 1.26 V, below its 8 ns row (Design failures, section 6.3).
 
 The model bench compares the real-number model with its own transistor record at reltol 1e-5 and reads -83.4
 against -87.3 dBc at tt, 3.9 dB apart, 0.11 dB inside the row (3.5 dB before 9f66679). The transistor record
@@ -221,7 +226,9 @@ before (473 against 434 s for 10 % fewer cycles), so the machine or its load dif
 for more than 10 minutes, and the model bench runs alone at the end of the spec check with seven cores idle. In every
 stage bench the clock generator holds 234 of the 346 MOS devices, and the sequencer's extracted cells double the
 equations of the top-level benches (Design failures, section 12), so the 30-minute aim waits for a clock generator
-with fewer gates.
+with fewer gates. A generator with 124 MOS devices meets every clock row
+at the 45 points and the crossings, and halves the clock bench's run time, but it is held back, because the model
+row reads 4.73 dB with it against its limit of 4 dB (Design failures, sections 6.4 and 6.5).
 
 ## 4. Reset core layout
 
@@ -280,5 +287,5 @@ make test
 sequencer`) and then runs `signoff run`, whole, on each configuration in signoff/ (renewsampler.toml and
 reset_core.toml). `make thd` runs the THD bench at typical and prints its figures, `make BENCH CORNER=ss` runs one
 bench at one corner, and `make crossings` runs the crossings of Corner crossings, section 2. `make spectrum`, `make
-sweeps`, `make box`, `make mismatch`, `make noise`, `make power-split`, `make letter` and `make model-sweep` run the
+sweeps`, `make supply-sweep`, `make box`, `make clock-box`, `make mismatch`, `make noise`, `make power-split`, `make letter` and `make model-sweep` run the
 curves of the datasheet outside CI and record them in doc/data/, and `make plots` draws their figures in doc/.
