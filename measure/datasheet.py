@@ -175,31 +175,6 @@ def record_sweep(run, out, target):
 BOX_FIGURES = THD_FIGURES + ["vb_spread_mv", "settle_spread_mv"]
 
 
-def record_box(run, out, target, expected=45):
-    """THD over every process, supply and temperature of the box, misses included."""
-    rows, nets, seen = [], set(), set()
-    for folder in points(run, "thd"):
-        corner = conditions(folder)
-        key = (corner["process"], corner["vdd"], corner["temp"])
-        if key in seen:
-            raise MeasureError(f"{folder}: a second run of {describe(corner)}")
-        seen.add(key)
-        values = figures(folder)
-        missing = [name for name in BOX_FIGURES if name not in values]
-        if missing:
-            raise MeasureError(f"{folder}: no {', '.join(missing)}")
-        nets.add(netlist(folder))
-        rows.append([corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}"]
-                    + [number(values[name]) for name in BOX_FIGURES])
-    if len(rows) != expected:
-        raise MeasureError(f"{run}: {len(rows)} points of the box, {expected} expected")
-    rows.sort(key=lambda row: (row[0], float(row[2]), float(row[1])))
-    worst = max(rows, key=lambda row: float(row[3]))
-    where = f"{len({row[0] for row in rows})} processes, {len({row[1] for row in rows})} supplies, {len({row[2] for row in rows})} temperatures"
-    write(out, target, "thd", run, where, "; ".join(sorted(nets)), ["process", "vdd_v", "temp_c"] + BOX_FIGURES, rows)
-    print(f"box: worst thd_dbc = {worst[3]} at {worst[0]}, {worst[1]} V, {worst[2]} C")
-
-
 CLOCK_FIGURES = ["p1_ns", "p2e_ns", "p2d_ns", "p2a_lead_ns", "sample_lead_ns", "gap_p1_p2e_ns", "gap_p2e_p2d_ns",
                  "gap_p2d_p1_ns", "gap_pre_p2e_ns", "gap_p2d_pre_ns", "gap_down_ns", "gap_min_ns", "gap_max_ns"]
 
@@ -219,6 +194,20 @@ def point_figures(run, bench, names):
         found[key] = [values[name] for name in names]
         nets.add(netlist(folder))
     return found, nets
+
+
+def record_box(run, out, target, expected=45):
+    """THD over every process, supply and temperature of the box, misses included."""
+    found, nets = point_figures(run, "thd", BOX_FIGURES)
+    if len(found) != expected:
+        raise MeasureError(f"{run}: {len(found)} points of the box, {expected} expected")
+    rows = [[process, f"{vdd:.2f}", f"{temp:g}"] + [number(value) for value in found[(process, vdd, temp)]]
+            for process, vdd, temp in found]
+    rows.sort(key=lambda row: (row[0], float(row[2]), float(row[1])))
+    worst = max(rows, key=lambda row: float(row[3]))
+    where = f"{len({row[0] for row in rows})} processes, {len({row[1] for row in rows})} supplies, {len({row[2] for row in rows})} temperatures"
+    write(out, target, "thd", run, where, "; ".join(sorted(nets)), ["process", "vdd_v", "temp_c"] + BOX_FIGURES, rows)
+    print(f"box: worst thd_dbc = {worst[3]} at {worst[0]}, {worst[1]} V, {worst[2]} C")
 
 
 def record_supply(run, out, target, temperatures=2, step=0.01):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_datasheet.py    supply sweep and clock box records
+# test_datasheet.py    box, supply sweep and clock box records
 # ==============================================================================
 import csv
 
@@ -94,3 +94,25 @@ def test_clock_box_counts_its_points(tmp_path):
     box(tmp_path / "run", lambda process, vdd: 1.0)
     with pytest.raises(MeasureError, match="4 points of the box, 45 expected"):
         datasheet.record_clock_box(tmp_path / "run", tmp_path / "out.csv", "clock-box")
+
+
+# ------------------------------------------------------------------------------
+# THD box
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("worst", [("ss", 1.14), ("tt", 1.26)])
+def test_box_worst_thd_in_either_place(tmp_path, capsys, worst):
+    for process in ("ss", "tt"):
+        for vdd in (1.14, 1.26):
+            values = {name: 1.0 for name in datasheet.BOX_FIGURES}
+            values["thd_dbc"] = -66.0 if (process, vdd) == worst else -80.0
+            point(tmp_path / "run", "thd", process, vdd, 27, values)
+    datasheet.record_box(tmp_path / "run", tmp_path / "out.csv", "box", expected=4)
+    assert len(rows(tmp_path / "out.csv")) == 4
+    assert f"worst thd_dbc = -66.0000 at {worst[0]}, {worst[1]:.2f} V, 27 C" in capsys.readouterr().out
+
+
+def test_box_counts_its_points(tmp_path):
+    values = {name: 1.0 for name in datasheet.BOX_FIGURES}
+    point(tmp_path / "run", "thd", "tt", 1.2, 27, values)
+    with pytest.raises(MeasureError, match="1 points of the box, 45 expected"):
+        datasheet.record_box(tmp_path / "run", tmp_path / "out.csv", "box")
