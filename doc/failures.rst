@@ -282,7 +282,7 @@ attempts keep their best figure here and in signoff/pending.
    generator, extracted core). The transistor record sits in the null of
    section 11.3, which moved 0.8 dB deeper with the new edges, while the
    model, which holds no op-amp and no floating Z, stayed where it was. The
-   model was tried four more ways on the second generator, each a model
+   model was tried five more ways on the second generator, each a model
    bench run at tt.
 
    ====================================================================  ==========  =========

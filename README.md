@@ -201,7 +201,11 @@ for renewsampler, whose only open items are the two snr rows of signoff/pending,
 The lock check read N/A there, because that clone had no lock beside it. The spec check took 1,997 s (2,744 s for
 c3d0149), the faults 347 s and the reset core's configuration about 4 minutes. No deck changed between the two
 runs, only the netlist (one bias line and a new device order). Nothing else ran on the machine during this run, and
-the load during c3d0149's run was not recorded, so the difference is not claimed as a gain of the benches. The table gives each bench's wall time in that run, summed over its
+the load during c3d0149's run was not recorded, so the difference is not claimed as a gain of the benches. The
+run of a660a70, with the same netlist and decks, took 49 min 38 s (spec check 2,525 s, faults 295 s, 279 CPU-minutes
+in the spec check) and gave the same figures and verdicts. Its runs took 20 to 35 % longer than the same runs of
+af30d63 (stress at ff 919 s, conventional 839 s), with no other job of this project on the machine, so two runs of
+one deck on this machine can differ by about a quarter in time. The table gives each bench's wall time in that run, summed over its
 corners and samples, with its longest single run. The runs share the 8 cores one ngspice each, so the sum is also
 the CPU time, except for the model bench, whose four block runs go side by side.
 
