@@ -25,7 +25,8 @@ BLOCKS    := loop startup clock wakeup
 all: thd
 
 # main figure: THD at typical, no mismatch samples
-thd:
+# Every bench holds the drawn reset core, so every bench target builds it.
+thd: layout
 	signoff sim $(CONFIG) thd --corner $(CORNER) --samples $(SAMPLES)
 
 # measurement tests, the drawn core, then the whole sign-off
@@ -66,18 +67,19 @@ $(SEQUENCER): rtl/sequencer.sv synth/spice_netlist.py $(CONFIG)
 	$(PYTHON) synth/spice_netlist.py $(@D)/sequencer.json $(KIT_SPICE) $@ --config $(CONFIG)
 
 $(TOP_BENCHES) crossings: sequencer
+crossings: layout
 
 # model THD against frequency and amplitude, both stages, outside CI
 # The model bench's run at tt gives the parameters and the transistor point.
 MODEL_RUN := build/datasheet/model/spec/model/tt
 
-model-sweep:
+model-sweep: layout
 	test -f $(MODEL_RUN)/model_parameters.txt || signoff sim $(CONFIG) model --corner tt --samples 0 --out build/datasheet/model
 	@mkdir -p doc/data
 	$(PYTHON) -m measure.model_sweep $(MODEL_RUN) doc/data/model_sweep.csv
 
 # one bench at one corner: make stress CORNER=ss
-$(filter-out thd,$(BENCHES)):
+$(filter-out thd,$(BENCHES)): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # shortest bench of each block at every crossing, then thd at ss with low R and C
@@ -105,7 +107,7 @@ TEMPS     := 0,27,45,70
 DRAWN     := 100
 JOBS      ?= 1
 
-.PHONY: spectrum sweeps supply-sweep clock-box box mismatch noise power-split wakeup-curve letter plots
+.PHONY: spectrum sweeps supply-sweep clock-box box mismatch noise power-split wakeup-curve letter plots terms opamp-block
 
 # wake-up waveform with ready, sequencer as cells
 wakeup-curve: layout sequencer
@@ -162,6 +164,17 @@ letter: layout
 power-split: layout sequencer
 	signoff sim $(SHEET) power_split --corner tt --samples 0 --out $(DATASHEET)/power_split
 	$(RECORD) power $(DATASHEET)/power_split doc/data/power_split.csv --target power-split
+
+# the output split into the Z term and the op-amp term at the four corners
+terms: layout
+	-signoff sim $(SHEET) terms --corner tt,ss,ff,sf --samples 0 -j 4 --out $(DATASHEET)/terms
+	$(RECORD) terms $(DATASHEET)/terms doc/data/terms.csv --target terms
+
+# the op-amp's error in its feedback network, Z from a source, at tt and sf
+# Six runs a corner, three at once, so two corners take six cores.
+opamp-block: layout
+	-signoff sim $(SHEET) opamp_block --corner tt,sf --samples 0 -j 2 --out $(DATASHEET)/opamp_block
+	$(RECORD) opamp-block $(DATASHEET)/opamp_block doc/data/opamp_block.csv --target opamp-block
 
 plots:
 	$(PYTHON) -m measure.plots --data doc/data --out doc

@@ -47,7 +47,7 @@ XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 .control
 set num_threads=1
-save v(sample) v(voutp) v(voutn) v(inp) v(inn) v(xdut.xp) v(xdut.zp)
+save v(sample) v(voutp) v(voutn) v(inp) v(inn) v(xdut.xp) v(xdut.zp) v(xdut.xn) v(xdut.zn) v(xdut.p2ab)
 run
 let sample = v(sample)
 let outp = v(voutp)
@@ -56,8 +56,11 @@ let inp = v(inp)
 let inn = v(inn)
 let x = v(xdut.xp)
 let z = v(xdut.zp)
+let xn = v(xdut.xn)
+let zn = v(xdut.zn)
+let p2ab = v(xdut.p2ab)
 set wr_singlescale
 set wr_vecnames
-wrdata thd.dat sample outp outn inp inn x z
+wrdata thd.dat sample outp outn inp inn x z xn zn p2ab
 .endc
 .end

@@ -38,26 +38,27 @@ judge nothing there.
 ----------
 
 Every figure below comes from ``make crossings`` with the reset core
-extracted and the other blocks as schematics, on the design with the 8 um
-X-side switches and the op-amp's off-state levels (Design failures, sections
-3.3 and 4.3). The table gives each block's bench and figures at the four
-crossings.
+extracted and the other blocks as schematics, on the stage in use (X-side
+switches of 16 and 24 um, op-amp loads of 0.17 um, filtered and clamped bias
+lines, one bias line for both halves). The target took 17 min 55 s of wall
+time and 30 CPU-minutes. The table gives each block's bench and figures at
+the four crossings.
 
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 Block            Bench    Figure              Limit        ss_1v26  ff_1v14  ss_rclow  ff_rchigh
 ===============  =======  ==================  ===========  =======  =======  ========  =========
-Op-amp           loop     phase margin (deg)  >= 60        83.2     76.2     69.5      88.3
-Op-amp           loop     DC gain (dB)                     54.7     50.2     53.1      51.3
-Bias             startup  start (ns)          <= 1000      46       36       82        28
-Clock generator  clock    smallest gap (ns)   >= 1.5       3.32     2.09     4.53      1.90
-Clock generator  clock    largest gap (ns)    <= 8         4.55     2.96     6.41      2.79
-Clock generator  clock    p2e (ns)            8 to 15      12.96    8.35     8.97      14.61
-Clock generator  clock    p2a lead (ns)       >= 2         5.25     2.85     4.82      3.73
+Op-amp           loop     phase margin (deg)  >= 60        85.2     78.0     73.0      89.2
+Op-amp           loop     DC gain (dB)                     51.5     45.0     50.0      46.0
+Bias             startup  start (ns)          <= 1000      172      133      194       134
+Clock generator  clock    smallest gap (ns)   >= 1.5       3.32     2.09     4.53      1.87
+Clock generator  clock    largest gap (ns)    <= 8         4.55     2.96     6.42      2.79
+Clock generator  clock    p2e (ns)            8 to 15      12.97    8.35     8.96      14.62
+Clock generator  clock    p2a lead (ns)       >= 2         5.18     2.78     4.70      3.68
 Clock generator  clock    sample lead (ns)    >= 0         1.42     1.10     1.79      1.01
-Reset core       wakeup   cycles              <= 20        3        2        5         2
-Reset core       wakeup   settled (V)                      0.240    0.233    0.236     0.241
-Stage            thd      THD (dBc)           <= -60                         -68.3
-Stage            thd      gain (dB)           -0.5 to 0.5                    -0.17
+Reset core       wakeup   cycles              <= 20        7        6        7         6
+Reset core       wakeup   settled (V)                      0.238    0.230    0.233     0.239
+Stage            thd      THD (dBc)           <= -60                         -83.2
+Stage            thd      gain (dB)           -0.5 to 0.5                    -0.20
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 
 Every block meets every row at every crossing, and the wake-up stretch row

@@ -303,6 +303,56 @@ pd and ready.
    Reset core, 100.9 x 103.0 um, drawn by layout/reset_core.py (``make
    layout-png``).
 
+6.6 THD terms and the op-amp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make terms`` runs the thd bench at the four corners and splits each record
+at its 64 sample edges (measure/terms.py). The differential output is
+2 (Xn - Xp) plus the source, and 2 (Xn - Xp) is the Z term, 2 (Zn - Zp), the
+level held on C1 and C2, plus the op-amp term, 2 ((Xn - Zn) - (Xp - Zp)), the
+op-amp's error. The table gives THD of each term in dBc of the output, HD3's
+phase against the fundamental's third harmonic, the sum of the two terms'
+magnitudes, the held charge (Z less X just before the Z switch opens) and
+each half's own HD2 (doc/data/terms.csv).
+
+======  ======  ================  ================  =====  ======  =========  =========
+Corner  Output  Z term, HD3 deg   Op-amp, HD3 deg   Sum    Held    HD2 P      HD2 N
+======  ======  ================  ================  =====  ======  =========  =========
+tt      -87.1   -85.6, 100        -81.4, -107       -77.2  -105.9  -54.7      -54.7
+ss      -79.0   -88.8, 122        -76.7, -70        -74.8  -99.7   -56.4      -56.4
+ff      -81.3   -92.3, 142        -82.2, -141       -79.8  -114.0  -64.1      -64.1
+sf      -68.9   -68.4, 51         -69.8, -76        -63.0  -57.1   -50.4      -50.4
+======  ======  ================  ================  =====  ======  =========  =========
+
+(``make terms``: thd bench, four corners, reset core extracted, other blocks
+schematic.) At tt the two terms lie 153 degrees apart and THD reads 5.7 dB
+below the larger term; at sf 128 degrees apart. The budgets of the plan, a
+sum of -84 dBc at tt and -71 dBc at every corner, are missed at every
+corner, so THD rests on the terms' cancellation, worst at sf. Each half's
+HD2 of -50 to -64 dBc is kept out of the output only by the halves' match.
+
+``make opamp-block`` holds both op-amps in the stage's frame and reset core
+with each + input on a source at the corner's level of Z, runs them switched
+as in the stage and always on, and reads the op-amp term at 3/64, 27/64 and
+31/64 of fs (doc/data/opamp_block.csv).
+
+======  =========  ========  ========  ========
+Corner  Mode       3/64 fs   27/64 fs  31/64 fs
+======  =========  ========  ========  ========
+tt      switched   -86.3     -82.1     -81.5
+tt      always on  -86.5     -82.3     -81.7
+sf      switched   -77.6     -70.9     -69.8
+sf      always on  -78.1     -71.6     -70.5
+======  =========  ========  ========  ========
+
+(``make opamp-block``: op-amp block bench, tt and sf, reset core extracted,
+other blocks schematic; op-amp term in dBc of the output.) At 31/64 of fs
+the block reads within 0.1 dB of the stage's split. The term has a static
+part and a part that grows with frequency; both come from the second stage
+near the top of the output's swing (Design failures, section 13.1). A
+candidate that lowers the output cuts it by 8 dB at every corner but is held
+back by the model row (Design failures, section 13.4).
+
 7. Mismatch
 -----------
 
@@ -465,7 +515,17 @@ square and cube of the input, of the input's slope and their product
 the input pair's tracking error, which the pair bends. At tt the model reads
 -83.4 dBc against -87.3 dBc for the transistors (model bench, tt, extracted
 core), 3.9 dB apart and 0.11 dB inside the row, and its gain -0.38 dB against -0.15 dB. The model serves
-for trends and for records too long for transistors, to within about 4 dB.
+for trends and for records too long for transistors, to within about 4 dB at
+typical only.
+
+At tt, 1.17 V and 27 C the model reads -82.6 dBc against -66.2 dBc for its
+own transistor record, 16.4 dB apart (``signoff sim
+signoff/renewsampler.toml model --corner tt --at vdd=1.17``, reset core
+extracted). Split into its terms that record holds the Z term at -67.9 dBc
+and the op-amp term at -80.1 dBc, and the charge held on Z as the Z switch
+opens (Z less X) reads -64.1 dBc. The model's Z term comes from a reset run
+with the op-amps replaced by sources and the op-amp's state in p2 left out,
+so it does not carry that held charge (Design failures, section 13.4).
 
 11. Wake-up sequencer
 ---------------------
@@ -519,8 +579,13 @@ section 5. The items below are known and open.
   temperature sweeps (section 10).
 - The 100-sample mismatch draw has not been run on the present netlists
   (section 7). The 16 samples of CI hold the HD2 row by 6.6 dB. The
-  op-amp's floating tail in p2, which sets the term, is still there, and
-  THD at tt and sf rests on its cancellation with the op-amp's own error
-  (Design failures, sections 11.3 and 11.4).
+  op-amp's floating tail in p2, which sets the term, is still there.
+- THD rests on the cancellation of the Z term and the op-amp term at every
+  corner (section 6.6): the sum of their magnitudes is -77.2 dBc at tt and
+  -63.0 dBc at sf, against the plan's -84 and -71 dBc. A candidate with R3
+  and the tail clamped cuts the op-amp term by 8 dB at every corner and
+  reads -74.5 dBc at sf, but its terms fall into a new null at tt that the
+  model does not follow, and it is held back (Design failures, section
+  13.4).
 - The op-amp's DC gain is 46 to 50 dB, below the plan's 50 dB (Design
   review, finding V3).

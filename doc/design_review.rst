@@ -480,7 +480,136 @@ the findings above. Its findings changed the plan as the table gives.
      - CPU-minutes are given beside wall time, and idle cores are filled by
        shorter runs, not by a runner of the project's own.
 
-8. Status of the findings
+8. Review of the stage after the CI step
+----------------------------------------
+
+The findings below are of a review of the stage of the CI step, which read
+the op-amp, the supply sweep and clock box in doc/data, the failure record and
+the README, and ran a clean clone's CI, the split of its thd records into the
+Z term and the op-amp term at the four corners, the thd bench at the supply
+sweep's two worst points, and probes of one change each at tt. Every locked
+row was met at tt, ss, ff and sf; the findings are about how they were met.
+The table gives each finding, the fix taken in this step and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - THD rests on a null: typical read -87.1 dBc only because the Z term
+       and the op-amp term, each -81 to -86 dBc at tt and about -70 dBc at
+       sf, lay 130 to 150 degrees apart. The supply sweep at tt had 5 of 26
+       points above -70 dBc, and thd_improvement and model_agreement rested
+       on the same null.
+     - Two locked rows held only in the null
+     - Each term is budgeted on its own. The op-amp term was found on a
+       block bench and cut in a candidate by R3, which lowers the output's
+       level, with the tail clamped in p2. The candidate is held back,
+       since at tt its two terms fall into a new null that the model cannot
+       follow (Design failures, section 13.4). The stage in use is
+       unchanged.
+     - ``make terms``, ``make supply-sweep``, ``make box``; thd,
+       thd_improvement and model_agreement in CI
+   * - R27
+     - A second clock generator that met every clock row was lost with the
+       machine, since it was kept outside the project.
+     - A working block was lost
+     - Every candidate block is committed beside the block in use and named
+       in the failure record with its figures (spice/stage_r3.spice,
+       spice/opamp_clamp.spice, spice/opamp_keepalive.spice).
+     - the failure record
+   * - R28
+     - The README carried the history of runs, 294 lines in all.
+     - Hides the results
+     - The README holds the design, the diagram, the results table with its
+       run and the set-up; the history is in the failure record.
+     - reading
+   * - R29
+     - A clean clone's CI took 35 min 54 s and 237 CPU-minutes on a
+       machine of the same kind, over the 30-minute aim.
+     - Misses the aim
+     - The smaller clock generator, now that the THD terms no longer hold
+       the model row in a null.
+     - CI wall time and CPU-minutes in the README
+   * - R30
+     - The X-side switches still have their gates at ground; the Z
+       switch's on-resistance and the instant it opens follow X.
+     - Part of the Z term
+     - Not taken in this step. In the candidate with the tail clamped the
+       Z term reads -89.6, -89.2, -98.6 and -82.7 dBc at tt, ss, ff and sf
+       (-90.3 dBc at tt at reltol 1e-5), against targets of -98 dBc at tt
+       and -85 elsewhere (Design failures, sections 13.3 and 13.4).
+     - ``make terms``
+   * - R31
+     - Each half's output carries HD2 of -54.7 dBc at tt and -50.4 dBc at
+       sf, and only the halves' match keeps it out of the differential
+       output.
+     - HD2 yield rests on matching a large even term
+     - ``make terms`` prints each half's HD2. In the candidate with the
+       tail clamped it reads -59.0 dBc at tt and -49.5 dBc at sf, so the
+       even term is still there, though its first 7 samples read -80.3 dBc
+       at worst against -68.6 for the 16 of the stage in use.
+     - ``make terms``; hd2_mismatch in CI
+   * - R32
+     - ``make thd`` on a fresh clone stopped at once, because the thd target
+       did not build the reset core's layout.
+     - The main job failed for a new user
+     - Every bench target depends on the layout, and the top-level benches
+       on the sequencer; the README gives ``make thd`` beside the test
+       command.
+     - ``make thd`` on a fresh clone
+   * - R33
+     - The op-amp term had a static part near -87 dBc and a part that grows
+       with frequency; Cc, the load and Cff each moved it by 2 dB or less.
+     - The op-amp term needed more than loop gain
+     - The block bench and scratch copies of one half put both parts in the
+       second stage near the top of the output's swing; R3 moves the output
+       down in the candidate (Design failures, sections 13.1 and 13.2).
+     - ``make opamp-block`` at 3/64, 27/64 and 31/64 of fs, tt and sf
+
+A reading of the plan's budget for R26 gave the findings below, which changed
+the plan as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - ID
+     - Failing case
+     - Fix in the plan
+   * - P6
+     - Two terms at -80 dBc in phase read -74 dBc, so a budget of -80 dBc a
+       term does not give thd_improvement its 10 dB.
+     - At tt the sum of the terms' magnitudes is at most -84 dBc.
+   * - P7
+     - The split matches the output within 0.6 dB, and higher harmonics
+       also count.
+     - The budget at every corner and point is the sum of magnitudes, at
+       most -71 dBc, harmonics 2 to 10 counted.
+   * - P8
+     - Equal terms still allow a null at tt, where model_agreement is
+       judged.
+     - At tt the smaller term is 12 dB below the larger, or the model
+       carries both terms from their own block runs.
+   * - P9
+     - The Z switch holds at most about 6 fC, far less than the step seen on
+       Z.
+     - The Z term is read as held charge, Z less X just before the switch
+       opens, beside Z at the sample edges (measure/terms.py, the held
+       figures).
+   * - P10
+     - Tails, second-stage width and the ib filter were ruled out as
+       causes at sf; only the input's frequency moved the op-amp term.
+     - The block bench runs at 3/64, 27/64 and 31/64 of fs at tt and sf,
+       and the output's headroom is taken at ss and 1.14 V.
+
+9. Status of the findings
 -------------------------
 
 The table gives every finding with the run that now covers it and whether it
@@ -602,4 +731,29 @@ reset core extracted.
      - Interface rule of the datasheet (pd held high until the supply is in
        range), and the supply ramps of the wakeup and stress benches with pd
        following the supply
+     - Closed
+   * - R26
+     - ``make terms``; the candidate that cuts the op-amp term is held back
+       by model_agreement, so THD at tt still rests on a null
+     - Open
+   * - R27
+     - the failure record names the candidate files
+     - Closed
+   * - R28
+     - the README
+     - Closed
+   * - R29
+     - CI wall time and CPU-minutes in the README
+     - Open
+   * - R30
+     - ``make terms``, not taken
+     - Open
+   * - R31
+     - ``make terms``, each half's HD2; hd2_mismatch in CI
+     - Open
+   * - R32
+     - ``make thd`` on a fresh clone
+     - Closed
+   * - R33
+     - ``make opamp-block`` and the failure record, section 13.1
      - Closed

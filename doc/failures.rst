@@ -850,3 +850,274 @@ attempts keep their best figure here and in signoff/pending.
    README. The conventional, stress and model benches still run for more
    than 10 minutes there, and the clock generator's 234 devices and the
    sequencer's cells set most of their cost.
+
+12.3 Times of the CI runs
+   The whole .ci/run on a clean clone of commit af30d63 with an empty HOME
+   took 42 min 53 s on 8 cores (52 min 44 s for c3d0149, 57 min 25 s before
+   the benches were cut). The spec check took 1,997 s (2,744 s for c3d0149),
+   the faults 347 s and the reset core's configuration about 4 minutes. No
+   deck changed between those two runs, only the netlist, and the load
+   during c3d0149's run was not recorded, so the difference is not claimed
+   as a gain of the benches. The run of a660a70, with the same netlist and
+   decks, took 49 min 38 s (spec check 2,525 s, faults 295 s, 279
+   CPU-minutes in the spec check) and gave the same figures and verdicts.
+   Its runs took 20 to 35 % longer than the same runs of af30d63 (stress at
+   ff 919 s, conventional 839 s), with no other job of this project on the
+   machine, so two runs of one deck on this machine can differ by about a
+   quarter in time. The table gives each bench's wall time in the run of
+   a660a70, summed over its corners and samples, with its longest single
+   run. The runs share the 8 cores one ngspice each, so the sum is also the
+   CPU time, except for the model bench, whose four block runs go side by
+   side.
+
+   ============  ==========================  =========  ===========  ============
+   Bench         Runs                        Total (s)  CPU-minutes  Longest (s)
+   ============  ==========================  =========  ===========  ============
+   thd           4 corners and 16 samples    6,048      100.8        331 (ff)
+   stress        4                           2,469      41.1         674 (sf)
+   wakeup        4                           1,344      22.4         364 (ff)
+   conventional  1                           785        13.1         785
+   model         1                           633        not measured 633
+   dcgain        4                           403        6.7          120 (sf)
+   powerdown     4                           397        6.6          105 (ff)
+   power         1                           355        5.9          355
+   clock         4                           324        5.4          94 (tt)
+   flow          1                           300        5.0          300
+   startup       4                           128        2.1          43 (sf)
+   loop, noise   4 each                      1, 3       0.1          1
+   Spec check    57                          13,190     220 and the
+                                                        model's
+   ============  ==========================  =========  ===========  ============
+
+   The conventional, stress and model benches ran for more than 10 minutes,
+   and the model bench ran alone at the end of the spec check with seven
+   cores idle. In every stage bench the clock generator holds 234 of the
+   346 MOS devices, and the sequencer's extracted cells double the equations
+   of the top-level benches (section 12.1), so the 30-minute aim waits for a
+   clock generator with fewer gates. A generator with 124 MOS devices met
+   every clock row at the 45 points and the crossings and halved the clock
+   bench's run time, but it was held back, because the model row read 4.73
+   dB with it against its limit of 4 dB (sections 6.4 and 6.5).
+
+
+13. The op-amp's error at the sample edge
+------------------------------------------
+
+13.1 Where the op-amp term comes from
+   The stage's output was split at its 64 sample edges into the Z term,
+   2 (Zn - Zp), and the op-amp term, 2 ((Xn - Zn) - (Xp - Zp)), each in dBc
+   of the differential output (``make terms``, measure/terms.py). On the
+   stage before this section (thd deck, nominal, reset core extracted) the
+   op-amp term read -81.4, -76.7, -82.1 and -69.7 dBc at tt, ss, ff and
+   sf, and the Z term -85.6, -88.8, -92.3 and -68.4 dBc, 130 to 200 degrees
+   from it.
+
+   The op-amp block bench (``make opamp-block``, measure/opamp_block.py)
+   holds both op-amps in the stage's own frame and reset core, with each
+   op-amp's + input on a source at the corner's mean level of Z. It runs
+   the op-amps switched as in the stage and always on (clock and core in
+   power-down), and reads 2 (X - Z) at the switched run's sample edges.
+
+   ==========  ======  ========  ==========  ===========
+   Input       Corner  Switched  Continuous  Stage split
+   ==========  ======  ========  ==========  ===========
+   3/64 fs     tt      -86.3     -86.5
+   27/64 fs    tt      -82.1     -82.3
+   31/64 fs    tt      -81.5     -81.7       -81.4
+   3/64 fs     sf      -77.5     -78.1
+   27/64 fs    sf      -70.9     -71.6
+   31/64 fs    sf      -69.8     -70.5       -69.7
+   ==========  ======  ========  ==========  ===========
+
+   (op-amp term in dBc; opamp_block bench, tt and sf, reset core
+   extracted, stage before this section.) The block agrees with the
+   stage's split within 0.1 dB, and the op-amp running continuously reads
+   within 0.7 dB of the switched one, so the term is the closed loop's own
+   error at the input frequency, not a remnant of the turn-on at the p1
+   edge.
+
+   One half was then run on its own for each change (a scratch copy of the
+   block: one op-amp always on, the stage's R1, R2, Cff and 1 pF load, 46 fF
+   at X, Z on a source, the bias block, 64 instants at the sample edges'
+   times; each node read at those instants). At tt and 31/64 of fs the copy
+   reads -81.7 dBc (block -81.7), at ss -76.8 (split -76.7), at ff -81.7
+   (split -82.1) and at sf -70.8 (block -70.5).
+
+   - Nodes at the sample instants (tt, 31/64 fs): X carries 6.1 uV of third
+     harmonic, the first stage's output d2 61 uV and the PMOS bias line pbf
+     7.8 uV (1.4 uV at 3/64). d2 is what the second stage needs to drive
+     the output, and it reaches X twice: divided by the first stage's gain
+     (about 15), 4.1 uV, and through Cc and the d2 node's capacitance at
+     three times the input frequency, 3 w (Cc + C_d2) / gm1, about 5 uV at
+     31/64. That second path grows with frequency, which is why the term
+     was 7 dB larger at 31/64 than at 3/64.
+   - A DC sweep of the same copy gives an open-loop gain of 158, 196 and
+     222 at outputs of 1.00, 0.85 and 0.70 V at tt, and a second-stage gain
+     of 10.5, 13.0 and 14.7 over the same span (125 to 194 and 8.7 to 13.6 at
+     sf). Its cubic alone gives -86.6 dBc at tt and -81.9 dBc at sf, the
+     static part of the term. The output sits at 2 Vb - VDD/2, 0.85 V at
+     tt and 0.82 V at sf, and at the output's peak the second stage's PMOS
+     source XMq has 0.20 V at tt and 0.17 V at sf from drain to source.
+   - R1, R2, Cc, Rz and the load as ideal elements, no capacitance at X and
+     no junctions on the output: each within 0.1 dB.
+   - pbf held by 1 nF: -83.1 dBc at tt (+1.4 dB). XMq, XMpd and XMc four
+     times as wide at twice the length (a 1/20 copy kept): -81.1 (0.0),
+     and with pbf held as well -87.1 dBc at tt and -83.0 at sf. The larger
+     XMq flattens the second stage's gain (static part -90.3 dBc at tt), but
+     its larger gate-drain capacitance puts 25 uV of third harmonic on pbf,
+     which undoes the gain. Six other widths and lengths of XMq moved the
+     term by 1 dB or less.
+   - Z lowered from 0.715 V in steps of 25 mV at tt (the output's level by
+     50 mV a step): -81.7, -85.7, -88.1, -89.8 and -90.9 dBc; at sf from
+     0.674 V: -76.4, -80.5, -83.1 and -85.0 dBc (ideal 5 uA in place of the
+     bias block in these runs).
+
+   The op-amp term is therefore set by the output's headroom: near the top
+   of the swing XMq leaves saturation, the second stage's gain and XMq's
+   gate-drain capacitance follow the output, and d2 carries the cubic that
+   the first stage and Cc turn into input error.
+
+13.2 Attempts on the op-amp term
+   ===================================================  =======  =======  =======  =======
+   Change, one half's copy, 31/64 fs, op-amp term dBc   tt       ss       ff       sf
+   ===================================================  =======  =======  =======  =======
+   as built (bias block)                                -81.9    -76.8    -81.7    -70.8
+   1. XMq 520/0.5 with XMpd and XMc, pbf on 8 x XMcf    -85.1                      -80.7
+   2. pbf filter's resistor shorted, XMq as in 1        -84.0                      -79.2
+   3. R3 from X to vdd, 65 kOhm, on in p1               -91.2    -85.8    -92.1    -79.9
+   ===================================================  =======  =======  =======  =======
+
+   (Attempts 1 and 2 ran with an ideal 5 uA in place of the bias block.)
+   Attempt 1 needs 1,900 um2 of MOS capacitance on pbf to reach -85 dBc at
+   tt, and attempt 2 takes away the filter that keeps the bias noise out of
+   the output. Attempt 3 lowers the output instead: R3 feeds (VDD - Vb)/R3
+   into X, which R2 carries, so the output sits 0.13 to 0.15 V lower at
+   every input, while X is still held at Z and the gain stays -R2/R1. R3
+   of 194, 97, 65 and 48 kOhm read -85.9, -88.8, -90.8 and -92.2 dBc at tt
+   and -80.8, -84.0, -86.4 and -88.4 dBc at sf (ideal 5 uA bias). 65 kOhm
+   adds 0.5 pA/rtHz at X, 10 nV/rtHz at the output, and the noise bench
+   reads 0.25 dB less SNR at tt (50.65 against 50.9 dB, noise bench, four
+   corners, schematic). The phase margin rises to 87.7 deg at tt and 81.0
+   at sf (loop bench, schematic), since R3 lowers the feedback factor.
+
+   In a copy of the stage with R3 in each half and its switch XMR3 on p1b,
+   so that no current flows through it in reset or power-down (terms bench,
+   four corners, reset core extracted, floating tail), the op-amp term
+   reads -89.5, -84.1, -91.3 and -77.4 dBc at tt, ss, ff and sf, inside its
+   targets of -86 dBc at tt and -73 dBc elsewhere. The Z term was left
+   alone by R3 at tt (-87.7 dBc) but reads -66.9 dBc at sf, where the held
+   charge of the floating tail (Z - X before the Z switch opens) reads
+   -57.2 dBc, and THD at sf fell to -66.5 dBc with the null gone.
+
+13.3 The tail in p2
+   With R3 in place the tail's state in p2 was set three ways (terms bench
+   on copies of the stage, four corners, reset core extracted, thd deck
+   nominal). The table gives
+   THD of the output, the Z term, the op-amp term and the held charge, Z
+   less X where p2ab rises through a tenth of the supply, all in dBc of the
+   differential output.
+
+   ==================================  ======  ======  ======  ======  ======
+   Tail in p2                          Corner  Output  Z       Op-amp  Held
+   ==================================  ======  ======  ======  ======  ======
+   floating (as before)                tt      -91.7   -87.7   -89.5   -107.1
+   floating (as before)                ss      -89.0   -87.6   -84.1   -100.7
+   floating (as before)                ff      -89.6   -93.4   -91.3   -113.3
+   floating (as before)                sf      -66.5   -66.9   -77.4   -57.2
+   2.5 uA keep-alive XMtk              tt      -84.8   -95.0   -89.4   -97.9
+   2.5 uA keep-alive XMtk              ss      -87.4   -89.6   -83.9   -99.4
+   2.5 uA keep-alive XMtk              ff      -74.9   -77.2   -91.4   -75.2
+   2.5 uA keep-alive XMtk              sf      -69.2   -75.7   -76.8   -95.5
+   clamped to vdd by XMtc              tt      -88.0   -89.6   -90.3   -111.0
+   clamped to vdd by XMtc              ss      -86.8   -89.2   -84.3   -100.4
+   clamped to vdd by XMtc              ff      -90.5   -98.6   -92.1   -117.3
+   clamped to vdd by XMtc              sf      -74.5   -82.7   -77.7   -92.1
+   ==================================  ======  ======  ======  ======  ======
+
+   Floating, the tail rests near 0.69 V at tt on the pair's subthreshold
+   current, and at sf the charge held on Z as the Z switch opens carries
+   -57.2 dBc. The keep-alive fixes sf but puts -75.2 dBc of held charge
+   on Z at ff, where 2.5 uA through the pair in p2 loads d2 and the pair's
+   gate charge follows X; at tt its two terms lie 3 degrees apart and add.
+   Clamped to vdd, the pair is off with its source at a fixed level, and
+   every corner reads -74.5 dBc or less. In the off state of a copy at tt
+   (both inputs at 1.08 V, output at vdd) the clamp moves the supply current
+   from 30.6 to 30.7 uA, so the pair's reverse current from the tail into
+   d2 is about 0.1 uA. Of the three the clamp is the better, and both are
+   committed as candidates: spice/opamp_clamp.spice and
+   spice/opamp_keepalive.spice, with R3 in spice/stage_r3.spice.
+
+   The Z term stays above its targets of -98 dBc at tt and -85 dBc at sf.
+   At tt its third harmonic reads -97.2 dBc but its seventh and ninth
+   -94.5 and -92.6 dBc, which points to a threshold crossed at some input
+   level in reset rather than a smooth curve; it is not found yet. The gate
+   drive that follows X for the X-side switches (Design review, R30) was
+   not taken in this step. Each half's HD2 reads -59.0, -56.2, -69.0 and
+   -49.5 dBc at tt, ss, ff and sf with the clamp, against -54.7, -56.4,
+   -64.1 and -50.4 dBc before R3 and the clamp, so the halves' match still
+   keeps the even term out of the differential output.
+
+13.4 R3 and the clamp held back by the model row
+   The stage with R3 and the clamp (spice/stage_r3.spice with
+   spice/opamp_clamp.spice, in a copy of the project, reset core extracted,
+   schematic blocks) was run on these benches:
+
+   ====================================  ==================================  ==================================
+   Row                                   Stage in use                        R3 and the clamp
+   ====================================  ==================================  ==================================
+   thd, tt / ss / ff / sf (dBc)          -87.1 / -78.9 / -81.3 / -68.9       -88.0 / -86.8 / -90.5 / -74.5
+   gain, worst (dB)                      -0.22 at sf                         -0.22 at sf
+   thd_improvement (dB)                  17.2                                24.1
+   power (mW)                            0.236                               0.251
+   powerdown_current, worst (uA)         0.068 at ff                         0.068 at ff
+   phase_margin, least (deg)             74.6 at sf                          81.0 at sf
+   bias_startup, most (ns)               256                                 256
+   dc_gain, worst (dB)                   -0.78 at sf                         -0.92 at sf
+   snr, tt / ff (dB)                     50.9 / 48.4                         50.65 / 48.2
+   hd2_mismatch, worst (dBc)             -68.6, sample 2 of 16               -80.3, sample 5 of 1 to 7
+   model_agreement (dB)                  3.9                                 7.9, missed
+   ====================================  ==================================  ==================================
+
+   (The stage in use: CI of a660a70. R3 and the clamp: thd and terms bench,
+   conventional at tt, power and powerdown, startup, dcgain, loop and noise
+   at the four corners, the first 7 of the 16 samples of the thd bench at
+   tt, whose draws moved with the added devices, and the model bench at tt.
+   The stress and wakeup benches and samples 8 to 16 were not run on it.)
+
+   The model bench's own record at reltol 1e-5 reads -101.3 dBc at tt, where
+   the thd bench at reltol 1e-4 reads -88.0. Split into its terms, that
+   record holds the Z term and the op-amp term at -90.3 dBc each, 189.5
+   degrees apart, so the stage sits in a new null at tt. At reltol 1e-4 the
+   Z term's seventh and ninth harmonics read -94.5 and -92.6 dBc, which the
+   finer record does not have, so the thd bench's figure at tt is set by the
+   simulator's error there. The model reads -93.4 dBc: its op-amp term alone
+   reads -90.3 dBc, as the transistors do, but its Z term, from the reset
+   run with the op-amps replaced by sources, reads -100.5 dBc. Fitted
+   statically from the op-amp run's levels of Z, the Z term adds nothing
+   (-90.3 dBc again), so the part of Z that the model lacks follows the
+   input's slope. Fitting the tracking run's error against the model's own
+   level of Vb in place of Z reads -96.1 dBc at 0.1 V and 31/64 of fs and
+   -92.3 dBc at 0.15 V and 27/64 (model copies on the same block runs); only
+   a tracking run at the record's own amplitude and frequency matched, which
+   would fit the record rather than model it. At the two worst points of
+   the supply sweep of the stage in use, and their neighbours at the other
+   temperature, the candidate reads -89.9 and -95.3 dBc at 1.17 and 1.22 V
+   and 0 C, and -98.9 and -95.4 dBc at 1.17 and 1.22 V and 27 C, against
+   -73.2, -65.3, -66.1 and -84.4 dBc for the stage in use (thd bench, tt,
+   copy of the project with the candidate, reset core extracted), so it
+   removes the peaks of the supply sweep there. A model cannot follow two
+   equal terms in a null, so R3 and the clamp wait for a Z term at least 12
+   dB below the op-amp term at tt, which needs the gate drive of the X-side
+   switches (Design review, R30) and the cause of the Z term's dependence on
+   the input's slope.
+
+13.5 The supply peak at 1.17 V
+   The model bench at tt, 1.17 V and 27 C on the stage in use reads -82.6
+   dBc against -66.2 dBc for its own transistor record (``signoff sim
+   signoff/renewsampler.toml model --corner tt --at vdd=1.17``, reset core
+   extracted). Split into its terms, that record holds the Z term at -67.9
+   dBc and the op-amp term at -80.1 dBc, and the held charge, Z less X as
+   p2ab rises, at -64.1 dBc. The peak is the Z term, set in reset while the
+   Z switch is still closed, which the model's reset run, holding no
+   op-amp, does not carry. It is the same mechanism as at sf (section
+   13.3, floating tail, held charge -57.2 dBc).

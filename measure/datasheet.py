@@ -3,7 +3,8 @@
 # ==============================================================================
 """Usage: python3 -m measure.datasheet KIND RUN OUT [--target NAME]
 
-KIND is spectrum, sweep, supply, box, clock-box, mismatch, noise, power or wakeup. RUN is the folder that
+KIND is spectrum, sweep, supply, box, clock-box, mismatch, noise, power, wakeup,
+terms or opamp-block. RUN is the folder that
 `signoff sim --out` filled, and OUT the CSV to write. The first lines of the
 CSV name the make target, bench, corner and netlist of the run.
 """
@@ -46,9 +47,10 @@ def points(run, bench):
 
 
 def figures(folder):
-    """Every 'name = number' line of the run's log and of its post script's log."""
+    """Every 'name = number' line of the run's log and of its post script's
+    log, or of a command bench's log."""
     values = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if not path.is_file():
             continue
@@ -63,8 +65,10 @@ def figures(folder):
 
 
 def conditions(folder):
-    """Process, supply and temperature that the run's deck really holds."""
-    text = (folder / "run.sp").read_text()
+    """Process, supply and temperature that the run's deck really holds; a
+    command bench's header where it has no deck of its own."""
+    deck = folder / "run.sp"
+    text = (deck if deck.is_file() else folder / "header.spice").read_text()
     supplies = set(re.findall(r"(?m)^\.param vdd=(\S+)", text))
     temperatures = set(re.findall(r"(?m)^\.temp (\S+)", text))
     processes = set(re.findall(r"(?m)^\.include \S+/corners/(\w+)\.spice", text))
@@ -249,6 +253,27 @@ def record_clock_box(run, out, target, expected=45):
         most = max(rows, key=lambda row: float(row[column]))
         print(f"clock-box: most {name} = {most[column]} at {most[0]}, {most[1]} V, {most[2]} C")
 
+TERM_FIGURES = ["output_thd_dbc", "output_hd3_dbc",
+                "z_thd_dbc", "z_hd2_dbc", "z_hd3_dbc", "z_hd3_deg",
+                "opamp_thd_dbc", "opamp_hd2_dbc", "opamp_hd3_dbc", "opamp_hd3_deg",
+                "rest_thd_dbc", "rest_hd3_dbc", "held_thd_dbc", "held_hd3_dbc", "held_hd3_deg",
+                "p_z_hd3_dbc", "p_opamp_hd3_dbc", "p_hd2_dbc", "n_hd2_dbc"]
+BLOCK_FIGURES = [f"{mode}_{cycles}_{name}" for mode in ("switched", "continuous") for cycles in (3, 27, 31)
+                 for name in ("thd_dbc", "hd2_dbc", "hd3_dbc", "hd3_deg", "gain_db")]
+
+
+def record_corners(run, out, target, bench, names, processes=("tt", "ss", "ff", "sf")):
+    """One row of figures for each process corner of a bench."""
+    found, nets = point_figures(run, bench, names)
+    have = sorted({key[0] for key in found})
+    if sorted(processes) != have or len(found) != len(processes):
+        raise MeasureError(f"{run}: {bench} ran at {', '.join(have)}, one run each of {', '.join(processes)} expected")
+    rows = [[process, f"{vdd:.2f}", f"{temp:g}"] + [number(value, 2) for value in found[(process, vdd, temp)]]
+            for process, vdd, temp in sorted(found, key=lambda key: processes.index(key[0]))]
+    write(out, target, bench, run, f"corners {', '.join(processes)}", "; ".join(sorted(nets)),
+          ["process", "vdd_v", "temp_c"] + names, rows)
+    print(f"{target}: {len(rows)} corners")
+
 
 def record_mismatch(run, out, target, drawn):
     rows, nets, failed = [], set(), []
@@ -350,7 +375,7 @@ def record_wakeup(run, out, target, step=5e-9, period=200e-9):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded results of the datasheet runs")
     parser.add_argument("kind", choices=["spectrum", "sweep", "supply", "box", "clock-box", "mismatch", "noise", "power",
-                                           "wakeup"])
+                                           "wakeup", "terms", "opamp-block"])
     parser.add_argument("run")
     parser.add_argument("out")
     parser.add_argument("--target", help="make target named in the header")
@@ -373,6 +398,10 @@ def main(argv=None):
             record_mismatch(args.run, args.out, target, args.samples)
         elif args.kind == "noise":
             record_noise(args.run, args.out, target, args.density)
+        elif args.kind == "terms":
+            record_corners(args.run, args.out, target, "terms", TERM_FIGURES)
+        elif args.kind == "opamp-block":
+            record_corners(args.run, args.out, target, "opamp_block", BLOCK_FIGURES, ("tt", "sf"))
         elif args.kind == "wakeup":
             record_wakeup(args.run, args.out, target)
         else:

@@ -3,6 +3,7 @@
 # ==============================================================================
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -55,3 +56,16 @@ def read_table(path, columns):
     if np.any(np.diff(result[columns[0]]) < 0):
         raise MeasureError(f"{path}: time column is not monotonic")
     return result
+
+
+def report(tool, compute):
+    """Print the figures that compute returns as 'name = value' lines, or the
+    error on stderr. Returns the exit code."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0

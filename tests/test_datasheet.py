@@ -116,3 +116,37 @@ def test_box_counts_its_points(tmp_path):
     point(tmp_path / "run", "thd", "tt", 1.2, 27, values)
     with pytest.raises(MeasureError, match="1 points of the box, 45 expected"):
         datasheet.record_box(tmp_path / "run", tmp_path / "out.csv", "box")
+
+
+def terms_run(run, processes=("tt", "ss", "ff", "sf")):
+    for index, process in enumerate(processes):
+        values = {name: -90.0 - index for name in datasheet.TERM_FIGURES}
+        point(run, "terms", process, 1.2, 27, values)
+
+
+def test_terms_one_row_a_corner_in_corner_order(tmp_path):
+    terms_run(tmp_path / "run", ("sf", "ff", "tt", "ss"))
+    out = tmp_path / "terms.csv"
+    datasheet.record_corners(tmp_path / "run", out, "terms", "terms", datasheet.TERM_FIGURES)
+    table = rows(out)
+    assert [row["process"] for row in table] == ["tt", "ss", "ff", "sf"]
+    assert table[0]["opamp_thd_dbc"] == "-92.00"
+
+
+def test_terms_needs_every_corner(tmp_path):
+    terms_run(tmp_path / "run", ("tt", "ss", "ff"))
+    with pytest.raises(MeasureError, match="one run each"):
+        datasheet.record_corners(tmp_path / "run", tmp_path / "terms.csv", "terms", "terms",
+                                 datasheet.TERM_FIGURES)
+
+
+def test_command_bench_read_from_its_header_and_log(tmp_path):
+    for process in ("tt", "sf"):
+        folder = tmp_path / "run" / "spec" / "opamp_block" / process
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text(f".param vdd=1.2\n.temp 27\n.include /kit/corners/{process}.spice\n")
+        (folder / "cells.spice").write_text(".subckt opamp a\nXM a a a a nfet\n.ends\n")
+        (folder / "command.log").write_text("".join(f"{name} = -80.5\n" for name in datasheet.BLOCK_FIGURES))
+    out = tmp_path / "block.csv"
+    datasheet.record_corners(tmp_path / "run", out, "opamp-block", "opamp_block", datasheet.BLOCK_FIGURES, ("tt", "sf"))
+    assert [row["switched_31_thd_dbc"] for row in rows(out)] == ["-80.50", "-80.50"]
