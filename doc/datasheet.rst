@@ -319,7 +319,7 @@ each half's own HD2 (doc/data/terms.csv).
 Corner  Output  Z term, HD3 deg   Op-amp, HD3 deg   Sum    Held    HD2 P      HD2 N
 ======  ======  ================  ================  =====  ======  =========  =========
 tt      -87.1   -85.6, 100        -81.4, -107       -77.2  -105.9  -54.7      -54.7
-ss      -79.0   -88.8, 122        -76.7, -70        -74.8  -99.7   -56.4      -56.4
+ss      -78.9   -88.8, 122        -76.7, -70        -74.8  -99.7   -56.4      -56.4
 ff      -81.3   -92.3, 142        -82.2, -141       -79.8  -114.0  -64.1      -64.1
 sf      -68.9   -68.4, 51         -69.8, -76        -63.0  -57.1   -50.4      -50.4
 ======  ======  ================  ================  =====  ======  =========  =========
@@ -584,8 +584,9 @@ section 5. The items below are known and open.
   corner (section 6.6): the sum of their magnitudes is -77.2 dBc at tt and
   -63.0 dBc at sf, against the plan's -84 and -71 dBc. A candidate with R3
   and the tail clamped cuts the op-amp term by 8 dB at every corner and
-  reads -74.5 dBc at sf, but its terms fall into a new null at tt that the
-  model does not follow, and it is held back (Design failures, section
-  13.4).
+  reads -74.5 dBc at sf, -81.3 dBc at worst over the supply sweep at tt and
+  -74.5 dBc at worst over the 45 points of the box (copies of the project),
+  but its terms fall into a new null at tt that the model does not follow,
+  and it is held back (Design failures, section 13.4).
 - The op-amp's DC gain is 46 to 50 dB, below the plan's 50 dB (Design
   review, finding V3).

@@ -752,7 +752,8 @@ reset core extracted.
      - ``make terms``, each half's HD2; hd2_mismatch in CI
      - Open
    * - R32
-     - ``make thd`` on a fresh clone
+     - ``make thd`` on a fresh clone of dfd3e2a: the core was drawn first
+       and the thd bench read -87.06 dBc at tt in 6 min
      - Closed
    * - R33
      - ``make opamp-block`` and the failure record, section 13.1

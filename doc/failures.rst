@@ -1105,7 +1105,38 @@ attempts keep their best figure here and in signoff/pending.
    and 0 C, and -98.9 and -95.4 dBc at 1.17 and 1.22 V and 27 C, against
    -73.2, -65.3, -66.1 and -84.4 dBc for the stage in use (thd bench, tt,
    copy of the project with the candidate, reset core extracted), so it
-   removes the peaks of the supply sweep there. A model cannot follow two
+   removes the peaks of the supply sweep there. Over the whole sweep (thd
+   bench, tt, 10 mV steps, same copy) it reads:
+
+   ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   Temp    1.14   1.15   1.16   1.17   1.18   1.19   1.20   1.21   1.22   1.23   1.24   1.25   1.26
+   ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   0 C     -85.7  -81.3  -88.4  -89.9  -89.1  -89.6  -92.4  -94.9  -95.3  -97.5  -100.1 -87.3  -102.7
+   27 C    -95.6  -96.5  -95.9  -98.9  -101.8 -100.4 -88.0  -93.4  -95.4  -100.3 -96.7  -94.0  -98.9
+   ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+   Every point is below -81 dBc, against -65.3 dBc at worst for the stage
+   in use, so the sweep's aim of -71 dBc holds at all 26 points.
+   Neighbours still differ by up to 15.4 dB (-87.3 and -102.7 dBc at 1.25
+   and 1.26 V, 0 C), since below about -90 dBc the two terms' residue and
+   the thd bench's own error at reltol 1e-4 are of a size. Over the 45
+   points of the box (thd bench, same copy, THD in dBc at 1.14 / 1.20 /
+   1.26 V) it reads:
+
+   =======  ======================  ======================  ======================
+   Process  0 C                     27 C                    70 C
+   =======  ======================  ======================  ======================
+   tt       -85.7 / -92.4 / -102.7  -95.6 / -88.0 / -98.9   -92.7 / -95.0 / -93.0
+   ss       -86.8 / -92.1 / -98.2   -94.1 / -101.8 / -99.8  -101.4 / -100.0 / -97.7
+   ff       -82.0 / -89.0 / -90.9   -88.5 / -91.5 / -90.6   -90.5 / -89.8 / -90.5
+   sf       -74.5 / -84.1 / -89.1   -86.6 / -86.0 / -92.0   -86.6 / -90.8 / -94.6
+   fs       -86.7 / -89.4 / -92.8   -91.4 / -92.1 / -96.4   -92.0 / -94.1 / -96.4
+   =======  ======================  ======================  ======================
+
+   The worst point is sf, 1.14 V and 0 C, at -74.5 dBc, and the gain stays
+   between -0.26 and -0.11 dB, so the design target of -70 dBc holds at all
+   45 points, against three misses and -67.1 dBc at worst for the stage in
+   use (datasheet, section 6.2). A model cannot follow two
    equal terms in a null, so R3 and the clamp wait for a Z term at least 12
    dB below the op-amp term at tt, which needs the gate drive of the X-side
    switches (Design review, R30) and the cause of the Z term's dependence on

@@ -253,6 +253,7 @@ def record_clock_box(run, out, target, expected=45):
         most = max(rows, key=lambda row: float(row[column]))
         print(f"clock-box: most {name} = {most[column]} at {most[0]}, {most[1]} V, {most[2]} C")
 
+
 TERM_FIGURES = ["output_thd_dbc", "output_hd3_dbc",
                 "z_thd_dbc", "z_hd2_dbc", "z_hd3_dbc", "z_hd3_deg",
                 "opamp_thd_dbc", "opamp_hd2_dbc", "opamp_hd3_dbc", "opamp_hd3_deg",

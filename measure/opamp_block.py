@@ -106,7 +106,7 @@ def deck(header, netlist, mode, cycles, levels):
         f"vzp    vzp   0 {levels[0]}",
         f"vzn    vzn   0 {levels[1]}",
         "xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd 0 reset_core",
-        f"xblock vzp vzn vinp vinn voutp voutn clk clk_en bias_pd sample xp xn zp zn",
+        "xblock vzp vzn vinp vinn voutp voutn clk clk_en bias_pd sample xp xn zp zn",
         "+ pre preb p2e p2d p2db p2ab zrst vdd 0 opamp_block",
         "XCLP   voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
         "XCLN   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",

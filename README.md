@@ -1,12 +1,12 @@
 # renewsampler
 
-renewsampler is a 1.2 V pseudo-differential input sampling stage on SKY130 for the diagnostic-monitor ADC of an optical-link transceiver. It
-samples at 5 MS/s and holds THD below -60 dBc near Nyquist without clock boosting. Each half is a switched-opamp,
-unity-gain-reset inverting stage with no series switch in the signal path. Its PMOS reset switch is bootstrapped by
-a capacitor precharged to VDD, the virtual-ground node X and the bootstrapped gate G are sampled onto the level-shift
-capacitors C1 and C2 so that the switch's residue cancels in the level Vb that the op-amp holds X at, and a
-differential reset switch of half size joins the two halves. The technique follows D. Chang and U. Moon, "1V input
-sampling circuit with improved linearity", Electronics Letters, 2001.
+renewsampler is a 1.2 V pseudo-differential input sampling stage on SKY130 for the diagnostic-monitor ADC of an
+optical-link transceiver. It samples at 5 MS/s and holds THD below -60 dBc near Nyquist without clock boosting. Each
+half is a switched-opamp, unity-gain-reset inverting stage with no series switch in the signal path. Its PMOS reset
+switch is bootstrapped by a capacitor precharged to VDD, the virtual-ground node X and the bootstrapped gate G are
+sampled onto the level-shift capacitors C1 and C2 so that the switch's residue cancels in the level Vb that the
+op-amp holds X at, and a differential reset switch of half size joins the two halves. The technique follows D. Chang
+and U. Moon, "1V input sampling circuit with improved linearity", Electronics Letters, 2001.
 
 ## 1. Block diagram
 
@@ -52,28 +52,32 @@ capacitance.
 In the reset phase p2 the bootstrapped MPP pulls X up to VDD less a drop of 0.1 to 0.2 V, and three PMOS switches
 join Z, the far plate of C1 and the top plate of CC to X. Their gates are at ground, so at sf they have only about
 0.15 V of overdrive; the f1 and ct switches are 16 um wide and the Z switch 24 um, so that Z has settled onto X when
-p2a falls. In the amplification phase p1 the op-amp holds X at Vb and the output reads 2 Vb - VDD/2 less the input.
+p2a falls. In the amplification phase p1 the op-amp holds X at Vb and the output reads 2 Vb less the input,
+2 Vb - VDD/2 at mid-scale.
 
 The op-amp is a two-stage Miller amplifier with an lvt NMOS pair, PMOS loads of 0.17 um for the pair's headroom at
 sf, and an NMOS second stage on a PMOS source. It is powered only in p1. While it is off its PMOS bias line stays
 biased and the second stage's gate rests on a 1/20 copy, so it starts near its working point, and the output is
 held at VDD. Both bias lines are filtered against the bias block's noise, and both are clamped in power-down.
 
-THD at 31/64 of fs is the sum of two terms read at the sample edges (Design failures, section 13): the Z term,
-twice the level held on Z, and the op-amp term, twice the op-amp's error X - Z. In the stage in use they are of a
-size and lie 130 to 200 degrees apart, so THD at tt sits in a null. The op-amp term comes from the second stage
-near the top of the output's swing, where its PMOS source has 0.2 V; a candidate that lowers the output by 0.15 V
-with a resistor R3 from X to VDD in p1, and clamps the op-amp's tail in p2, cuts the op-amp term to -90 dBc at tt
-and -78 dBc at sf and THD at sf to -74.5 dBc. It is held back, because at tt its two terms fall into a new null
-that the real-number model cannot follow, and model_agreement then reads 7.9 dB against 4 dB. The candidate's
-netlists are spice/stage_r3.spice, spice/opamp_clamp.spice and spice/opamp_keepalive.spice.
+THD at 31/64 of fs is the sum of two terms read at the sample edges (Design failures, section 13): the Z term, twice
+the level held on Z, and the op-amp term, twice the op-amp's error X - Z. In the stage in use they are of a size and
+their third harmonics lie 78 to 169 degrees apart (`make terms`, below), so THD at tt sits in a null. The op-amp
+term comes from the second stage near the top of the output's swing, where its PMOS source has 0.2 V; a candidate
+that lowers the output by 0.15 V with a resistor R3 from X to VDD in p1, and clamps the op-amp's tail in p2, cuts
+the op-amp term to -90 dBc at tt and -78 dBc at sf and THD at sf to -74.5 dBc, and over the supply sweep at tt it
+reads -81.3 dBc at worst against -65.3 dBc for the stage in use, and over the 45 points of the box -74.5 dBc at
+worst against -67.1 dBc (terms and thd benches on a copy of the project, reset core extracted; Design failures,
+section 13.4). It is held back, because at tt its two terms fall into a new null that the real-number model cannot
+follow, and model_agreement then reads 7.9 dB against 4 dB. The candidate's netlists are spice/stage_r3.spice,
+spice/opamp_clamp.spice and spice/opamp_keepalive.spice.
 
 ## 3. Results
 
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
 comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean
-clone of RESULTS_COMMIT, with the reset core extracted (capacitance only), the sequencer as the kit's cells
+clone of dfd3e2a, with the reset core extracted (capacitance only), the sequencer as the kit's cells
 extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
 mismatch row is the worst of 16 fixed-seed samples at tt.
 
@@ -114,7 +118,7 @@ against the design target of -70 dBc. The two terms at each corner, `make terms`
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
-| Output THD | -87.1 | -79.0 | -81.3 | -68.9 |
+| Output THD | -87.1 | -78.9 | -81.3 | -68.9 |
 | Z term, 2 (Zn - Zp) | -85.6 | -88.8 | -92.3 | -68.4 |
 | Op-amp term, 2 ((Xn - Zn) - (Xp - Zp)) | -81.4 | -76.7 | -82.2 | -69.8 |
 | Angle between the terms' HD3 (deg) | 153 | 169 | 78 | 128 |
@@ -129,7 +133,23 @@ over frequency and amplitude, mismatch, noise, power by block and wake-up, each 
 planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the layout, a wrong
 digit in R2 and an early ready.
 
-CI_TIME
+The whole .ci/run on a clean clone of dfd3e2a with an empty HOME took 37 min 15 s on this machine's 8 cores, with
+234.9 CPU-minutes (user and system time of .ci/run and all it started), against the aim of 30 minutes. Its verdicts
+were SIGNOFF OPEN for renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS
+for reset_core; the lock check read N/A, since the clone had no lock beside it. During its first 6 minutes a `make
+thd` on another fresh clone shared the machine. The table sets it beside the run of a660a70, which had the same
+netlist and decks but for the thd deck's three more saved columns (Design failures, section 12.3, gives that run's
+time of each bench).
+
+| Run | Wall time | Spec check | Faults | CPU-minutes |
+|---|---|---|---|---|
+| dfd3e2a | 37 min 15 s | 1,968 s | 137 s | 234.9, whole .ci/run |
+| a660a70 | 49 min 38 s | 2,525 s | 295 s | 279, spec check alone |
+
+From the start and end times of each run's files, the thd bench's 20 runs took 6,716 s in all (longest 355 s), the
+stress bench 2,203 s (595 s at sf), wakeup 1,131 s, conventional 734 s and the model 605 s, so no single run is
+over 10 minutes, but the whole run still misses the 30-minute aim, for the reasons of Design failures, section
+12.3.
 
 ## 4. Reset core layout
 
