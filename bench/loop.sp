@@ -28,6 +28,9 @@ XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
 XR2    x       fb       0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCff   x       fb           sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 Cx     x       0        80f
+* R3 and its switch, on in p1, as in stage_frame
+XR3   x       r3  0   sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3  r3  0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA     inp     x        out en enb ib pdb vdd 0 opamp
 XCl    out     0            sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cpu    out     0        5f
@@ -47,6 +50,8 @@ XR1g   srcg    xg       0   sky130_fd_pr__res_high_po w=1 l=60.5
 XR2g   xg      outg     0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCffg  xg      outg         sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 Cxg    xg      0        80f
+XR3g   xg      r3g  0   sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3g  r3g  0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Lg     xg      inng     1g
 Cg     vg      inng     1
 Vg     vg      0        dc 0 ac 1

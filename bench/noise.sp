@@ -29,6 +29,9 @@ XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
 XR2    x       out      0   sky130_fd_pr__res_high_po w=1 l=61.1
 XCff   x       out          sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 Cx     x       0        80f
+* R3 and its switch, on in p1, as in stage_frame
+XR3   x       r3  0   sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3  r3  0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA     z       x        out en enb ib pdb vdd 0 opamp
 XMPU   out     vdd      vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwo    out     0        15f

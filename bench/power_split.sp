@@ -72,6 +72,13 @@ Cwxn   xn    0    20f
 Cwop   voutp 0    15f
 Cwon   voutn 0    15f
 
+* output level shift, counted with the op-amps, whose output stage carries
+* its current
+XR3P   xp    r3p   0    sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3P  r3p   p1b   vdd_opamp vdd_opamp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3N   xn    r3n   0    sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3N  r3n   p1b   vdd_opamp vdd_opamp sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * reset core
 xcore  xp xn zp zn pre preb p2e p2d p2db p2ab zrst vdd_core 0 reset_core
 

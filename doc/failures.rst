@@ -1045,7 +1045,9 @@ attempts keep their best figure here and in signoff/pending.
    from 30.6 to 30.7 uA, so the pair's reverse current from the tail into
    d2 is about 0.1 uA. Of the three the clamp is the better, and both are
    committed as candidates: spice/opamp_clamp.spice and
-   spice/opamp_keepalive.spice, with R3 in spice/stage_r3.spice.
+   spice/opamp_keepalive.spice, with R3 in spice/stage_r3.spice. (The clamp
+   and R3 are now in spice/opamp.spice and spice/stage.spice, section 13.6;
+   the keep-alive stays in spice/opamp_keepalive.spice.)
 
    The Z term stays above its targets of -98 dBc at tt and -85 dBc at sf.
    At tt its third harmonic reads -97.2 dBc but its seventh and ninth
@@ -1152,3 +1154,92 @@ attempts keep their best figure here and in signoff/pending.
    Z switch is still closed, which the model's reset run, holding no
    op-amp, does not carry. It is the same mechanism as at sf (section
    13.3, floating tail, held charge -57.2 dBc).
+
+13.6 The Z term in the model, and R3 and the clamp in use
+   One stage with R3 and the clamp was run at tt with its inner nodes saved
+   and read at the Z switch's opening (p2ab rising through a tenth of the
+   supply), at p1's rise and at the sample edge, and again with the op-amps
+   replaced by the model's reset-run sources (thd deck at reltol 1e-5, 72
+   cycles, step 0.2 ns, reset core extracted, in a scratch folder; HD3 in
+   dBc of the differential output):
+
+   ========================================  ========  ========  ========  ========
+   Read at the edges, tt                     Op-amps   Sources   Op-amps   Sources
+                                             31/64 fs  31/64 fs  3/64 fs   3/64 fs
+   ========================================  ========  ========  ========  ========
+   X at the opening, 2 (Xn - Xp)             -72.4     -72.5     -71.7     -72.5
+   Z from the opening to the sample edge     -73.7     -72.9     -73.4     -73.0
+   Z term at the sample edge                 -90.1     -97.4     -86.7     -96.5
+   Z less X at the opening (held charge)     -119.8    -108.5    -121.9    -112.8
+   Op-amp term at the sample edge            -90.5               -94.6
+   ========================================  ========  ========  ========  ========
+
+   X at the opening carries the switch's drop, -72 dBc of HD3, and the
+   charge sharing as the far plates of C1 and C2 go to ground takes it
+   back out of Z; the Z term is what that cancellation leaves. Regressed on
+   X at the opening over the 64 edges at 31/64, Z's change reads -0.886 V/V
+   with the op-amps and -0.963 V/V with the sources, and Z at the sample edge
+   a cubic of -0.236 against -0.042 V/V3. Z less X at the opening is below
+   -119 dBc, so the Z switch leaves no term; the op-amp's + input does. Its
+   gate charge while the clamped pair is off is taken with Z at X's level
+   and given back as the op-amp turns on, and that charge is not linear in
+   X. The term reads -86.7 dBc at 3/64 and -90.1 dBc at 31/64, so it
+   follows the input's level, not its slope as section 13.4 supposed.
+
+   Cause of the model row's miss: the model took the level of Z from the
+   reset run, where the op-amps are sources, and so lacked that charge.
+   Fix: the model bench now takes Ron, the residue on Z and the op-amp's
+   linear error all from its op-amp run, the stage at the seven DC levels of
+   the reset run (it had three), and no longer runs the reset run. On the
+   stage with R3 and the clamp (model bench, tt, copy of the project, reset
+   core extracted) the model reads -102.4 dBc against -101.3 dBc for its own
+   record, 1.1 dB apart, against 7.9 dB before. Over the input frequency,
+   with the same parameters and the scratch thd decks above for the
+   transistors:
+
+   ==========  =====  =====  =====  ======
+   Input fs    3/64   15/64  27/64  31/64
+   ==========  =====  =====  =====  ======
+   Model       -88.7  -87.5  -91.5  -102.4
+   Transistor  -87.5  -82.0  -89.3  -101.3
+   ==========  =====  =====  =====  ======
+
+   (THD in dBc; 31/64 is the model bench's own record.) At 15/64 the model
+   reads 5.5 dB low: its Z term alone reads -88.9 dBc against -86.6 for the
+   transistors, and the transistors' op-amp term, -92.9 dBc, lies in phase
+   with it. The model's Z term also lies 10 to 12 degrees from the
+   transistors' at 27/64 and 31/64; the model takes X's reset level at the
+   rising clock edge, about 5 ns before the Z switch opens. A second fit of
+   the op-amp's error, its cubic from the seven DC levels and only the
+   slope terms from the tracking run, read -91.0, -87.1, -82.0 and -80.5 dBc
+   at the four frequencies (model copy, same block runs), worse at 27/64
+   and 31/64, and was not taken.
+
+   R3 and the clamp are therefore in use: R3 and its switch in stage_frame
+   of spice/stage.spice, the clamp XMtc in spice/opamp.spice, and R3 in the
+   loop, noise and power-split decks, which copy the frame's devices. The
+   conventional stage shares stage_frame and has them too. The op-amp
+   block bench holds R3's switch on with the op-amps in its continuous runs,
+   and its levels of Z are those of the new stage (terms bench). On the new
+   stage ``make terms`` reads:
+
+   ==========================  ======  ======  ======  ======
+   Term (dBc of the output)    tt      ss      ff      sf
+   ==========================  ======  ======  ======  ======
+   Output THD                  -88.0   -86.8   -90.5   -74.5
+   Z term                      -89.6   -89.2   -98.6   -82.7
+   Op-amp term                 -90.3   -84.3   -92.1   -77.7
+   Held charge                 -111.0  -100.4  -117.3  -92.1
+   Each half's HD2             -59.0   -56.2   -69.0   -49.5
+   ==========================  ======  ======  ======  ======
+
+   and ``make opamp-block`` reads the op-amp term at 31/64 at -90.7 dBc at
+   tt and -78.1 dBc at sf switched, -91.1 and -79.1 dBc always on, within
+   0.5 dB of the split. The op-amp term meets its targets of -86 dBc at tt
+   and -73 dBc at the other corners. The Z term's target of -98 dBc at tt is
+   not met (-89.6 dBc, and -90.1 dBc at reltol 1e-5); the model carries it
+   instead, from its op-amp run. At tt the thd bench's reading, -88.0 dBc at
+   reltol 1e-4, is set by the simulator's error: the Z term there carries
+   seventh and ninth harmonics of -94.5 and -92.6 dBc that the record at
+   reltol 1e-5 does not, where the two terms of -90 dBc lie 190 degrees
+   apart and THD reads -101.3 dBc.

@@ -25,7 +25,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Both halves run at the input offsets below, the P half at +offset and the
 # N half at -offset, so every offset gives two points of each curve.
 OFFSETS = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18)
-OPAMP_OFFSETS = (0.0, 0.075, 0.15)
 PERIOD = 200e-9
 SAMPLE_FALL = 102.27e-9     # sample edge after the rising clock edge
 START = 6                   # cycles before the first step
@@ -228,8 +227,8 @@ def reset_deck(header, netlist, vdd, vb_guess, offsets):
 
 
 def opamp_deck(header, netlist, vdd, offsets):
-    """The stage with the op-amps on, at each DC input offset, for X at the
-    sample edge against the level that the reset run leaves on Z."""
+    """The stage with the op-amps on, at each DC input offset: the reset
+    level X2, the level that Z holds at the sample edge, and X there."""
     stage = os.path.join(ROOT, "spice", "stage.spice")
     body = [
         f".include {stage}",
@@ -355,11 +354,16 @@ def charge_level(x2, parameters, vdd):
 
 
 def reset_parameters(rows, vdd, offsets, r1, r2, c1, c2, cc):
-    """Ron(X) of the reset switch, and the Vb residue, from the reset run."""
+    """Ron(X) of the reset switch, and the Vb residue, from the op-amp run.
+
+    The residue is taken from the level that Z holds at the sample edge, not
+    from a run with the op-amps replaced by sources: the pair's gate charge
+    as the Z switch opens follows X2 and moves Z as the op-amp turns on, and
+    without it the model's Z term read 7 dB too small at tt."""
     source, x2, vb, _ = halves(rows, vdd, offsets)
     switch = (x2 - source) / r1 - (vdd - x2) / r2
     if np.any(switch <= 0):
-        raise MeasureError("reset run: no current through the reset switch at some level")
+        raise MeasureError("no current through the reset switch at some level")
     ron = (vdd - x2) / switch
     centre = float(np.mean(x2))
     k = c2 / (cc + c2)
@@ -452,7 +456,7 @@ def record_thd(output, cycles):
 # Bench
 # ------------------------------------------------------------------------------
 def run_blocks(folder, header, netlist, vdd):
-    """Block runs and the transistor record. The four long runs go side by
+    """Block runs and the transistor record. The three long runs go side by
     side, one ngspice each."""
     with open(netlist) as handle:
         units = capacitor_units(handle.read())
@@ -464,11 +468,7 @@ def run_blocks(folder, header, netlist, vdd):
     c1, c2, cc = (units[name][0] * unit + units[name][3] for name in ("C1", "C2", "CC"))
     parameters = {"R1": r1, "R2": r2, "C1": c1, "C2": c2, "CC": cc}
 
-    k = c2 / (cc + c2)
-    a = c2 / (c1 + c2)
-    vb_guess = vdd * a * (1 - k) / (1 - a * k)
-    runs = [start(folder, "reset", reset_deck(header, netlist, vdd, vb_guess, OFFSETS)),
-            start(folder, "opamp", opamp_deck(header, netlist, vdd, OPAMP_OFFSETS)),
+    runs = [start(folder, "opamp", opamp_deck(header, netlist, vdd, OFFSETS)),
             start(folder, "record", record_deck(header, netlist)),
             start(folder, "tracking", tracking_deck(header, netlist))]
     try:
@@ -477,8 +477,9 @@ def run_blocks(folder, header, netlist, vdd):
         for _, process, _ in runs:
             if process.poll() is None:
                 process.kill()
-    parameters.update(reset_parameters(levels(outputs[0], len(OFFSETS)), vdd, OFFSETS, r1, r2, c1, c2, cc))
-    parameters.update(opamp_parameters(levels(outputs[1], len(OPAMP_OFFSETS)), vdd, OPAMP_OFFSETS, parameters))
+    rows = levels(outputs[0], len(OFFSETS))
+    parameters.update(reset_parameters(rows, vdd, OFFSETS, r1, r2, c1, c2, cc))
+    parameters.update(opamp_parameters(rows, vdd, OFFSETS, parameters))
     parameters.update(tracking_parameters(os.path.join(folder, "tracking.dat"), vdd))
     return parameters
 

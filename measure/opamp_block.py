@@ -42,14 +42,14 @@ SETTLE = 4                  # cycles before the record; Z needs none, X settles 
 STEP = "0.2n"               # as the thd bench
 PEAK = 0.15                 # V a side, as the thd bench
 
-# Z of each half at the 64 sample edges, mean over the record (thd bench,
-# nominal, reset core extracted, the stage in use). A corner not listed has
-# no level and fails.
+# Z of each half at the 64 sample edges, mean over the record (terms bench,
+# nominal, reset core extracted, stage with R3 and the tail clamp). A corner
+# not listed has no level and fails.
 LEVELS = {
-    "tt": (0.71538, 0.71538),
-    "ss": (0.67151, 0.67151),
-    "ff": (0.76804, 0.76804),
-    "sf": (0.67399, 0.67399),
+    "tt": (0.70513, 0.70513),
+    "ss": (0.66063, 0.66063),
+    "ff": (0.75261, 0.75261),
+    "sf": (0.66363, 0.66363),
 }
 MODES = ("switched", "continuous")
 COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn", "xp", "xn"]
@@ -57,8 +57,8 @@ COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn", "xp", "xn"]
 
 def frame(enable):
     """stage_frame of spice/stage.spice with each op-amp's + input on a port of
-    its own and its enables on the nets of enable, p1 p1b as in the stage or
-    vdd vss for an op-amp always on."""
+    its own and its enables, and the gate of R3's switch, on the nets of
+    enable, p1 p1b as in the stage or vdd vss for an op-amp always on."""
     with open(os.path.join(ROOT, "spice", "stage.spice")) as handle:
         text = handle.read()
     match = re.search(r"(?ms)^\.subckt stage_frame .*?^\.ends stage_frame", text)
@@ -74,6 +74,11 @@ def frame(enable):
         if old is None:
             raise MeasureError(f"spice/stage.spice: no op-amp line xop{half} on z{half} {node} p1 p1b")
         changes.append((old[0], f"xop{half} vz{half} {node} {enable} "))
+        # R3's switch is on in p1, so it follows the op-amp's enable.
+        old = re.search(rf"(?m)^XMR3{half.upper()}\s+r3{half}\s+p1b\s", body)
+        if old is None:
+            raise MeasureError(f"spice/stage.spice: no R3 switch XMR3{half.upper()} on r3{half} p1b")
+        changes.append((old[0], f"XMR3{half.upper()} r3{half} {enable.split()[1]} "))
     for old, new in changes:
         if body.count(old) != 1:
             raise MeasureError(f"spice/stage.spice: '{old.strip()}' found {body.count(old)} times")

@@ -82,4 +82,18 @@ XMcs  cs   en  vdd  vdd sky130_fd_pr__pfet_01v8     w=3   l=0.15        ad=0.87 
 XMr   d2   d2  rs   vss sky130_fd_pr__nfet_01v8     w=3   l=0.4         ad=0.87  as=0.87  pd=6.58   ps=6.58    $ XMn / 20
 XMrs  rs   enb vss  vss sky130_fd_pr__nfet_01v8     w=2   l=0.15        ad=0.58  as=0.58  pd=4.58   ps=4.58    $ XMe / 20
 
+* Tail clamp
+* With XMts off the tail floated on the pair's subthreshold current, so the
+* pair's gate charge on X and Z at the end of reset followed the thresholds of
+* XMt and the pair, ibf and the last sample. That charge was a term of THD of
+* its own and the term of HD2 over mismatch (Design failures, sections 11.1
+* and 11.3). XMtc holds the tail at vdd while the op-amp is off, so the pair
+* is off with its source at a fixed level, whatever X and Z are.
+* The pair's gate charge as the Z switch opens still follows X, and it moves
+* Z as the op-amp turns on: Z less X at its opening reads -119.8 dBc at tt,
+* but Z at the sample edge -90.1 dBc against -97.4 dBc with the op-amps
+* replaced by sources. The model takes that level of Z from its op-amp run
+* (Design failures, section 13.6).
+XMtc  tail en  vdd  vdd sky130_fd_pr__pfet_01v8     w=1   l=0.15        ad=0.29  as=0.29  pd=2.58   ps=2.58    $ tail to vdd while off
+
 .ends opamp

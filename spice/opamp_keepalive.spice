@@ -2,10 +2,11 @@
 * opamp_keepalive.spice  candidate op-amp with a 2.5 uA keep-alive tail, not in use
 * ==============================================================================
 
-* The op-amp of opamp.spice with a 2.5 uA keep-alive tail XMtk. With R3 in the
-* stage it read -74.9 dBc of THD at ff against -90.5 for the clamp of
-* opamp_clamp.spice, and at tt its Z and op-amp terms lay in phase (Design
-* failures, section 13.3). Kept so that its figures can be run again.
+* The op-amp of opamp.spice with a 2.5 uA keep-alive tail XMtk in place of the
+* clamp XMtc. With R3 in the stage it read -74.9 dBc of THD at ff against
+* -90.5 for the clamp, and at tt its Z and op-amp terms lay in phase (Design
+* failures, section 13.3). Kept so that its figures can be run again: put it
+* in stage_frame in place of opamp.
 .subckt opamp_keepalive inp inn out en enb ib pdb vdd vss
 
 * ------------------------------------------------------------------------------

@@ -43,6 +43,20 @@ Cwxp   xp    vss  20f
 Cwxn   xn    vss  20f
 Cwop   voutp vss  15f
 Cwon   voutn vss  15f
+
+* output level shift, one for each half
+* R3 (65 kOhm, on in p1 through XMR3) feeds about 7 uA from vdd into X, which
+* R2 carries, so the output sits about 0.15 V lower at every level of the
+* input. The gain is still -R2/R1, since X is held at Z. With the output at
+* 2 Vb - VDD/2 the second stage's PMOS source had about 0.2 V at the output's
+* peak, and the op-amp's error at the sample edge carried -81.5 dBc of HD3 at
+* tt and -69.8 dBc at sf (Design failures, section 13).
+* Last in the frame, so that the mismatch draws of every other device are as
+* they were before R3 was added.
+XR3P   xp    r3p   vss  sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3P  r3p   p1b   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3N   xn    r3n   vss  sky130_fd_pr__res_high_po w=0.35 l=65
+XMR3N  r3n   p1b   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends stage_frame
 
 * ------------------------------------------------------------------------------

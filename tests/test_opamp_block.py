@@ -18,12 +18,15 @@ def test_switched_frame_keeps_the_stage_clocks():
     assert "xopp vzp xp voutn p1 p1b " in text
     assert "xopn vzn xn voutp p1 p1b " in text
     assert "xopp   zp" not in text
+    assert "XMR3P r3p p1b " in text and "XMR3N r3n p1b " in text
 
 
 def test_continuous_frame_holds_the_op_amps_on():
     text = opamp_block.frame("vdd vss")
     assert "xopp vzp xp voutn vdd vss " in text
     assert "xopn vzn xn voutp vdd vss " in text
+    # R3 is switched in with the op-amps
+    assert "XMR3P r3p vss " in text and "XMR3N r3n vss " in text
     # the rest of the frame is the stage's own
     assert "XR1P" in text and "xclock" in text and "xbias" in text
 
