@@ -25,7 +25,7 @@ Rb     vb      inp      1meg
 XC12   inp     0        sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 Rs     vinp    src      200
 XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
-XR2    x       fb       0   sky130_fd_pr__res_high_po w=1 l=61.1
+XR2    x       fb       0   sky130_fd_pr__res_high_po w=1 l=64.0
 XCff   x       fb           sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 Cx     x       0        80f
 * R3 and its switch, on in p1, as in stage_frame
@@ -47,7 +47,7 @@ Rbg    vb      inpg     1meg
 XC12g  inpg    0        sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 Rsg    vinp    srcg     200
 XR1g   srcg    xg       0   sky130_fd_pr__res_high_po w=1 l=60.5
-XR2g   xg      outg     0   sky130_fd_pr__res_high_po w=1 l=61.1
+XR2g   xg      outg     0   sky130_fd_pr__res_high_po w=1 l=64.0
 XCffg  xg      outg         sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 Cxg    xg      0        80f
 XR3g   xg      r3g  0   sky130_fd_pr__res_high_po w=0.35 l=65

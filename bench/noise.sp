@@ -26,7 +26,7 @@ xbias  0       ib       ibn      pdb      vdd 0 bias
 Vin    vin     0        dc {vdd/2} ac 1
 Rs     vin     src      200
 XR1    src     x        0   sky130_fd_pr__res_high_po w=1 l=60.5
-XR2    x       out      0   sky130_fd_pr__res_high_po w=1 l=61.1
+XR2    x       out      0   sky130_fd_pr__res_high_po w=1 l=64.0
 XCff   x       out          sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 Cx     x       0        80f
 * R3 and its switch, on in p1, as in stage_frame

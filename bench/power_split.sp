@@ -54,14 +54,14 @@ xbias  bias_pd ib ib bias_pdb vdd_bias 0 bias
 
 * P half, drives voutn
 XR1P   vinp  xp    0    sky130_fd_pr__res_high_po w=1 l=60.5
-XR2P   xp    voutn 0    sky130_fd_pr__res_high_po w=1 l=61.1
+XR2P   xp    voutn 0    sky130_fd_pr__res_high_po w=1 l=64.0
 XCFP   xp    voutn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 xopp   zp xp voutn p1 p1b ib bias_pdb vdd_opamp 0 opamp
 XMPUP  voutn p2db  vdd_pullup vdd_pullup sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N half, drives voutp
 XR1N   vinn  xn    0    sky130_fd_pr__res_high_po w=1 l=60.5
-XR2N   xn    voutp 0    sky130_fd_pr__res_high_po w=1 l=61.1
+XR2N   xn    voutp 0    sky130_fd_pr__res_high_po w=1 l=64.0
 XCFN   xn    voutp sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 xopn   zn xn voutp p1 p1b ib bias_pdb vdd_opamp 0 opamp
 XMPUN  voutp p2db  vdd_pullup vdd_pullup sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

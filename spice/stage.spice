@@ -11,17 +11,20 @@
 + pre preb p2e p2d p2db p2ab zrst vdd vss
 
 * P half, drives voutn
-* R2 is longer than R1 by the 200 Ohm of the source, so that the gain from the
-* source is -1.
+* R2 is 4.6% above R1 and the 200 Ohm of the source. With R2 = R1 + 200 Ohm the
+* gain from the source read -0.16 dB at 31/64 of fs and -0.63 dB at DC at tt,
+* since Z's capacitance to ground, mostly the op-amp's input pair, lets Vb
+* follow X's reset level (Design failures, section 13.7). The longer R2 centres
+* the gain on 0 dB between the two.
 XR1P   vinp  xp    vss  sky130_fd_pr__res_high_po w=1 l=60.5
-XR2P   xp    voutn vss  sky130_fd_pr__res_high_po w=1 l=61.1
+XR2P   xp    voutn vss  sky130_fd_pr__res_high_po w=1 l=64.0
 XCFP   xp    voutn sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 xopp   zp xp voutn p1 p1b ib bias_pdb vdd vss opamp
 XMPUP  voutn p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N half, drives voutp
 XR1N   vinn  xn    vss  sky130_fd_pr__res_high_po w=1 l=60.5
-XR2N   xn    voutp vss  sky130_fd_pr__res_high_po w=1 l=61.1
+XR2N   xn    voutp vss  sky130_fd_pr__res_high_po w=1 l=64.0
 XCFN   xn    voutp sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77
 xopn   zn xn voutp p1 p1b ib bias_pdb vdd vss opamp
 XMPUN  voutp p2db  vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
