@@ -106,8 +106,9 @@ SUPPLIES  := 1.14,1.17,1.20,1.23,1.26
 TEMPS     := 0,27,45,70
 DRAWN     := 100
 JOBS      ?= 1
+MODEL_JOBS ?= 2
 
-.PHONY: spectrum sweeps supply-sweep clock-box box mismatch noise power-split wakeup-curve letter plots terms opamp-block
+.PHONY: spectrum sweeps supply-sweep clock-box box mismatch noise power-split wakeup-curve letter plots terms opamp-block model-points
 
 # wake-up waveform with ready, sequencer as cells
 wakeup-curve: layout sequencer
@@ -176,5 +177,11 @@ opamp-block: layout
 	-signoff sim $(SHEET) opamp_block --corner tt,sf --samples 0 -j 2 --out $(DATASHEET)/opamp_block
 	$(RECORD) opamp-block $(DATASHEET)/opamp_block doc/data/opamp_block.csv --target opamp-block
 
+# the model bench at tt over the supply and temperature sweeps, misses included
+# Three ngspice runs a point, two points at once by default: six cores.
+model-points: layout
+	-signoff sim $(CONFIG) model --corner tt --at vdd=$(SUPPLIES) --samples 0 -j $(MODEL_JOBS) --out $(DATASHEET)/model_vdd
+	-signoff sim $(CONFIG) model --corner tt --at temp=$(TEMPS) --samples 0 -j $(MODEL_JOBS) --out $(DATASHEET)/model_temp
+	$(RECORD) model-points $(DATASHEET)/model_vdd doc/data/model_points.csv --also $(DATASHEET)/model_temp --target model-points
 plots:
 	$(PYTHON) -m measure.plots --data doc/data --out doc

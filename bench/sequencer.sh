@@ -12,7 +12,7 @@ iverilog -g2012 -Wall -Wno-timescale -o "$work/reset.vvp" rtl/sequencer.sv bench
 vvp -n "$work/reset.vvp" > "$work/reset.log"
 
 # self-checking bench around the model
-iverilog -g2012 -o "$work/bench.vvp" rtl/sequencer.sv model/renewsampler.sv bench/sequencer_tb.sv
+iverilog -g2012 -I model -o "$work/bench.vvp" rtl/sequencer.sv model/renewsampler.sv bench/sequencer_tb.sv
 vvp -n "$work/bench.vvp" > "$work/bench.log"
 
 # A run cut short prints no count, so a missing line fails the bench.

@@ -1208,8 +1208,8 @@ attempts keep their best figure here and in signoff/pending.
    reads 5.5 dB low: its Z term alone reads -88.9 dBc against -86.6 for the
    transistors, and the transistors' op-amp term, -92.9 dBc, lies in phase
    with it. The model's Z term also lies 10 to 12 degrees from the
-   transistors' at 27/64 and 31/64; the model takes X's reset level at the
-   rising clock edge, about 5 ns before the Z switch opens. A second fit of
+   transistors' at 27/64 and 31/64; the model took X's reset level at the
+   rising clock edge, 2 ns before the Z switch opens (section 8.3). A second fit of
    the op-amp's error, its cubic from the seven DC levels and only the
    slope terms from the tracking run, read -91.0, -87.1, -82.0 and -80.5 dBc
    at the four frequencies (model copy, same block runs), worse at 27/64

@@ -4,7 +4,7 @@
 """Usage: python3 -m measure.datasheet KIND RUN OUT [--target NAME]
 
 KIND is spectrum, sweep, supply, box, clock-box, mismatch, noise, power, wakeup,
-terms or opamp-block. RUN is the folder that
+terms, opamp-block or model-points. RUN is the folder that
 `signoff sim --out` filled, and OUT the CSV to write. The first lines of the
 CSV name the make target, bench, corner and netlist of the run.
 """
@@ -276,6 +276,32 @@ def record_corners(run, out, target, bench, names, processes=("tt", "ss", "ff", 
     print(f"{target}: {len(rows)} corners")
 
 
+MODEL_FIGURES = ["thd_dbc", "transistor_thd_dbc", "thd_error_db", "gain_db", "transistor_gain_db", "gain_error_db",
+                 "t_open_ns", "t_rise_ns", "t_fall_ns"]
+
+
+def record_model_points(runs, out, target):
+    """The model bench at every point of the runs given, each a sweep of tt,
+    misses included; a point in two runs is taken once."""
+    found, nets = {}, set()
+    for run in runs:
+        points_found, run_nets = point_figures(run, "model", MODEL_FIGURES)
+        if {key[0] for key in points_found} != {"tt"}:
+            raise MeasureError(f"{run}: not a sweep of tt")
+        for key, values in points_found.items():
+            found.setdefault(key, values)
+        nets |= run_nets
+    rows = [[f"{vdd:.2f}", f"{temp:g}"] + [number(value) for value in found[(process, vdd, temp)]]
+            for process, vdd, temp in sorted(found, key=lambda key: (key[2], key[1]))]
+    where = f"corner tt, {len(rows)} points of supply and temperature"
+    write(out, target, "model", " and ".join(str(run) for run in runs), where, "; ".join(sorted(nets)),
+          ["vdd_v", "temp_c"] + MODEL_FIGURES, rows)
+    for name in ("thd_error_db", "gain_error_db"):
+        column = 2 + MODEL_FIGURES.index(name)
+        worst = max(rows, key=lambda row: float(row[column]))
+        print(f"model-points: {len(rows)} points, worst {name} = {worst[column]} at {worst[0]} V, {worst[1]} C")
+
+
 def record_mismatch(run, out, target, drawn):
     rows, nets, failed = [], set(), []
     for folder in points(run, "thd"):
@@ -376,12 +402,13 @@ def record_wakeup(run, out, target, step=5e-9, period=200e-9):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="recorded results of the datasheet runs")
     parser.add_argument("kind", choices=["spectrum", "sweep", "supply", "box", "clock-box", "mismatch", "noise", "power",
-                                           "wakeup", "terms", "opamp-block"])
+                                           "wakeup", "terms", "opamp-block", "model-points"])
     parser.add_argument("run")
     parser.add_argument("out")
     parser.add_argument("--target", help="make target named in the header")
     parser.add_argument("--samples", type=int, default=100, help="samples drawn, for mismatch")
     parser.add_argument("--density", default="doc/data/noise_density.csv", help="density table, for noise")
+    parser.add_argument("--also", action="append", default=[], help="a further run folder, for model-points")
     args = parser.parse_args(argv)
     target = args.target or args.kind
     try:
@@ -405,6 +432,8 @@ def main(argv=None):
             record_corners(args.run, args.out, target, "opamp_block", BLOCK_FIGURES, ("tt", "sf"))
         elif args.kind == "wakeup":
             record_wakeup(args.run, args.out, target)
+        elif args.kind == "model-points":
+            record_model_points([args.run] + args.also, args.out, target)
         else:
             record_power(args.run, args.out, target)
     except (MeasureError, OSError) as error:

@@ -1,12 +1,17 @@
 # ==============================================================================
 # model.py             model bench: block runs, model record, comparison
 # ==============================================================================
-"""Usage: python3 -m measure.model [--record-only] [--sweep FILE]
+"""Usage: python3 -m measure.model
 
 Run by signoff as the command of bench model, in the project's root, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Prints
-thd_dbc (model), transistor_thd_dbc and thd_error_db, and writes the model's
-parameters to model_parameters.txt in the run folder.
+thd_dbc (model), transistor_thd_dbc and thd_error_db, the gains and
+gain_error_db, and the phase edges that the op-amp run measured, and writes
+the model's parameters to model_parameters.txt in the run folder.
+
+The bench's decks are its own: the op-amp run steps a DC input through the
+stage, and the record and tracking runs drive it with the thd bench's sine,
+source, loads and clock, at the tolerance and step given below.
 """
 import argparse
 import math
@@ -26,13 +31,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # N half at -offset, so every offset gives two points of each curve.
 OFFSETS = (0.0, 0.03, 0.06, 0.09, 0.12, 0.15, 0.18)
 PERIOD = 200e-9
-SAMPLE_FALL = 102.27e-9     # sample edge after the rising clock edge
 START = 6                   # cycles before the first step
 HOLD = 4                    # cycles of each step of the input
+STEP_AFTER = 130e-9         # input steps this long after a rising clock edge, in p2
+OPENING_WINDOW = 30e-9      # the Z switch opens within this time of the rising clock edge
+OPENING_THRESHOLD = 0.1     # of the supply, on the rising p2ab
 TOLERANCE = ".option reltol=1e-6 abstol=1e-14 vntol=1e-8"
 RECORD_TOLERANCE = ".option reltol=1e-5 abstol=1e-14 vntol=1e-8"
 ORDER = 5                   # of every fitted polynomial
 LEVELS = ("x2p", "x2n", "zp", "zn", "xp", "xn")
+EDGES = ("opening_ns", "sample_rise_ns", "sample_fall_ns")
+RECORD_PEAK = 0.15          # V a side, 0.6 Vppd as the thd bench
+RECORD_INPUT_CYCLES = 31     # input cycles in the 64 sample edges of a record
 TRACKING_PEAK = 0.1         # V, below the record's 0.15 V
 TRACKING_CYCLES = 48
 RECORD_CYCLES = 72          # 8 settling and 64 recorded
@@ -164,40 +174,55 @@ def passives_deck(header, netlist, width, length):
 
 
 def level_runs(vdd, offsets):
-    """Control lines that step the DC input through the offsets, one step
-    after a sample edge every HOLD cycles, and print the levels at the end of
-    the last reset of each step and at its last sample edge."""
-    lines = ["set numdgt=12", f"tran 0.1n {level_time(len(offsets)) + 5e-9} 0 0.2n"]
+    """Control lines that step the DC input through the offsets and print, for
+    each step, X2 (X just before the Z switch opens in its last cycle, where
+    p2ab rises through a tenth of the supply, as measure/terms.py reads the
+    held charge) and Z and X at that cycle's sample edge; then the edges of
+    the last cycle after its rising clock edge, in ns: that instant, and the
+    rise and fall of sample. At half the supply on p2ab the switch's channel
+    charge is already on X and the reading of Ron moves by a third."""
+    last = clock_edge(len(offsets))
+    lines = ["set numdgt=12", f"tran 0.1n {last + STEP_AFTER} 0 0.2n"]
     for index in range(len(offsets)):
-        edge = level_time(index + 1) - SAMPLE_FALL
+        edge = clock_edge(index + 1)
+        opening = f"when v(p2ab)={OPENING_THRESHOLD * vdd} rise=1 td={edge - OPENING_WINDOW}"
+        sample = f"when v(sample)={vdd / 2} fall=1 td={edge}"
         names = " ".join(f"{name}_{index}" for name in LEVELS)
         lines += [
-            f"meas tran x2p_{index} find v(xp) at={edge}",
-            f"meas tran x2n_{index} find v(xn) at={edge}",
-            f"meas tran zp_{index} find v(zp) at={edge + SAMPLE_FALL}",
-            f"meas tran zn_{index} find v(zn) at={edge + SAMPLE_FALL}",
-            f"meas tran xp_{index} find v(xp) at={edge + SAMPLE_FALL}",
-            f"meas tran xn_{index} find v(xn) at={edge + SAMPLE_FALL}",
+            f"meas tran x2p_{index} find v(xp) {opening}",
+            f"meas tran x2n_{index} find v(xn) {opening}",
+            f"meas tran zp_{index} find v(zp) {sample}",
+            f"meas tran zn_{index} find v(zn) {sample}",
+            f"meas tran xp_{index} find v(xp) {sample}",
+            f"meas tran xn_{index} find v(xn) {sample}",
             f"print {names}",
         ]
+    lines += [
+        f"meas tran opening_at when v(p2ab)={OPENING_THRESHOLD * vdd} rise=1 td={last - OPENING_WINDOW}",
+        f"meas tran sample_rise_at when v(sample)={vdd / 2} rise=1 td={last}",
+        f"meas tran sample_fall_at when v(sample)={vdd / 2} fall=1 td={last}",
+    ] + [f"let {name} = ({name[:-3]}_at - {last}) * 1e9" for name in EDGES] + [f"print {' '.join(EDGES)}"]
     return lines
 
 
-def level_time(step):
-    """Sample edge that ends step (counted from one), rising edges at PERIOD/2 + n PERIOD."""
-    return PERIOD / 2 + (START + step * HOLD - 1) * PERIOD + SAMPLE_FALL
+def clock_edge(step):
+    """Rising clock edge of the last cycle of a step (counted from one); the
+    clock rises at PERIOD/2 + n PERIOD."""
+    return PERIOD / 2 + (START + step * HOLD - 1) * PERIOD
 
 
 def level_source(centre, sign, offsets):
     points = [(0.0, centre + sign * offsets[0])]
     for index in range(1, len(offsets)):
-        step = level_time(index) + 5e-9
+        step = clock_edge(index) + STEP_AFTER
         points += [(step, centre + sign * offsets[index - 1]), (step + 1e-9, centre + sign * offsets[index])]
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
 
-def levels_deck(title, header, netlist, vdd, body, offsets):
-    lines = deck_head(title, header, netlist) + [
+def drive_lines(vdd, inp, inn):
+    """Supply, clock and controls through 1 kOhm, and the two inputs through
+    200 Ohm a side, as the thd bench drives the stage."""
+    return [
         f"vdd    vdd   0 {vdd}",
         f"vclk   clkd  0 pulse(0 {vdd} {PERIOD / 2} 1n 1n {PERIOD / 2 - 1e-9} {PERIOD})",
         "rclk   clkd  clk 1k",
@@ -205,11 +230,28 @@ def levels_deck(title, header, netlist, vdd, body, offsets):
         "rena   enad  clk_en 1k",
         "vpd    pdd   0 0",
         "rpd    pdd   bias_pd 1k",
-        f"vinp   inp   0 {level_source(vdd / 2, 1, offsets)}",
-        f"vinn   inn   0 {level_source(vdd / 2, -1, offsets)}",
+        f"vinp   inp   0 {inp}",
+        f"vinn   inn   0 {inn}",
         "rsp    inp   vinp 200",
         "rsn    inn   vinn 200",
-    ] + body + [".control", "set num_threads=1"] + level_runs(vdd, offsets)
+    ]
+
+
+def stage_lines():
+    """The stage with the next stage's load on each output and on sample."""
+    return [
+        f".include {os.path.join(ROOT, 'spice', 'stage.spice')}",
+        "xdut   vinp vinn voutp voutn clk clk_en bias_pd sample vdd 0 stage",
+        "XCLP   voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
+        "XCLN   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
+        "XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
+    ]
+
+
+def levels_deck(title, header, netlist, vdd, body, offsets):
+    lines = deck_head(title, header, netlist) + drive_lines(
+        vdd, level_source(vdd / 2, 1, offsets), level_source(vdd / 2, -1, offsets))
+    lines += body + [".control", "set num_threads=1"] + level_runs(vdd, offsets)
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -229,46 +271,47 @@ def reset_deck(header, netlist, vdd, vb_guess, offsets):
 def opamp_deck(header, netlist, vdd, offsets):
     """The stage with the op-amps on, at each DC input offset: the reset
     level X2, the level that Z holds at the sample edge, and X there."""
-    stage = os.path.join(ROOT, "spice", "stage.spice")
-    body = [
-        f".include {stage}",
-        "xdut   vinp vinn voutp voutn clk clk_en bias_pd sample vdd 0 stage",
-        "XCLP   voutp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
-        "XCLN   voutn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21",
-        "XCLS   sample 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
-    ]
-    text = levels_deck("renewsampler model: op-amp run", header, netlist, vdd, body, offsets)
-    for node in ("xp", "xn", "zp", "zn"):
+    text = levels_deck("renewsampler model: op-amp run", header, netlist, vdd, stage_lines(), offsets)
+    for node in ("xp", "xn", "zp", "zn", "p2ab"):
         text = text.replace(f"v({node})", f"v(xdut.{node})")
     return text
 
 
-def record_deck(header, netlist, cycles=RECORD_CYCLES):
-    """The thd bench's circuit and sources on the corner's netlists, at the
-    model's own tolerance, length and step."""
-    with open(os.path.join(ROOT, "bench", "thd.sp")) as handle:
-        lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    runs = [index for index, line in enumerate(body) if line.lower().startswith(".tran")]
-    if len(runs) != 1:
-        raise MeasureError(f"bench/thd.sp: {len(runs)} .tran lines, one expected")
-    body[runs[0]] = f".tran 0.1n {{{cycles}*period + period/2}} 0 {RECORD_STEP}"
-    stage = os.path.join(ROOT, "spice", "stage.spice")
-    return "\n".join([lines[0], f".include {header}", RECORD_TOLERANCE, f".include {netlist}",
-                      f".include {stage}"] + body + [""])
+def record_deck(header, netlist, vdd, peak=RECORD_PEAK, cycles=RECORD_CYCLES, record="thd.dat"):
+    """The stage on the thd bench's sine, 31/64 of the clock at the peak given
+    a side, with the thd bench's source, loads and clock, at the model bench's
+    own tolerance, length and step. The record holds the thd bench's columns."""
+    frequency = RECORD_INPUT_CYCLES / (64 * PERIOD)
+    sine = lambda sign: f"sin({vdd / 2} {sign * peak} {frequency})"
+    return "\n".join([f"renewsampler model: stage record at {peak} V a side",
+                      f".include {header}", RECORD_TOLERANCE, f".include {netlist}"]
+                     + drive_lines(vdd, sine(1), sine(-1)) + stage_lines() + [
+        f".tran 0.1n {cycles * PERIOD + PERIOD / 2} 0 {RECORD_STEP}",
+        ".control",
+        "set num_threads=1",
+        "save v(sample) v(voutp) v(voutn) v(inp) v(inn) v(xdut.xp) v(xdut.zp) v(xdut.xn) v(xdut.zn) v(xdut.p2ab)",
+        "run",
+        "let sample = v(sample)",
+        "let outp = v(voutp)",
+        "let outn = v(voutn)",
+        "let inp = v(inp)",
+        "let inn = v(inn)",
+        "let x = v(xdut.xp)",
+        "let z = v(xdut.zp)",
+        "let xn = v(xdut.xn)",
+        "let zn = v(xdut.zn)",
+        "let p2ab = v(xdut.p2ab)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {record} sample outp outn inp inn x z xn zn p2ab",
+        ".endc",
+        ".end", ""])
 
 
-def tracking_deck(header, netlist):
-    """The thd deck at a smaller input and a shorter record, for the op-amp's
-    tracking error against the input and its slope."""
-    text = record_deck(header, netlist, TRACKING_CYCLES)
-    changes = [(".param peak   = 0.15", f".param peak   = {TRACKING_PEAK}"),
-               ("wrdata thd.dat", "wrdata tracking.dat")]
-    for old, new in changes:
-        if old not in text:
-            raise MeasureError(f"bench/thd.sp: no '{old}' to change for the tracking run")
-        text = text.replace(old, new)
-    return text
+def tracking_deck(header, netlist, vdd):
+    """The record deck at a smaller input and a shorter record, for the
+    op-amp's tracking error against the input and its slope."""
+    return record_deck(header, netlist, vdd, TRACKING_PEAK, TRACKING_CYCLES, "tracking.dat")
 
 
 # ------------------------------------------------------------------------------
@@ -418,7 +461,8 @@ def run_model(folder, parameters, record="model.dat", **bench):
     flags = [f"-Pthd_tb.{name}={value!r}" for name, value in settings.items()]
     flags.append(f'-Pthd_tb.RECORD="{record}"')
     image = os.path.join(folder, "thd_tb.vvp")
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "thd_tb", "-o", image] + flags + sources,
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-s", "thd_tb", "-o", image]
+                              + flags + sources,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
@@ -469,8 +513,8 @@ def run_blocks(folder, header, netlist, vdd):
     parameters = {"R1": r1, "R2": r2, "C1": c1, "C2": c2, "CC": cc}
 
     runs = [start(folder, "opamp", opamp_deck(header, netlist, vdd, OFFSETS)),
-            start(folder, "record", record_deck(header, netlist)),
-            start(folder, "tracking", tracking_deck(header, netlist))]
+            start(folder, "record", record_deck(header, netlist, vdd)),
+            start(folder, "tracking", tracking_deck(header, netlist, vdd))]
     try:
         outputs = [finish(folder, run) for run in runs]
     finally:
@@ -481,7 +525,18 @@ def run_blocks(folder, header, netlist, vdd):
     parameters.update(reset_parameters(rows, vdd, OFFSETS, r1, r2, c1, c2, cc))
     parameters.update(opamp_parameters(rows, vdd, OFFSETS, parameters))
     parameters.update(tracking_parameters(os.path.join(folder, "tracking.dat"), vdd))
+    parameters.update(edge_parameters(outputs[0]))
     return parameters
+
+
+def edge_parameters(output):
+    """The model's phase edges from the op-amp run's last cycle, in ns after
+    the rising clock edge: the Z switch's opening, and sample's rise and fall."""
+    edges = {name: printed(output, name) for name in EDGES}
+    if not 0 < edges["opening_ns"] < edges["sample_rise_ns"] < edges["sample_fall_ns"] < PERIOD * 1e9:
+        raise MeasureError("op-amp run: edges out of order: "
+                           + ", ".join(f"{name} {value:.3f}" for name, value in edges.items()))
+    return {"T_OPEN": edges["opening_ns"], "T_RISE": edges["sample_rise_ns"], "T_FALL": edges["sample_fall_ns"]}
 
 
 def write_parameters(path, parameters):
@@ -518,9 +573,12 @@ def main(argv=None):
     print(f"thd_error_db = {abs(model_thd - transistors['thd_dbc']):.4f}")
     print(f"gain_db = {model_gain:.4f}")
     print(f"transistor_gain_db = {transistors['gain_db']:.4f}")
+    print(f"gain_error_db = {abs(model_gain - transistors['gain_db']):.4f}")
     print(f"r1_kohm = {parameters['R1'] / 1e3:.4f}")
     print(f"r2_kohm = {parameters['R2'] / 1e3:.4f}")
     print(f"ron_kohm = {parameters['RON0'] / 1e3:.4f}")
+    for name in ("T_OPEN", "T_RISE", "T_FALL"):
+        print(f"{name.lower()}_ns = {parameters[name]:.3f}")
     for name in ("C1", "C2", "CC"):
         print(f"{name.lower()}_ff = {parameters[name] * 1e15:.2f}")
     return 0

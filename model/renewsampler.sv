@@ -1,53 +1,22 @@
 // =============================================================================
 // renewsampler.sv      real-number model of the sampling stage
 // =============================================================================
-// The defaults are the tt figures of the model bench (measure/model.py). That
-// bench overrides every parameter with the figures of its own corner.
+// The parameters and their defaults are in sampler_parameters.svh, one set for
+// the half, the stage and the bench.
 `timescale 1ns / 1ps
+`include "sampler_parameters.svh"
 
 // -----------------------------------------------------------------------------
 // One half
 // -----------------------------------------------------------------------------
 module sampler_half #(
-    // R1 with the 200 Ohm source, and R2 (resistor run)
-    parameter real R1   = 20.2318e3,
-    parameter real R2   = 20.2267e3,
-    // reset switch against X, MPP with MPC folded in (op-amp run)
-    parameter real XREF = 1.065221,
-    parameter real RON0 = 8.274236e+03,
-    parameter real RON1 = 5.562407e+04,
-    parameter real RON2 = 7.000911e+05,
-    parameter real RON3 = 1.097196e+07,
-    parameter real RON4 = 1.806206e+08,
-    parameter real RON5 = 1.827269e+09,
-    // C1, C2 and CC with their wiring (extracted core)
-    parameter real C1   = 0.3544e-12,
-    parameter real C2   = 0.6172e-12,
-    parameter real CC   = 2.1110e-12,
-    // Vb left by the X-side switches and the pair's gate charge against X2
-    // (op-amp run)
-    parameter real RES0 = 1.391874e-02,
-    parameter real RES1 = 1.487786e-01,
-    parameter real RES2 = 4.711004e-02,
-    parameter real RES3 = 2.070068e-02,
-    parameter real RES4 = -3.282475e+00,
-    parameter real RES5 = -1.141203e+02,
-    // error of X at the sample edge, linear in the input from mid-rail:
-    // finite gain and what the op-amp's turn-on leaves on Z (op-amp run)
-    parameter real ERR0 = -1.129481e-02,
-    parameter real ERR1 = -4.436172e-03,
-    parameter real ERR2 = -1.183492e-01,
-    parameter real ERR3 = -5.454089e-04,
-    parameter real SLOPE1 = -1.742173e+00,
-    parameter real SLOPE2 = -5.175998e+02,
-    parameter real SLOPE3 = 7.202133e+02,
-    parameter real CROSS  = 7.229158e-02,
+    `SAMPLER_HALF_PARAMETERS,
     // far plates of C1 and C2 at VDD and ground in reset, MPP unbootstrapped
-    parameter bit    CONVENTIONAL = 1'b0
+    parameter bit CONVENTIONAL = 1'b0
 ) (
     input  real  vin,
     input  real  vdd,
-    input  logic reset_end,  // end of p2, rising
+    input  logic reset_end,  // the Z switch opens, rising
     input  logic sample,     // output taken, falling
     input  logic reset_done, // a whole p2 since the clock generator woke
     input  logic running,    // op-amp on and biased
@@ -148,35 +117,8 @@ endmodule
 // Both halves, clock generator and bias
 // -----------------------------------------------------------------------------
 module sampler_stage #(
-    parameter real R1    = 20.2318e3,
-    parameter real R2    = 20.2267e3,
-    parameter real XREF  = 1.065221,
-    parameter real RON0  = 8.274236e+03,
-    parameter real RON1  = 5.562407e+04,
-    parameter real RON2  = 7.000911e+05,
-    parameter real RON3  = 1.097196e+07,
-    parameter real RON4  = 1.806206e+08,
-    parameter real RON5  = 1.827269e+09,
-    parameter real C1    = 0.3544e-12,
-    parameter real C2    = 0.6172e-12,
-    parameter real CC    = 2.1110e-12,
-    parameter real RES0  = 1.391874e-02,
-    parameter real RES1  = 1.487786e-01,
-    parameter real RES2  = 4.711004e-02,
-    parameter real RES3  = 2.070068e-02,
-    parameter real RES4  = -3.282475e+00,
-    parameter real RES5  = -1.141203e+02,
-    parameter real ERR0  = -1.129481e-02,
-    parameter real ERR1  = -4.436172e-03,
-    parameter real ERR2  = -1.183492e-01,
-    parameter real ERR3  = -5.454089e-04,
-    parameter real SLOPE1 = -1.742173e+00,
-    parameter real SLOPE2 = -5.175998e+02,
-    parameter real SLOPE3 = 7.202133e+02,
-    parameter real CROSS  = 7.229158e-02,
-    // phase timing from the rising clock edge, ns (clock bench)
-    parameter real T_RISE = 10.8,
-    parameter real T_FALL = 102.27,
+    `SAMPLER_HALF_PARAMETERS,
+    `SAMPLER_EDGE_PARAMETERS,
     // bias start after bias_pd falls, ns (startup bench)
     parameter real T_BIAS = 43.0,
     parameter bit  CONVENTIONAL = 1'b0
@@ -225,8 +167,10 @@ module sampler_stage #(
     sample     = 1'b0;
   end
 
+  // The Z switch opens T_OPEN after the rising clock edge, and X's reset
+  // level is taken there.
   always @(posedge clk) begin
-    reset_end = 1'b1;
+    #(T_OPEN) reset_end = 1'b1;
     #1 reset_end = 1'b0;
   end
 
@@ -240,20 +184,14 @@ module sampler_stage #(
 
   // halves, P drives voutn
   sampler_half #(
-      .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
-      .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .SLOPE1(SLOPE1), .SLOPE2(SLOPE2),
-      .SLOPE3(SLOPE3), .CROSS(CROSS), .CONVENTIONAL(CONVENTIONAL)
+      `SAMPLER_HALF_OVERRIDES, .CONVENTIONAL(CONVENTIONAL)
   ) half_p (
       .vin(vinp), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
       .running(running), .powered(powered), .vout(voutn)
   );
 
   sampler_half #(
-      .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
-      .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .SLOPE1(SLOPE1), .SLOPE2(SLOPE2),
-      .SLOPE3(SLOPE3), .CROSS(CROSS), .CONVENTIONAL(CONVENTIONAL)
+      `SAMPLER_HALF_OVERRIDES, .CONVENTIONAL(CONVENTIONAL)
   ) half_n (
       .vin(vinn), .vdd(vdd), .reset_end(reset_end), .sample(sample), .reset_done(reset_done),
       .running(running), .powered(powered), .vout(voutp)

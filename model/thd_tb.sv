@@ -2,6 +2,7 @@
 // thd_tb.sv            sampled record of the stage model
 // =============================================================================
 `timescale 1ns / 1ps
+`include "sampler_parameters.svh"
 
 module thd_tb #(
     parameter string RECORD = "model.dat",
@@ -11,34 +12,8 @@ module thd_tb #(
     parameter real   PEAK   = 0.15,
     parameter real   VDD    = 1.2,
     parameter real   PERIOD = 200.0,
-    parameter real   R1     = 21.076e3,
-    parameter real   R2     = 20.879e3,
-    parameter real   XREF   = 1.05,
-    parameter real   RON0   = 2.0e3,
-    parameter real   RON1   = 0.0,
-    parameter real   RON2   = 0.0,
-    parameter real   RON3   = 0.0,
-    parameter real   RON4   = 0.0,
-    parameter real   RON5   = 0.0,
-    parameter real   C1     = 0.344e-12,
-    parameter real   C2     = 0.602e-12,
-    parameter real   CC     = 2.137e-12,
-    parameter real   RES0   = 0.0,
-    parameter real   RES1   = 0.0,
-    parameter real   RES2   = 0.0,
-    parameter real   RES3   = 0.0,
-    parameter real   RES4   = 0.0,
-    parameter real   RES5   = 0.0,
-    parameter real   ERR0   = -0.0139,
-    parameter real   ERR1   = -0.0194,
-    parameter real   ERR2   = 0.0,
-    parameter real   ERR3   = 0.0,
-    parameter real   SLOPE1 = 0.0,
-    parameter real   SLOPE2 = 0.0,
-    parameter real   SLOPE3 = 0.0,
-    parameter real   CROSS  = 0.0,
-    parameter real   T_RISE = 10.8,
-    parameter real   T_FALL = 102.27,
+    `SAMPLER_HALF_PARAMETERS,
+    `SAMPLER_EDGE_PARAMETERS,
     parameter bit    CONVENTIONAL = 1'b0
 );
 
@@ -49,11 +24,7 @@ module thd_tb #(
   int   record, taken;
 
   sampler_stage #(
-      .R1(R1), .R2(R2), .XREF(XREF), .RON0(RON0), .RON1(RON1), .RON2(RON2), .RON3(RON3), .RON4(RON4), .RON5(RON5),
-      .C1(C1), .C2(C2), .CC(CC), .RES0(RES0), .RES1(RES1), .RES2(RES2), .RES3(RES3), .RES4(RES4), .RES5(RES5),
-      .ERR0(ERR0), .ERR1(ERR1), .ERR2(ERR2), .ERR3(ERR3), .SLOPE1(SLOPE1), .SLOPE2(SLOPE2),
-      .SLOPE3(SLOPE3), .CROSS(CROSS),
-      .T_RISE(T_RISE), .T_FALL(T_FALL), .T_BIAS(0.0), .CONVENTIONAL(CONVENTIONAL)
+      `SAMPLER_HALF_OVERRIDES, `SAMPLER_EDGE_OVERRIDES, .T_BIAS(0.0), .CONVENTIONAL(CONVENTIONAL)
   ) stage (
       .vinp(vinp), .vinn(vinn), .vdd(vdd), .clk(clk), .clk_en(clk_en), .bias_pd(bias_pd),
       .voutp(voutp), .voutn(voutn), .sample(sample)

@@ -150,3 +150,41 @@ def test_command_bench_read_from_its_header_and_log(tmp_path):
     out = tmp_path / "block.csv"
     datasheet.record_corners(tmp_path / "run", out, "opamp-block", "opamp_block", datasheet.BLOCK_FIGURES, ("tt", "sf"))
     assert [row["switched_31_thd_dbc"] for row in rows(out)] == ["-80.50", "-80.50"]
+
+
+# ------------------------------------------------------------------------------
+# Model over the sweeps
+# ------------------------------------------------------------------------------
+def model_point(run, vdd, temp, error, process="tt"):
+    folder = run / "spec" / "model" / f"{process}_vdd_{vdd}_temp_{temp}"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f".param vdd={vdd}\n.temp {temp}\n.include /kit/corners/{process}.spice\n")
+    (folder / "cells.spice").write_text(".subckt opamp a\nXM a a a a nfet\n.ends\n")
+    values = {name: 1.0 for name in datasheet.MODEL_FIGURES} | {"thd_error_db": error}
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_model_points_join_both_sweeps_and_name_the_worst(tmp_path, capsys):
+    for vdd, error in ((1.14, 2.0), (1.2, 0.5)):
+        model_point(tmp_path / "vdd", vdd, 27, error)
+    for temp, error in ((0, 5.5), (27, 0.5)):
+        model_point(tmp_path / "temp", 1.2, temp, error)
+    out = tmp_path / "model.csv"
+    datasheet.record_model_points([tmp_path / "vdd", tmp_path / "temp"], out, "model-points")
+    table = rows(out)
+    assert [(row["vdd_v"], row["temp_c"]) for row in table] == [("1.20", "0"), ("1.14", "27"), ("1.20", "27")]
+    assert "worst thd_error_db = 5.5000 at 1.20 V, 0 C" in capsys.readouterr().out
+
+
+def test_model_points_refuse_another_process(tmp_path):
+    model_point(tmp_path / "run", 1.2, 27, 1.0, process="ss")
+    with pytest.raises(MeasureError):
+        datasheet.record_model_points([tmp_path / "run"], tmp_path / "model.csv", "model-points")
+
+
+def test_model_points_fail_on_a_missing_figure(tmp_path):
+    model_point(tmp_path / "run", 1.2, 27, 1.0)
+    log = tmp_path / "run" / "spec" / "model" / "tt_vdd_1.2_temp_27" / "command.log"
+    log.write_text(log.read_text().replace("gain_error_db = 1.0\n", ""))
+    with pytest.raises(MeasureError):
+        datasheet.record_model_points([tmp_path / "run"], tmp_path / "model.csv", "model-points")

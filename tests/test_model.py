@@ -161,3 +161,56 @@ def test_tracking_parameters_keep_the_sign_of_the_cube(tmp_path):
 def test_tracking_parameters_fail_without_the_record(tmp_path):
     with pytest.raises(MeasureError):
         model.tracking_parameters(str(tmp_path / "none.dat"), 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Decks and edges
+# ------------------------------------------------------------------------------
+def test_level_runs_read_at_the_opening_and_the_sample_edge():
+    text = "\n".join(model.level_runs(1.2, (0.0, 0.1)))
+    first = model.clock_edge(1)
+    assert f"meas tran x2p_0 find v(xp) when v(p2ab)={0.1 * 1.2} rise=1 td={first - model.OPENING_WINDOW}" in text
+    assert f"meas tran zp_0 find v(zp) when v(sample)=0.6 fall=1 td={first}" in text
+    assert "print opening_ns sample_rise_ns sample_fall_ns" in text
+
+
+def test_input_steps_fall_in_reset():
+    source = model.level_source(0.6, 1, (0.0, 0.1))
+    step = model.clock_edge(1) + model.STEP_AFTER
+    assert f"{step:.6e} 0.600000 {step + 1e-9:.6e} 0.700000" in source
+
+
+def test_op_amp_run_reads_the_stage_nodes():
+    text = model.opamp_deck("header.spice", "cells.spice", 1.2, (0.0,))
+    assert "v(xdut.p2ab)" in text and "v(xdut.zp)" in text
+    assert "v(p2ab)" not in text
+
+
+def test_record_deck_is_the_model_bench_own():
+    text = model.record_deck("header.spice", "cells.spice", 1.2)
+    assert model.RECORD_TOLERANCE in text
+    assert "vinp   inp   0 sin(0.6 0.15 2421875.0)" in text
+    assert f".tran 0.1n {72 * model.PERIOD + model.PERIOD / 2} 0 {model.RECORD_STEP}" in text
+    assert "wrdata thd.dat sample outp outn inp inn x z xn zn p2ab" in text
+    assert "thd.sp" not in text
+
+
+def test_tracking_deck_is_the_record_deck_smaller():
+    text = model.tracking_deck("header.spice", "cells.spice", 1.2)
+    assert f"sin(0.6 {model.TRACKING_PEAK} 2421875.0)" in text
+    assert "wrdata tracking.dat" in text
+
+
+def test_edge_parameters_read_the_printed_edges():
+    output = "opening_ns = 5.25\nsample_rise_ns = 10.8\nsample_fall_ns = 102.3\n"
+    assert model.edge_parameters(output) == {"T_OPEN": 5.25, "T_RISE": 10.8, "T_FALL": 102.3}
+
+
+def test_edge_parameters_fail_out_of_order():
+    with pytest.raises(MeasureError):
+        model.edge_parameters("opening_ns = 12.0\nsample_rise_ns = 10.8\nsample_fall_ns = 102.3\n")
+
+
+def test_edge_parameters_fail_when_missing():
+    with pytest.raises(MeasureError):
+        model.edge_parameters("opening_ns = 5.0\nsample_rise_ns = 10.8\n")
