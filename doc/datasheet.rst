@@ -63,7 +63,8 @@ vss       supply  Ground
 ========  ======  ===========================================================
 
 The digital pins (clk, pd, ready, sample) swing between vss and vdd. The
-differential output voutp - voutn follows vinp - vinn with a gain of one.
+differential output voutp - voutn follows vinp - vinn with a gain of one
+(section 4, Source).
 
 4. Interface rules
 ------------------
@@ -100,8 +101,11 @@ Sample edge
    half of the cycle and the outputs are pulled to VDD.
 
 Source
-   The inputs are driven through 200 Ohm a side. R2 is longer than R1 by
-   that resistance, so that the gain from the source is one. Another source
+   The inputs are driven through 200 Ohm a side. R2 is 4.6% longer than R1
+   with that resistance, so that the gain from the source is centred on one
+   between DC, -0.22 dB at tt (dcgain bench), and 31/64 of fs, +0.23 dB (thd
+   bench); the op-amp's input capacitance on Z lets Vb follow the input a
+   little, and more at DC (Design failures, section 13.7). Another source
    resistance Rs changes the gain by about 20 log((20.03 kOhm + 200 Ohm) /
    (20.03 kOhm + Rs)).
 
@@ -318,18 +322,23 @@ each half's own HD2 (doc/data/terms.csv).
 ======  ======  ================  ================  =====  ======  =========  =========
 Corner  Output  Z term, HD3 deg   Op-amp, HD3 deg   Sum    Held    HD2 P      HD2 N
 ======  ======  ================  ================  =====  ======  =========  =========
-tt      -87.1   -85.6, 100        -81.4, -107       -77.2  -105.9  -54.7      -54.7
-ss      -78.9   -88.8, 122        -76.7, -70        -74.8  -99.7   -56.4      -56.4
-ff      -81.3   -92.3, 142        -82.2, -141       -79.8  -114.0  -64.1      -64.1
-sf      -68.9   -68.4, 51         -69.8, -76        -63.0  -57.1   -50.4      -50.4
+tt       -87.2  -91.2, 85         -90.0, -95        -84.6  -112.0  -58.7      -58.7    
+ss       -86.4  -89.5, 100        -84.1, -41        -80.4  -100.1  -56.1      -56.1    
+ff       -89.5  -99.2, 130        -91.6, -136       -88.6  -116.1  -68.8      -68.8    
+sf       -73.4  -80.8, 8          -77.6, -60        -73.1   -92.0  -49.4      -49.4    
 ======  ======  ================  ================  =====  ======  =========  =========
 
 (``make terms``: thd bench, four corners, reset core extracted, other blocks
-schematic.) At tt the two terms lie 153 degrees apart and THD reads 5.7 dB
-below the larger term; at sf 128 degrees apart. The budgets of the plan, a
-sum of -84 dBc at tt and -71 dBc at every corner, are missed at every
-corner, so THD rests on the terms' cancellation, worst at sf. Each half's
-HD2 of -50 to -64 dBc is kept out of the output only by the halves' match.
+schematic.) The op-amp term meets its design targets, -86 dBc at tt and -73
+dBc at the other corners. The budget of the plan, a sum of at most -71 dBc
+at every corner, is met at every corner, and at tt the sum, -84.6 dBc, meets
+its -84 dBc. At tt the two terms' third harmonics lie 180 degrees apart, so
+THD there sits in a null; the Z term's THD at tt, -91.2 dBc, is mostly its
+seventh and ninth harmonics, which the model bench's record at reltol 1e-5
+does not have (Design failures, section 13.6). The Z term misses its target
+of -98 dBc at tt; the model carries it from its own run of the stage instead
+(section 10). Each half's HD2 of -49 to -69 dBc is kept out of the output
+only by the halves' match.
 
 ``make opamp-block`` holds both op-amps in the stage's frame and reset core
 with each + input on a source at the corner's level of Z, runs them switched
@@ -339,33 +348,34 @@ as in the stage and always on, and reads the op-amp term at 3/64, 27/64 and
 ======  =========  ========  ========  ========
 Corner  Mode       3/64 fs   27/64 fs  31/64 fs
 ======  =========  ========  ========  ========
-tt      switched   -86.3     -82.1     -81.5
-tt      always on  -86.5     -82.3     -81.7
-sf      switched   -77.6     -70.9     -69.8
-sf      always on  -78.1     -71.6     -70.5
+tt      switched   -93.4     -90.7     -90.4
+tt      always on  -93.7     -91.1     -90.8
+sf      switched   -84.4     -79.3     -78.1
+sf      always on  -85.6     -80.3     -79.1
 ======  =========  ========  ========  ========
 
 (``make opamp-block``: op-amp block bench, tt and sf, reset core extracted,
 other blocks schematic; op-amp term in dBc of the output.) At 31/64 of fs
-the block reads within 0.1 dB of the stage's split. The term has a static
-part and a part that grows with frequency; both come from the second stage
-near the top of the output's swing (Design failures, section 13.1). A
-candidate that lowers the output cuts it by 8 dB at every corner but is held
-back by the model row (Design failures, section 13.4).
+the block reads within 0.5 dB of the stage's split. The term has a static
+part and a part that grows with frequency; both came from the second stage
+near the top of the output's swing, and R3 moved the output down by about
+0.15 V, which cut the term by 9 dB at tt and 8 dB at sf against the stage
+before it (Design failures, sections 13.1 and 13.2).
 
 7. Mismatch
 -----------
 
 The draw below was made on the design before the changes for the sf corner
 (the X-side switches, the op-amp's loads and bias filters) and has not been
-run on the present netlists. On them, the 16 samples of the hd2_mismatch row
-in CI of c3d0149 read -62.3 dBc at worst (sample 7). With one bias line for
-both halves and the new device order (Design failures, sections 11.2 and
-11.4) the 16 samples in CI of af30d63 read -68.6 dBc at worst (sample 2), and
-the draw below must be run again. The op-amp's tail floats
-in p2 on a leakage balance that each device's threshold moves, and the input
-pair's gate charge carries it into Vb, so a half's HD2 moves by 10 dB
-between samples (Design failures, section 11).
+run on the present netlists. With the tail floating in p2 its leakage
+balance, which each device's threshold moved, reached Vb through the input
+pair's gate charge, so a half's HD2 moved by 10 dB between samples (Design
+failures, section 11). With the tail clamped to VDD in p2, R3 and the
+longer R2, the 16 samples of the thd bench at tt read -80.2 dBc at worst
+(sample 5; thd bench, tt, 16 samples, reset core extracted), against -68.6
+dBc for the stage before (CI of dfd3e2a). The draw of 100 below must be run
+again on these netlists; it was not, for want of time (about 450
+CPU-minutes).
 
 ``make mismatch`` draws 100 fixed-seed mismatch samples of the thd bench at
 typical. Sample k runs with seed k, as in sign-off, so its first 16 samples

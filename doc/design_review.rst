@@ -509,11 +509,13 @@ covers it.
        on the same null.
      - Two locked rows held only in the null
      - Each term is budgeted on its own. The op-amp term was found on a
-       block bench and cut in a candidate by R3, which lowers the output's
-       level, with the tail clamped in p2. The candidate is held back,
-       since at tt its two terms fall into a new null that the model cannot
-       follow (Design failures, section 13.4). The stage in use is
-       unchanged.
+       block bench and cut by R3, which lowers the output's level, with the
+       tail clamped in p2; both are in the stage. The op-amp term reads -90.0
+       dBc at tt and -77.6 dBc at sf, and the sum of both terms' magnitudes
+       -84.6 dBc at tt and -73.1 dBc at sf. At tt the terms still lie 180
+       degrees apart, and the model carries both, its level of Z taken from
+       a run of the stage with its op-amps (Design failures, sections 13.6
+       and 13.7).
      - ``make terms``, ``make supply-sweep``, ``make box``; thd,
        thd_improvement and model_agreement in CI
    * - R27
@@ -521,8 +523,9 @@ covers it.
        machine, since it was kept outside the project.
      - A working block was lost
      - Every candidate block is committed beside the block in use and named
-       in the failure record with its figures (spice/stage_r3.spice,
-       spice/opamp_clamp.spice, spice/opamp_keepalive.spice).
+       in the failure record with its figures (spice/opamp_keepalive.spice;
+       the clamp and R3 are now in spice/opamp.spice and
+       spice/stage.spice).
      - the failure record
    * - R28
      - The README carried the history of runs, 294 lines in all.
@@ -541,20 +544,22 @@ covers it.
      - The X-side switches still have their gates at ground; the Z
        switch's on-resistance and the instant it opens follow X.
      - Part of the Z term
-     - Not taken in this step. In the candidate with the tail clamped the
-       Z term reads -89.6, -89.2, -98.6 and -82.7 dBc at tt, ss, ff and sf
-       (-90.3 dBc at tt at reltol 1e-5), against targets of -98 dBc at tt
-       and -85 elsewhere (Design failures, sections 13.3 and 13.4).
+     - Not taken. With the tail clamped, Z less X at the opening reads
+       -112 to -92 dBc, so the Z switch leaves little; the Z term, -91.2,
+       -89.6, -99.2 and -80.9 dBc at tt, ss, ff and sf, comes from the input
+       pair's gate charge on Z, which the cancellation does not take out
+       (Design failures, section 13.6). It misses its targets of -98 dBc at
+       tt and -85 elsewhere.
      - ``make terms``
    * - R31
      - Each half's output carries HD2 of -54.7 dBc at tt and -50.4 dBc at
        sf, and only the halves' match keeps it out of the differential
        output.
      - HD2 yield rests on matching a large even term
-     - ``make terms`` prints each half's HD2. In the candidate with the
-       tail clamped it reads -59.0 dBc at tt and -49.5 dBc at sf, so the
-       even term is still there, though its first 7 samples read -80.3 dBc
-       at worst against -68.6 for the 16 of the stage in use.
+     - ``make terms`` prints each half's HD2: -58.7 dBc at tt and -49.4
+       dBc at sf with the tail clamped, so the even term is still there,
+       though the 16 samples of the thd bench read -80.2 dBc at worst
+       against -68.6 dBc for the stage before.
      - ``make terms``; hd2_mismatch in CI
    * - R32
      - ``make thd`` on a fresh clone stopped at once, because the thd target
@@ -570,7 +575,7 @@ covers it.
      - The op-amp term needed more than loop gain
      - The block bench and scratch copies of one half put both parts in the
        second stage near the top of the output's swing; R3 moves the output
-       down in the candidate (Design failures, sections 13.1 and 13.2).
+       down (Design failures, sections 13.1 and 13.2).
      - ``make opamp-block`` at 3/64, 27/64 and 31/64 of fs, tt and sf
 
 A reading of the plan's budget for R26 gave the findings below, which changed

@@ -380,6 +380,37 @@ attempts keep their best figure here and in signoff/pending.
    -0.38 dB against -0.15 dB, because the linear error comes from the DC runs,
    where the stage's gain is 0.4 dB lower than at the input frequency.
 
+8.3 The model's edges, its decks and the sweeps
+   The model took its phase edges as typed-in figures of the clock
+   generator at 1.2 V and 27 C (T_RISE 10.8 ns, T_FALL 102.27 ns), took X's
+   reset level at the rising clock edge, and read the levels of its DC runs
+   at a typed-in sample edge; its record and tracking runs were text copies
+   of the thd bench's deck, so an edit of that deck moved its reference.
+   At 1.17 V on the stage before section 13 it read -82.6 dBc against
+   -66.2 dBc (section 13.5).
+
+   Changes: the op-amp run measures the edges of its last cycle after the
+   rising clock edge (the Z switch's opening, where p2ab rises through a
+   tenth of the supply, and sample's rise and fall) and reads X2 at that
+   opening and Z and X at each step's own sample edge, found on sample
+   itself; the input steps 130 ns after the clock edge, inside p2 at every
+   point. The model opens the Z switch T_OPEN after the rising clock edge.
+   The record and tracking decks are the bench's own, written by
+   measure/model.py with the thd bench's source, loads and clock. The
+   parameters of the half, the stage and the bench are one set in
+   model/sampler_parameters.svh. At tt the op-amp run reads T_OPEN 2.07 ns,
+   T_RISE 10.45 ns and T_FALL 102.56 ns.
+
+   Read where p2ab crosses half the supply, X had already moved with the
+   edge and the fitted Ron read 5.89 kOhm; read at a tenth, 7.41 kOhm
+   (model bench, tt, R2 of 64 um). Ron and the residue are fitted to the
+   same reading, so the tenth is taken, as the terms bench takes the held
+   charge.
+
+   With R2 of section 13.7 the model bench at tt reads -100.0 dBc against
+   -101.2 dBc for its record, 1.2 dB apart, and a gain of +0.31 dB against
+   +0.23 dB, 0.07 dB apart (model bench, tt, reset core extracted).
+
 9. THD at sf
 ------------
 
@@ -1243,3 +1274,42 @@ attempts keep their best figure here and in signoff/pending.
    seventh and ninth harmonics of -94.5 and -92.6 dBc that the record at
    reltol 1e-5 does not, where the two terms of -90 dBc lie 190 degrees
    apart and THD reads -101.3 dBc.
+
+13.7 The gain from DC to 31/64 of fs, and R2
+   With its level of Z from the op-amp run (section 13.6) the model's
+   output in the sequencer bench settled at 0.2347 V for a DC input of
+   0.25 V, -0.55 dB, outside that bench's band of 0.5 dB (bench/sequencer.sh,
+   model defaults at tt), where the model with Z from the reset run had
+   passed. The transistors agree with the new model: on the stage with R3
+   and the clamp the gain from the source read
+
+   =======  ======  ======  ======  ======  ======
+   Input    DC      3/64    15/64   27/64   31/64
+   =======  ======  ======  ======  ======  ======
+   tt (dB)  -0.63   -0.61   -0.40   -0.21   -0.16
+   =======  ======  ======  ======  ======  ======
+
+   (DC: dcgain bench, tt; 3/64 to 27/64: the scratch thd decks of section
+   13.6; 31/64: the model bench's record.) At sf the dcgain bench read
+   -0.92 dB (section 13.4). Cause: Z's capacitance to ground, mostly the
+   op-amp's input pair, takes a charge that follows X2 and is not cancelled,
+   so Vb = (C2 Vboot + Cp X2) / (C1 + C2 + Cp). Regressed on X2, Vb read
+   0.114 V/V with the op-amps and 0.040 V/V with sources (section 13.6), and
+   X2 follows the input, so the output's 2 Vb takes back part of the input.
+   At DC Vb follows the input in phase; at 31/64 X2 is taken 100.5 ns, 88
+   degrees of the input, before the sample edge, and the term falls mostly
+   in quadrature.
+
+   Fix: R2 lengthened from 61.1 to 64.0 um (21.17 kOhm, 4.6% above R1 with
+   the source), so that the gain is centred on 0 dB between DC and 31/64.
+   The dcgain bench then reads -0.22 dB at tt and -0.51 dB at sf, and the
+   thd bench +0.23 dB at 31/64 at tt, with THD -87.2 dBc and hd2_mismatch
+   -80.2 dBc at worst over its 16 samples (sample 5). The sequencer bench
+   reads no failure. The cancellation itself is not mended: a smaller input
+   pair, or C1 and C2 larger against it, would take the term out of Vb, and
+   both change a drawn block (the pair, which is not drawn yet, or the
+   reset core).
+
+   The planted fault of R2 became a slip from 64.0 to 54.0 um, which the
+   dcgain bench reads as -0.93 dB at tt and -1.22 dB at sf on a patched
+   copy, so the dc_gain row catches it at sf alone, by 0.22 dB.

@@ -179,8 +179,9 @@ def level_runs(vdd, offsets):
     p2ab rises through a tenth of the supply, as measure/terms.py reads the
     held charge) and Z and X at that cycle's sample edge; then the edges of
     the last cycle after its rising clock edge, in ns: that instant, and the
-    rise and fall of sample. At half the supply on p2ab the switch's channel
-    charge is already on X and the reading of Ron moves by a third."""
+    rise and fall of sample. Where p2ab crosses half the supply X has already
+    moved with its edge, and the fitted Ron read 5.89 kOhm at tt in place of
+    7.41 kOhm."""
     last = clock_edge(len(offsets))
     lines = ["set numdgt=12", f"tran 0.1n {last + STEP_AFTER} 0 0.2n"]
     for index in range(len(offsets)):

@@ -13,6 +13,7 @@ and U. Moon, "1V input sampling circuit with improved linearity", Electronics Le
 ```
    vinp --[R1]--+-- XP ---------------(-) opamp P --+-- voutn
                 |    +---- R2 || Cff ---------------+
+                |    +---- R3 -- VDD in p1
                 |    |                (+) ZP
            resetsw P (MPP, CC, G)   battery P (C1, C2)
                 |
@@ -40,10 +41,10 @@ capacitance.
 | Level-shift capacitors | battery.spice | C1 of 4 and C2 of 7 MIM units (0.34 and 0.59 pF), far-plate and Z switches |
 | Differential reset switch | diffsw.spice | MPC 0.5/0.15 um |
 | Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw, drawn by layout/reset_core.py |
-| Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, filtered bias lines |
+| Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, tail clamped while off, filtered bias lines |
 | Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down, inverted pd to the op-amps |
 | Clock generator | clockgen.spice | enable flip-flop, non-overlapping phases, power-down order |
-| Stage | stage.spice | blocks above, R1 = R2 = 20 kOhm, Cff 70 fF, output pull-ups |
+| Stage | stage.spice | blocks above, R1 20.0 kOhm, R2 21.2 kOhm, Cff 70 fF, R3 65 kOhm in p1, output pull-ups |
 | Top level | renewsampler.spice | stage and the wake-up sequencer |
 | Conventional stage | conventional.spice | same op-amps and sizes, no bootstrap or cancellation |
 
@@ -56,21 +57,22 @@ p2a falls. In the amplification phase p1 the op-amp holds X at Vb and the output
 2 Vb - VDD/2 at mid-scale.
 
 The op-amp is a two-stage Miller amplifier with an lvt NMOS pair, PMOS loads of 0.17 um for the pair's headroom at
-sf, and an NMOS second stage on a PMOS source. It is powered only in p1. While it is off its PMOS bias line stays
-biased and the second stage's gate rests on a 1/20 copy, so it starts near its working point, and the output is
-held at VDD. Both bias lines are filtered against the bias block's noise, and both are clamped in power-down.
+sf, and an NMOS second stage on a PMOS source. It is powered only in p1. While it is off its tail is clamped to VDD,
+so the pair is off with its source at a fixed level, its PMOS bias line stays biased and the second stage's gate
+rests on a 1/20 copy, so it starts near its working point, and the output is held at VDD. Both bias lines are
+filtered against the bias block's noise, and both are clamped in power-down. A resistor R3 of 65 kOhm from X to VDD,
+switched in during p1, feeds about 7 uA into X that R2 carries, so the output sits about 0.15 V below 2 Vb - VDD/2
+and the second stage's PMOS source keeps its headroom at the output's peak; the gain is still set by R1 and R2.
 
 THD at 31/64 of fs is the sum of two terms read at the sample edges (Design failures, section 13): the Z term, twice
-the level held on Z, and the op-amp term, twice the op-amp's error X - Z. In the stage in use they are of a size and
-their third harmonics lie 78 to 169 degrees apart (`make terms`, below), so THD at tt sits in a null. The op-amp
-term comes from the second stage near the top of the output's swing, where its PMOS source has 0.2 V; a candidate
-that lowers the output by 0.15 V with a resistor R3 from X to VDD in p1, and clamps the op-amp's tail in p2, cuts
-the op-amp term to -90 dBc at tt and -78 dBc at sf and THD at sf to -74.5 dBc, and over the supply sweep at tt it
-reads -81.3 dBc at worst against -65.3 dBc for the stage in use, and over the 45 points of the box -74.5 dBc at
-worst against -67.1 dBc (terms and thd benches on a copy of the project, reset core extracted; Design failures,
-section 13.4). It is held back, because at tt its two terms fall into a new null that the real-number model cannot
-follow, and model_agreement then reads 7.9 dB against 4 dB. The candidate's netlists are spice/stage_r3.spice,
-spice/opamp_clamp.spice and spice/opamp_keepalive.spice.
+the level held on Z, and the op-amp term, twice the op-amp's error X - Z. R3 cut the op-amp term to -90 dBc at tt
+and -78 dBc at sf, from -81 and -70 dBc. The Z term is what the cancellation leaves: the op-amp's input pair adds
+capacitance on Z whose charge follows X's reset level, so Vb follows the input by a little. That costs THD (the Z
+term, -91 dBc at tt and -81 dBc at sf) and 0.5 dB of gain at DC against 31/64 of fs, and R2 is 4.6% longer than R1
+with the source so that the gain is centred on 0 dB between the two (Design failures, sections 13.6 and 13.7). At tt
+the two terms lie near 180 degrees apart, so THD there sits in a null: the thd bench reads -87.2 dBc, and the model
+bench's record at reltol 1e-5 -101.2 dBc. The real-number model takes its level of Z from a run of the stage with
+its op-amps, so it carries both terms and agrees with that record within 1.2 dB.
 
 ## 3. Results
 
