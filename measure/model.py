@@ -22,7 +22,7 @@ import sys
 
 import numpy as np
 
-from measure.record import MeasureError, read_table
+from measure.record import MeasureError, read_table, record_lines
 from measure import thd
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -48,6 +48,10 @@ TRACKING_CYCLES = 48
 RECORD_CYCLES = 72          # 8 settling and 64 recorded
 RECORD_STEP = "0.2n"
 TRACKING_COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn", "x", "z"]
+# the thd bench's columns, as the record and tracking runs write them
+RECORD_COLUMNS = [("sample", "v(sample)"), ("outp", "v(voutp)"), ("outn", "v(voutn)"), ("inp", "v(inp)"),
+                  ("inn", "v(inn)"), ("x", "v(xdut.xp)"), ("z", "v(xdut.zp)"), ("xn", "v(xdut.xn)"),
+                  ("zn", "v(xdut.zn)"), ("p2ab", "v(xdut.p2ab)")]
 
 # parts of stage_frame that the reset and op-amp runs hold
 FRAME_PARTS = ("XR1P", "XR2P", "XCFP", "XR1N", "XR2N", "XCFN", "Cwxp", "Cwxn", "Cwop", "Cwon")
@@ -290,21 +294,7 @@ def record_deck(header, netlist, vdd, peak=RECORD_PEAK, cycles=RECORD_CYCLES, re
         f".tran 0.1n {cycles * PERIOD + PERIOD / 2} 0 {RECORD_STEP}",
         ".control",
         "set num_threads=1",
-        "save v(sample) v(voutp) v(voutn) v(inp) v(inn) v(xdut.xp) v(xdut.zp) v(xdut.xn) v(xdut.zn) v(xdut.p2ab)",
-        "run",
-        "let sample = v(sample)",
-        "let outp = v(voutp)",
-        "let outn = v(voutn)",
-        "let inp = v(inp)",
-        "let inn = v(inn)",
-        "let x = v(xdut.xp)",
-        "let z = v(xdut.zp)",
-        "let xn = v(xdut.xn)",
-        "let zn = v(xdut.zn)",
-        "let p2ab = v(xdut.p2ab)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {record} sample outp outn inp inn x z xn zn p2ab",
+    ] + record_lines(record, RECORD_COLUMNS) + [
         ".endc",
         ".end", ""])
 

@@ -32,7 +32,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from measure.model import finish, start
-from measure.record import MeasureError, read_table, report
+from measure.record import MeasureError, read_table, record_lines, report
 from measure.terms import figures_of, harmonics, relative
 from measure.thd import falling_edges, sampled
 
@@ -53,6 +53,8 @@ LEVELS = {
 }
 MODES = ("switched", "continuous")
 COLUMNS = ["time", "sample", "outp", "outn", "inp", "inn", "xp", "xn"]
+RECORDED = [("sample", "sample"), ("outp", "voutp"), ("outn", "voutn"), ("inp", "inp"), ("inn", "inn"),
+            ("xp", "xp"), ("xn", "xn")]
 
 
 def frame(enable):
@@ -119,18 +121,7 @@ def deck(header, netlist, mode, cycles, levels):
         f".tran 0.1n {{{SETTLE + BINS}*period + period/2}} 0 {STEP}",
         ".control",
         "set num_threads=1",
-        "save v(sample) v(voutp) v(voutn) v(inp) v(inn) v(xp) v(xn)",
-        "run",
-        "let sample = v(sample)",
-        "let outp = v(voutp)",
-        "let outn = v(voutn)",
-        "let inp = v(inp)",
-        "let inn = v(inn)",
-        "let xp = v(xp)",
-        "let xn = v(xn)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {record} sample outp outn inp inn xp xn",
+    ] + record_lines(record, [(name, f"v({vector})") for name, vector in RECORDED]) + [
         ".endc",
         ".end",
         "",

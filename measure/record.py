@@ -58,6 +58,14 @@ def read_table(path, columns):
     return result
 
 
+def record_lines(record, columns):
+    """Control lines that run a deck and write a record that read_table reads:
+    columns is a list of (name, vector), one column each, after the time."""
+    return (["save " + " ".join(vector for _, vector in columns), "run"]
+            + [f"let {name} = {vector}" for name, vector in columns]
+            + ["set wr_singlescale", "set wr_vecnames", f"wrdata {record} " + " ".join(name for name, _ in columns)])
+
+
 def report(tool, compute):
     """Print the figures that compute returns as 'name = value' lines, or the
     error on stderr. Returns the exit code."""

@@ -214,3 +214,10 @@ def test_edge_parameters_fail_out_of_order():
 def test_edge_parameters_fail_when_missing():
     with pytest.raises(MeasureError):
         model.edge_parameters("opening_ns = 5.0\nsample_rise_ns = 10.8\n")
+
+
+def test_record_lines_save_run_and_write_in_column_order():
+    from measure.record import record_lines
+    lines = record_lines("r.dat", [("a", "v(x)"), ("b", "v(y)")])
+    assert lines == ["save v(x) v(y)", "run", "let a = v(x)", "let b = v(y)",
+                     "set wr_singlescale", "set wr_vecnames", "wrdata r.dat a b"]
