@@ -32,10 +32,11 @@ and the supply.
 2. Features
 -----------
 
-- THD -86.9 dBc at typical and at most -69.0 dBc over the four sign-off
+- THD -87.2 dBc at typical and at most -73.4 dBc over the four sign-off
   corners, 0.6 Vppd at 31/64 of 5 MS/s (section 5)
-- 17.4 dB lower THD than the conventional stage of the same sizes, at typical
-- 0.236 mW at 5 MS/s, bias, clocks and sequencer included
+- Lower THD than the conventional stage of the same sizes, -69.1 dBc, at
+  typical (section 5 gives why the figure there reads 32.5 dB)
+- 0.251 mW at 5 MS/s, bias, clocks and sequencer included
 - Under 0.07 uA in power-down at ff and 70 C
 - Output settled within 1 mV in 6 to 9 cycles of the release of pd, and a
   ready flag after a fixed count of 12 cycles
@@ -131,25 +132,25 @@ is that of the worst corner.
 =======================  ========  ========  ========  ========  ==============  =========  ============
 Row                      tt        ss        ff        sf        Limit           Margin     Bench
 =======================  ========  ========  ========  ========  ==============  =========  ============
-gain (dB)                -0.15     -0.18     -0.18     -0.22     -0.5 to 0.5     0.28       thd
-thd (dBc)                -87.1     -78.9     -81.3     -68.9     at most -60     8.9        thd
-thd_typical (dBc)        -87.1                                   at most -70     17.1       thd, stretch
-thd_improvement (dB)     17.2                                    at least 10     7.2        conventional
-hd2_mismatch (dBc)       -68.6                                   at most -62     6.6        thd, 16 samples
-bootstrap_forward_bias   0.15 V    0.13 V    0.21 V    0.17 V    at most 0.3 V   0.09 V     stress
+gain (dB)                +0.23     +0.23     +0.20     +0.17     -0.5 to 0.5     0.27       thd
+thd (dBc)                -87.2     -86.4     -89.5     -73.4     at most -60     13.4       thd
+thd_typical (dBc)        -87.2                                   at most -70     17.2       thd, stretch
+thd_improvement (dB)     32.5                                    at least 10     22.5       conventional
+hd2_mismatch (dBc)       -80.2                                   at most -62     18.2       thd, 16 samples
+bootstrap_forward_bias   0.16 V    0.13 V    0.21 V    0.18 V    at most 0.3 V   0.09 V     stress
 device_voltage           1.71 V    1.62 V    1.78 V    1.55 V    at most 1.95 V  0.17 V     stress
-wakeup (cycles)          7         8         6         9         at most 20      11         wakeup
-wakeup_fast (cycles)     7         8         6         9         at most 10      1          wakeup, stretch
-ready_margin (cycles)    5         5         6         4         at least 0      4          wakeup
+wakeup (cycles)          6         8         6         9         at most 20      11         wakeup
+wakeup_fast (cycles)     6         8         6         9         at most 10      1          wakeup, stretch
+ready_margin (cycles)    6         5         6         4         at least 0      4          wakeup
 ready_cycles             12        13        12        13        at most 20      7          wakeup
-power (mW)               0.236                                   at most 0.6     0.364      power
-powerdown_current (uA)   0.003     0.002     0.068     0.003     at most 1       0.93       powerdown
-phase_margin (deg)       81.2      81.1      79.9      74.6      at least 60     14.6       loop
-bias_startup (ns)        161       235       106       256       at most 1000    744        startup
-model_agreement (dB)     3.9                                     at most 4       0.1        model
-dc_gain (dB)             -0.53     -0.42     -0.63     -0.78     -1 to 1         0.22       dcgain
-snr (dB)                 50.9      52.7      48.4      53.2      at least 52     unmet      noise
-snr_typical (dB)         50.9                                    at least 54     unmet      noise
+power (mW)               0.251                                   at most 0.6     0.349      power
+powerdown_current (uA)   0.001     0.001     0.068     0.001     at most 1       0.93       powerdown
+phase_margin (deg)       88.2      87.9      86.9      81.4      at least 60     21.4       loop
+bias_startup (ns)        161       235       105       256       at most 1000    744        startup
+model_agreement (dB)     1.2                                     at most 4       2.8        model
+dc_gain (dB)             -0.22     -0.18     -0.25     -0.51     -1 to 1         0.49       dcgain
+snr (dB)                 50.6      52.3      48.2      52.8      at least 52     unmet      noise
+snr_typical (dB)         50.6                                    at least 54     unmet      noise
 sequencer_bench          0                                       0               0          sequencer
 sequencer_reset          0                                       0               0          sequencer
 flow_violations          0                                       0               0          flow
@@ -163,7 +164,13 @@ these figures. The dc_gain row is the project's own too, the stage's
 closed-loop gain at two DC inputs.
 
 The model row compares the real-number model with a transistor record that
-the model bench takes at reltol 1e-5 (section 10). The flow and sequencer rows
+the model bench takes at reltol 1e-5 (section 10). At tt the thd row and
+thd_improvement sit in a null of the two THD terms (section 6.6): the thd
+bench reads -87.2 dBc, most of it its own harmonics 5 to 10 at reltol 1e-4,
+where the model bench's record reads -101.2 dBc, and the conventional bench's
+record of the stage reads -101.6 dBc against -69.1 dBc for the conventional
+stage, so thd_improvement reads 32.5 dB; with the sum of the two terms'
+magnitudes, -84.6 dBc, it would be about 15.5 dB. The flow and sequencer rows
 come from runs that do not depend on the analog corner and are given at tt.
 
 6. Typical performance curves
@@ -185,15 +192,14 @@ fundamental is in bin 31 and the harmonics fold onto the bins in the table.
 Harmonic   2     3     4     5     6     7     8     9     10
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 Bin        2     29    4     27    6     25    8     23    10
-dBc        -132  -87   -137  -101  -133  -115  -130  -114  -129
+dBc        -157  -91   -161  -98   -172  -91   -166  -101  -160
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-THD is -86.9 dBc, set by HD3, and the gain -0.15 dB. At reltol 1e-4, as in
-sign-off, the bins between the harmonics lie between -110 and -120 dBc, so
-harmonics below about -110 dBc are close to the simulator's own error. At
-reltol 1e-6 the same record reads -87.1 dBc (model bench, tt). This run was
-made with the clamp of the ib line in place, which moved THD by 0.1 dB
-against the box of section 6.2.
+THD is -87.2 dBc and the gain +0.23 dB. At reltol 1e-4, as in sign-off, the
+bins between the harmonics reach -92 dBc, so HD7 and HD5 here are of the
+size of the simulator's own error, and so is much of THD: the model bench's
+record of the same stage at reltol 1e-5 reads -101.2 dBc in all, where the
+two THD terms cancel (section 6.6).
 
 .. figure:: spectrum.png
 
@@ -208,40 +214,42 @@ and C), ff (low R and C), sf and fs, each at 1.14, 1.20 and 1.26 V and at 0,
 27 and 70 C. The table gives THD in dBc at each point, and doc/data/box.csv
 holds HD2, HD3, gain and the two spreads as well.
 
-=======  ====================  ====================  ====================
-Process  0 C: 1.14/1.20/1.26   27 C: 1.14/1.20/1.26  70 C: 1.14/1.20/1.26
-=======  ====================  ====================  ====================
-tt       -72.8 / -67.1 / -83.1 -78.6 / -87.0 / -89.5 -83.4 / -85.5 / -85.0
-ss       -79.5 / -78.9 / -72.3 -79.0 / -68.1 / -96.2 -73.8 / -91.0 / -90.9
-ff       -77.9 / -77.8 / -82.1 -72.6 / -81.8 / -82.4 -79.9 / -80.4 / -81.3
-sf       -69.0 / -74.2 / -93.7 -80.9 / -96.1 / -85.8 -84.7 / -82.5 / -83.2
-fs       -77.1 / -79.7 / -81.4 -78.4 / -79.8 / -71.4 -78.8 / -78.5 / -87.3
-=======  ====================  ====================  ====================
+=======  =====================  =======================  =======================
+Process  0 C: 1.14/1.20/1.26    27 C: 1.14/1.20/1.26     70 C: 1.14/1.20/1.26
+=======  =====================  =======================  =======================
+tt       -85.1 / -91.4 / -99.5  -93.9 / -87.2 / -98.6    -95.7 / -94.8 / -93.0
+ss       -86.4 / -91.0 / -97.3  -91.9 / -101.0 / -101.1  -100.2 / -100.3 / -99.1
+ff       -81.9 / -88.3 / -90.5  -88.3 / -90.1 / -89.9    -89.8 / -88.6 / -89.5
+sf       -73.4 / -84.0 / -88.6  -86.6 / -86.3 / -91.8    -87.3 / -91.0 / -93.9
+fs       -86.7 / -86.5 / -92.3  -90.6 / -92.3 / -95.3    -90.9 / -92.7 / -95.2
+=======  =====================  =======================  =======================
 
-Every point meets the THD row of -60 dBc, and the gain stays between -0.27 and
--0.09 dB. The design target of -70 dBc at every point is missed at three:
-tt, 1.20 V and 0 C (-67.1 dBc), ss, 1.20 V and 27 C (-68.1 dBc) and sf, 1.14 V
-and 0 C (-69.0 dBc). The box was run before the clamp of the ib line was
-added (Design failures, section 10.2). The clamp is off in operation and moves
-THD at tt by 0.1 dB (section 6.1), and the other points were not run again.
+Every point meets the THD row of -60 dBc and the design target of -70 dBc;
+the worst is sf, 1.14 V and 0 C, at -73.4 dBc, against three misses and
+-67.1 dBc at worst for the stage before R3 and the clamp. The gain stays
+between +0.14 and +0.28 dB.
 
 ``make supply-sweep`` runs the thd and clock benches at tt over the supply in
 10 mV steps at 0 C and 27 C (doc/data/supply_sweep.csv, reset core
 extracted, other blocks schematic). The table gives THD in dBc.
 
-======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-Temp    1.14   1.15   1.16   1.17   1.18   1.19   1.20   1.21   1.22   1.23   1.24   1.25   1.26
-======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-0 C     -72.8  -73.1  -72.8  -73.2  -74.2  -74.8  -67.2  -81.1  -65.3  -70.3  -84.1  -85.1  -82.9
-27 C    -78.7  -66.6  -74.2  -66.1  -66.4  -79.5  -87.1  -88.2  -84.4  -83.7  -84.4  -86.0  -90.5
-======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+====  =====  =====  =====  =====  =====  ======  =====  =====  =====  ======  =====  ======  =====
+Temp  1.14   1.15   1.16   1.17   1.18   1.19    1.20   1.21   1.22   1.23    1.24   1.25    1.26
+====  =====  =====  =====  =====  =====  ======  =====  =====  =====  ======  =====  ======  =====
+0 C   -85.1  -79.4  -88.0  -88.9  -88.8  -89.2   -91.4  -93.4  -93.4  -95.3   -99.8  -100.6  -99.5
+27 C  -93.9  -90.7  -96.8  -98.6  -99.0  -100.7  -87.2  -95.7  -98.9  -101.0  -97.3  -92.8   -98.6
+====  =====  =====  =====  =====  =====  ======  =====  =====  =====  ======  =====  ======  =====
 
-THD at typical (1.20 V, 27 C) sits in a null between -66.1 dBc at 1.17 V and
--79.5 dBc at 1.19 V, and the worst point of the sweep, -65.3 dBc at 1.22 V
-and 0 C, still meets the row. The clock figures move smoothly over the sweep
-(sample lead 1.12 to 1.60 ns). The peaks come from the charge that the Z
-switch leaves on Z when it opens while X moves with the input, not from the
-clock edges (Design failures, section 9.4).
+Every point is at -79.4 dBc or below (worst at 1.15 V and 0 C), against
+-65.3 dBc at worst for the stage before R3 and the clamp, so the aim of -71
+dBc holds at all 26 points. The aim of neighbours within 4 dB is missed:
+they differ by up to 13.5 dB (-100.7 and -87.2 dBc at 1.19 and 1.20 V,
+27 C). Below about -90 dBc the two terms' residue and the thd bench's own
+error at reltol 1e-4 are of a size; at 1.20 V and 27 C the bench's HD3 reads
+-90.5 dBc and its other harmonics add -89.8 dBc, where the model bench's
+record at reltol 1e-5 reads -101.2 dBc in all (section 10). The gain stays
+between +0.20 and +0.24 dB and the clock's sample lead between 1.12 and
+1.60 ns.
 
 .. figure:: box.png
 
@@ -255,30 +263,36 @@ Records of 1024 points are too long for transistor runs, so THD against input
 frequency (17/1024 to 497/1024 of fs at 0.6 Vppd) and against amplitude (-20
 to 0 dB of 0.6 Vppd near 31/64 of fs) comes from the real-number model, with
 its parameters from the model bench's block runs at tt (``make model-sweep``).
-The conventional stage is modelled with the same op-amp, its own reset run,
-and C1 and C2 sampling VDD and ground. The transistor point is the model
+The conventional stage is modelled with the same op-amp error, its own
+reset run (the reset core with the op-amps replaced by sources, so without
+the input pair's charge on Z that the stage's op-amp run carries), and C1
+and C2 sampling VDD and ground; the conventional bench's transistors read
+-69.1 dBc at 31/64, against -71.2 dBc for this model. The transistor point is the model
 bench's own record at 31/64 of fs and 0 dB.
 
-The table gives the model's THD at a few points. The stage model rises from
--95.2 dBc at 17/1024 of fs to -83.4 dBc at 497/1024, because its op-amp error
-follows the input's slope, while the conventional model stays between -67.0
-and -72.6 dBc, both at 0 dB. Over amplitude both fall by about 2 dB per dB,
-as third-order distortion does.
+The table gives the model's THD at a few points. The stage model reads
+between -85.8 and -89.5 dBc from 17/1024 to 393/1024 of fs and falls to
+-100.2 dBc at 497/1024, where its Z term and op-amp term cancel as the
+transistors' do at 31/64 (section 6.6); the conventional model stays
+between -66.6 and -71.2 dBc, both at 0 dB. Over amplitude both fall by
+about 2 dB per dB, as third-order distortion does.
 
-==================  ============  ==================
-Point               Stage (dBc)   Conventional (dBc)
-==================  ============  ==================
-17/1024 fs, 0 dB    -95.2         -67.1
-337/1024 fs, 0 dB   -86.5         -68.1
-497/1024 fs, 0 dB   -83.4         -72.6
-495/1024 fs, -10 dB -103.9        -87.7
-495/1024 fs, -20 dB -123.9        -107.3
-==================  ============  ==================
+===================  ===========  ==================
+Point                Stage (dBc)  Conventional (dBc)
+===================  ===========  ==================
+17/1024 fs, 0 dB     -88.5        -66.6
+337/1024 fs, 0 dB    -85.8        -68.7
+497/1024 fs, 0 dB    -100.2       -71.2
+495/1024 fs, -10 dB  -115.3       -87.3
+495/1024 fs, -20 dB  -134.8       -106.9
+===================  ===========  ==================
 
 Every point of both models meets -60 dBc. The transistor point of the stage
-reads -87.1 dBc, 3.7 dB below the model of this sweep, whose parameters come
-from a model bench run made before the last clamp was added. The model's limits of section 10
-hold here too.
+is the model bench's record, -101.2 dBc, 1.4 dB from the model at 495/1024.
+Away from the null the stage's THD is near -86 dBc, the sum of its two terms,
+not the -100 dBc of 31/64. The model's limits of section 10 hold here too:
+before R2 was lengthened it read 5.5 dB low at 15/64 of fs against the
+transistors (Design failures, section 13.6).
 
 .. figure:: model_sweep.png
 
@@ -319,14 +333,14 @@ phase against the fundamental's third harmonic, the sum of the two terms'
 magnitudes, the held charge (Z less X just before the Z switch opens) and
 each half's own HD2 (doc/data/terms.csv).
 
-======  ======  ================  ================  =====  ======  =========  =========
-Corner  Output  Z term, HD3 deg   Op-amp, HD3 deg   Sum    Held    HD2 P      HD2 N
-======  ======  ================  ================  =====  ======  =========  =========
-tt       -87.2  -91.2, 85         -90.0, -95        -84.6  -112.0  -58.7      -58.7    
-ss       -86.4  -89.5, 100        -84.1, -41        -80.4  -100.1  -56.1      -56.1    
-ff       -89.5  -99.2, 130        -91.6, -136       -88.6  -116.1  -68.8      -68.8    
-sf       -73.4  -80.8, 8          -77.6, -60        -73.1   -92.0  -49.4      -49.4    
-======  ======  ================  ================  =====  ======  =========  =========
+======  ======  ===============  ===============  =====  ======  =====  =====
+Corner  Output  Z term, HD3 deg  Op-amp, HD3 deg  Sum    Held    HD2 P  HD2 N
+======  ======  ===============  ===============  =====  ======  =====  =====
+tt      -87.2   -91.2, 85        -90.0, -95       -84.6  -112.0  -58.7  -58.7
+ss      -86.4   -89.5, 100       -84.1, -41       -80.4  -100.1  -56.1  -56.1
+ff      -89.5   -99.2, 130       -91.6, -136      -88.6  -116.1  -68.8  -68.8
+sf      -73.4   -80.8, 8         -77.6, -60       -73.1  -92.0   -49.4  -49.4
+======  ======  ===============  ===============  =====  ======  =====  =====
 
 (``make terms``: thd bench, four corners, reset core extracted, other blocks
 schematic.) The op-amp term meets its design targets, -86 dBc at tt and -73
@@ -417,7 +431,7 @@ frequency of the loop.
 
 To the integral of one half are added the kT/C of the sampled nodes, referred
 to the output of that half. Z holds the kT/C of C1 + C2 (0.93 pF) at the end
-of p2, which the loop multiplies by its noise gain of 1.99. CC (2.04 pF) is
+of p2, which the loop multiplies by its noise gain of 2.04. CC (2.04 pF) is
 precharged to VDD and shares its charge with C2 in p2d, so C2/(C1 + C2) x
 CC/(CC + C2) of its kT/C reaches Z. The next stage samples the output onto
 1 pF. The bias core feeds both halves alike and moves both outputs together,
@@ -427,32 +441,34 @@ between the halves. The table gives the estimate.
 ==================================================  =========
 Term                                                Value
 ==================================================  =========
-One half, .noise, whole                             398 uV
-One half, .noise, bias core shared with other half  28 uV
-One half, .noise, own                               397 uV
-Z, kT/C of C1 + C2 times the noise gain             133 uV
-CC, kT/C shared onto Z times the noise gain         44 uV
+One half, .noise, whole                             416 uV
+One half, .noise, bias core shared with other half  31 uV
+One half, .noise, own                               415 uV
+Z, kT/C of C1 + C2 times the noise gain             136 uV
+CC, kT/C shared onto Z times the noise gain         45 uV
 Next stage, kT/C of 1 pF                            64 uV
-Differential output, rms                            602 uV
-SNR at 0.6 Vppd                                     50.9 dB
-Harmonic bins of one 64-point record                -56.4 dBc
+Differential output, rms                            627 uV
+SNR at 0.6 Vppd                                     50.6 dB
+Harmonic bins of one 64-point record                -56.1 dBc
 ==================================================  =========
 
-Both bias lines of the op-amp are filtered by 26 kOhm and 0.9 or 1.7 pF of MOS gate, which took
-the estimate from 989 to 602 uV at typical. Before the filters 500 uV of a
-half's 682 uV came from the bias lines, mirrored about twentyfold into the
-second-stage source XMq and reaching the output through the tail. Of the 397
-uV that remain, the input pair gives 189 and 150 uV, R1 and R2 145 and 141
-uV, the mirror load XMl2, the second-stage driver XMn and the compensation
-resistor about 110 uV each, and the tail 93 uV. The density is 40 nV/rtHz at
-1 MHz and still 26 nV/rtHz at 100 MHz, near the loop's crossover.
+(Noise bench, tt, in CI of 1658cd7; ``make noise`` writes the same run to
+doc/data/noise.csv.) Both bias lines of the op-amp are filtered by 26 kOhm
+and 0.9 or 1.7 pF of MOS gate, which took the estimate from 989 to 602 uV at
+typical on the stage before R3. Before the filters 500 uV of a half's 682 uV
+came from the bias lines, mirrored about twentyfold into the second-stage
+source XMq and reaching the output through the tail. Of the 397 uV that
+remained then, the input pair gave 189 and 150 uV, R1 and R2 145 and 141 uV,
+the mirror load XMl2, the second-stage driver XMn and the compensation
+resistor about 110 uV each, and the tail 93 uV; those shares were not taken
+again with R3 and the longer R2, which add about 18 uV to a half.
 
 The estimate meets neither row of the project's own noise budget, 54 dB at
-typical and 52 dB at every corner. The noise bench reads 50.9 dB at tt, 52.7
-dB at ss, 48.4 dB at ff and 53.2 dB at sf, since the crossover moves with the
-op-amp's bias from 26 MHz at sf to 74 MHz at ff (Design failures, section
-10.1). The estimate fills the harmonic bins of one 64-point record to -56.4
-dBc, above the THD row, so a single measured record is noise-limited and THD
+typical and 52 dB at every corner. The noise bench reads 50.6 dB at tt, 52.3
+dB at ss, 48.2 dB at ff and 52.8 dB at sf, since the crossover moves with the
+op-amp's bias from 23 MHz at sf to 68 MHz at ff (loop bench; Design
+failures, section 10.1). The estimate fills the harmonic bins of one
+64-point record to -56.1 dBc, above the THD row, so a single measured record is noise-limited and THD
 in use needs averaged records. A check in the same deck puts R1's poly
 resistor alone on an ideal 1 pF and reads 64.3 uV against 64.4 uV of kT/C, so
 the poly resistors make noise in .noise.
@@ -473,10 +489,10 @@ cycles of the thd input, as the power bench does. The table gives each
 block's average power at typical.
 
 The table is given by doc/data/power_split.csv. The op-amps take about
-three quarters of the total, 178.9 uW, the reset core 24.2 uW, the bias
-20.9 uW and the clock generator 10.4 uW. The sum of the
-blocks equals the supply current of the same run and the power bench's
-0.236 mW.
+three quarters of the total, 193.1 uW with R3, whose current they carry,
+the reset core 24.5 uW, the bias 20.9 uW and the clock generator 10.5 uW.
+The sum of the blocks, 250.4 uW, equals the supply current of the same run
+and the power bench's 0.251 mW.
 
 .. figure:: power_split.png
 
@@ -488,18 +504,21 @@ blocks equals the supply current of the same run and the power bench's
 
 model/renewsampler.sv holds one module for a half (sampler_half), one that
 joins the halves with the clock generator's timing and the bias
-(sampler_stage), and the top level (renewsampler) with the sequencer. Each
-half follows the equations below at the phase edges.
+(sampler_stage), and the top level (renewsampler) with the sequencer. Their
+parameters, and those of the model's bench model/thd_tb.sv, are one set in
+model/sampler_parameters.svh. Each half follows the equations below at the
+phase edges.
 
 ::
 
-   (VDD - X2) (1/Ron(X2) + 1/R2) = (X2 - vin)/R1     reset level of X
+   (VDD - X2) (1/Ron(X2) + 1/R2) = (X2 - vin)/R1     reset level of X, at T_OPEN
    Vboot = (CC VDD + C2 Vb) / (CC + C2)              CC and C2 share G
    Vb'   = C2 Vboot / (C1 + C2) + r(X2)              next level on Z
-   vout  = ((R1 + R2)(Vb - e) - R2 vin) / R1         at the sample edge
+   vout  = ((R1 + R2)(Vb - e) - R2 vin) / R1         at the sample edge, T_FALL
 
 The model bench (command measure/model.py, at the corner) gives every
-parameter. The table gives each with the run that measures it.
+parameter from runs of its own decks. The table gives each with the run that
+measures it.
 
 =============================  ===========================================
 Parameter                      Block run
@@ -507,35 +526,44 @@ Parameter                      Block run
 R1 (with the source), R2       The stage's resistors alone, 1 V across
 C1, C2, CC                     MIM units and wiring of the extracted core,
                                with the unit's capacitance from a run
-Ron(X), fifth order            Reset core, clock generator, R1 and R2 at
-                               seven DC inputs, the op-amp outputs driven
-                               to VDD in p2 and to 2 Vb - vin in p1
-r(X2), fifth order             Same run, Vb on Z against the reset level
-e(vin), linear part           The stage at three DC inputs, X at the
-                               sample edge against Vb
-e(vin, slope), higher terms    The thd deck at 0.1 V peak and reltol 1e-5,
-                               Z - X at the sample edges
+Ron(X), fifth order            The stage with its op-amps at seven DC
+                               inputs, X just before the Z switch opens
+                               (op-amp run)
+r(X2), fifth order             Same run, Z at the sample edge against X2
+e(vin), linear part            Same run, X at the sample edge against Vb
+e(vin, slope), higher terms    The stage on a sine of 0.1 V peak at reltol
+                               1e-5, Z - X at the sample edges (tracking
+                               run)
+T_OPEN, T_RISE, T_FALL         Op-amp run, the Z switch's opening and
+                               sample's edges in its last cycle
 =============================  ===========================================
 
 Ron(X) is MPP with MPC folded in, since both halves run with opposite
-inputs. The op-amp's error e has a linear part from the stage at three DC
-inputs and, from a separate run of the thd deck at 0.1 V peak, terms in the
-square and cube of the input, of the input's slope and their product
-(Design failures, section 8.2). The slope sets the current through Cc and so
-the input pair's tracking error, which the pair bends. At tt the model reads
--83.4 dBc against -87.3 dBc for the transistors (model bench, tt, extracted
-core), 3.9 dB apart and 0.11 dB inside the row, and its gain -0.38 dB against -0.15 dB. The model serves
-for trends and for records too long for transistors, to within about 4 dB at
-typical only.
+inputs. r(X2) carries the charge that the op-amp's input pair leaves on Z,
+which a run with the op-amps replaced by sources does not have (Design
+failures, section 13.6). The op-amp's error e has a linear part from the DC
+run and, from the tracking run, terms in the square and cube of the input,
+of the input's slope and their product (Design failures, section 8.2). The
+record that the model is judged against is the stage on the thd bench's
+sine, source, loads and clock at reltol 1e-5, 72 cycles and a step of 0.2
+ns, written by the bench itself.
 
-At tt, 1.17 V and 27 C the model reads -82.6 dBc against -66.2 dBc for its
-own transistor record, 16.4 dB apart (``signoff sim
-signoff/renewsampler.toml model --corner tt --at vdd=1.17``, reset core
-extracted). Split into its terms that record holds the Z term at -67.9 dBc
-and the op-amp term at -80.1 dBc, and the charge held on Z as the Z switch
-opens (Z less X) reads -64.1 dBc. The model's Z term comes from a reset run
-with the op-amps replaced by sources and the op-amp's state in p2 left out,
-so it does not carry that held charge (Design failures, section 13.4).
+At tt the model reads -100.0 dBc against -101.2 dBc for its record, 1.2 dB
+apart, and its gain +0.31 dB against +0.23 dB (model bench, tt, reset core
+extracted). At tt the record sits where the Z term and the op-amp term, each
+near -90 dBc, cancel, and the model follows it there because it carries
+both. Over the input frequency, before R2 was lengthened, it read within 1.2
+to 2.2 dB of the transistors at 3/64, 27/64 and 31/64 of fs but 5.5 dB low
+at 15/64 (Design failures, section 13.6).
+
+``make model-points`` runs the model bench at tt over the supply sweep at
+27 C and the temperature sweep at 1.20 V (doc/data/model_points.csv; model
+bench, tt, reset core extracted). Seven of its eight points agree within 4
+dB, the worst 3.6 dB at 1.14 V; at 1.20 V and 0 C the model reads -94.7
+dBc against -90.3 dBc, 4.4 dB apart, where the op-amp term grows to -86.5
+dBc (Design failures, section 8.3). The gain agrees within 0.085 dB at
+every point. The model serves for trends and for records too long for
+transistors, to within about 4 dB at tt over the supply and temperature.
 
 11. Wake-up sequencer
 ---------------------
@@ -577,26 +605,28 @@ out.
 Every row of the specification is met at every corner in the runs of
 section 5. The items below are known and open.
 
-- The design target of -70 dBc is missed at three of the 45 points of the
-  box, worst -67.1 dBc at tt, 1.20 V and 0 C (section 6.2). The cause there
-  is not found yet.
-- The project's noise rows are not met: 50.9 dB at tt against 54 dB, and
-  48.4 dB at ff against 52 dB (section 8). One measured record is
-  noise-limited.
-- The model agrees with the transistors within 3.9 dB at tt, 0.11 dB inside
-  the row, not on the
-  gain (-0.38 against -0.15 dB), and has not been run over the supply and
-  temperature sweeps (section 10).
+- THD at tt sits in a null: the Z term and the op-amp term, near -90 dBc
+  each, lie 180 degrees apart (section 6.6), and thd and thd_improvement
+  read their figures there (section 5). The sums of the terms' magnitudes
+  meet the plan's budgets, -84.6 dBc at tt and -73.1 dBc at sf, and the
+  op-amp term meets its targets at every corner; the Z term misses its
+  target of -98 dBc at tt at -91.2 dBc, and the model carries it instead.
+- Over the supply sweep at tt neighbouring points differ by up to 13.5 dB,
+  against an aim of 4 dB, where THD is below about -90 dBc and the thd
+  bench's own error is of the same size (section 6.2).
+- The stage's gain falls from 31/64 of fs to DC by about 0.5 dB, since the
+  input pair's capacitance on Z lets Vb follow X's reset level. The longer
+  R2 centres it (-0.22 dB at DC and +0.23 dB at 31/64 at tt); the
+  cancellation itself is not mended (Design failures, section 13.7).
+- The project's noise rows are not met: 50.6 dB at tt against 54 dB, and
+  48.2 dB at ff against 52 dB (section 8).
+- The model agrees with its transistor record within 4 dB at seven of the
+  eight points of the tt sweeps and 4.4 dB apart at 1.20 V and 0 C, and its
+  gain within 0.085 dB at all eight (section 10). Over the input frequency,
+  checked before R2 was lengthened, it read 5.5 dB low at 15/64 of fs.
 - The 100-sample mismatch draw has not been run on the present netlists
-  (section 7). The 16 samples of CI hold the HD2 row by 6.6 dB. The
-  op-amp's floating tail in p2, which sets the term, is still there.
-- THD rests on the cancellation of the Z term and the op-amp term at every
-  corner (section 6.6): the sum of their magnitudes is -77.2 dBc at tt and
-  -63.0 dBc at sf, against the plan's -84 and -71 dBc. A candidate with R3
-  and the tail clamped cuts the op-amp term by 8 dB at every corner and
-  reads -74.5 dBc at sf, -81.3 dBc at worst over the supply sweep at tt and
-  -74.5 dBc at worst over the 45 points of the box (copies of the project),
-  but its terms fall into a new null at tt that the model does not follow,
-  and it is held back (Design failures, section 13.4).
-- The op-amp's DC gain is 46 to 50 dB, below the plan's 50 dB (Design
-  review, finding V3).
+  (section 7). The 16 samples of CI hold the HD2 row by 18.2 dB, and each
+  half's HD2 is still -49 to -69 dBc, kept out of the output by the
+  halves' match.
+- The op-amp's DC gain is 46 to 51 dB (loop bench), below the plan's 50 dB
+  at tt, ff and sf (Design review, finding V3).

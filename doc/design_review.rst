@@ -282,10 +282,12 @@ locked row. The table gives the findings with what was done.
        from the null.
      - The model's curves cannot be trusted
      - The model's op-amp error follows the input and its slope, fitted to a
-       separate block run at 0.1 V (Design failures, section 8.2). At tt it
-       reads -83.4 against -87.1 dBc. The sweeps of the model over supply and
-       temperature at tt are not run yet.
-     - model bench at tt in CI; the sweep is open
+       separate block run at 0.1 V (Design failures, section 8.2), and its
+       level of Z comes from a run of the stage with its op-amps (section
+       13.6). At tt it reads -100.0 against -101.2 dBc, and over the tt
+       sweeps within 4 dB at seven of eight points, 4.4 dB at 1.20 V and 0 C
+       (section 8.3).
+     - model bench at tt in CI; ``make model-points``
    * - R18
      - The noise estimate is 989 uV rms differential, an SNR of 46.6 dB, with
        500 uV of a half's 682 uV from the op-amp's bias lines.
@@ -429,11 +431,11 @@ was met. The findings are about cost and margin.
      - model_agreement holds by 0.4 dB at tt, the model is not run over the
        tt sweeps, and the op-amp's V1 fix was held back for the model's sake.
      - The model's margin steers the circuit
-     - In part. The model's transistor record and tracking run now keep
-       their own length and step, so a change of the thd deck leaves them
-       alone. Edges from block runs and the sweeps belong to the model's
-       step.
-     - model bench in CI
+     - The model bench writes its own decks, takes its phase edges and X's
+       reset level from its op-amp run at each corner and point, and its
+       parameters are one set (Design failures, section 8.3). The V1 fix is
+       still not taken.
+     - model bench in CI; ``make model-points``
    * - R25
      - SNR 50.9 dB at tt and 48.4 dB at ff, set by the input pair and R1
        and R2 over the loop's bandwidth of 26 to 74 MHz.
@@ -682,8 +684,9 @@ reset core extracted.
      - thd bench and every locked row at sf in CI
      - Closed
    * - R17
-     - model bench at tt in CI. The sweeps of the model at tt are not run
-     - Open
+     - model bench at tt in CI (1.2 dB) and ``make model-points``: seven of
+       eight points of the tt sweeps within 4 dB, 4.4 dB at 1.20 V and 0 C
+     - In part
    * - R18
      - noise bench, snr rows in CI, listed in signoff/pending
      - Open
@@ -704,8 +707,10 @@ reset core extracted.
      - hd2_mismatch in CI, 16 samples, 6.6 dB inside the row
      - In part
    * - R24
-     - model bench in CI, with its own record length and step
-     - Open
+     - model bench in CI of 1658cd7, with its own decks, its edges from its
+       op-amp run, and ``make model-points`` over the tt sweeps, 4.4 dB at
+       1.20 V and 0 C
+     - In part
    * - R25
      - noise bench, snr rows in signoff/pending
      - Open
@@ -738,11 +743,15 @@ reset core extracted.
        following the supply
      - Closed
    * - R26
-     - ``make terms``; the candidate that cuts the op-amp term is held back
-       by model_agreement, so THD at tt still rests on a null
-     - Open
+     - ``make terms``, ``make supply-sweep``, ``make box``; thd,
+       thd_improvement and model_agreement in CI of 1658cd7. The op-amp
+       term meets its targets and the sums of the terms meet the plan's
+       budgets, but at tt the two terms still cancel, and thd and
+       thd_improvement read their figures in that null
+     - In part
    * - R27
-     - the failure record names the candidate files
+     - the failure record names the candidate files, and the clamp and R3
+       are in use
      - Closed
    * - R28
      - the README
@@ -751,10 +760,12 @@ reset core extracted.
      - CI wall time and CPU-minutes in the README
      - Open
    * - R30
-     - ``make terms``, not taken
+     - ``make terms``; the gate drive is not taken, and the Z term is set by
+       the input pair's gate charge, not the Z switch
      - Open
    * - R31
-     - ``make terms``, each half's HD2; hd2_mismatch in CI
+     - ``make terms``, each half's HD2; hd2_mismatch in CI of 1658cd7
+       (-80.2 dBc); the 100-sample draw is not run on the present netlists
      - Open
    * - R32
      - ``make thd`` on a fresh clone of dfd3e2a: the core was drawn first

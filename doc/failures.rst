@@ -411,6 +411,33 @@ attempts keep their best figure here and in signoff/pending.
    -101.2 dBc for its record, 1.2 dB apart, and a gain of +0.31 dB against
    +0.23 dB, 0.07 dB apart (model bench, tt, reset core extracted).
 
+   ``make model-points`` runs the model bench at tt over the datasheet's
+   supply sweep at 27 C and temperature sweep at 1.20 V (model bench, tt,
+   reset core extracted; doc/data/model_points.csv):
+
+   ======  =====  ======  ======  ======  ======  ======  ======  ======
+   Supply  Temp   Model   Trans.  Error   Gain    Gain    Error   T_OPEN
+   (V)     (C)    (dBc)   (dBc)   (dB)    model   trans.  (dB)    (ns)
+   ======  =====  ======  ======  ======  ======  ======  ======  ======
+   1.14    27     -97.2   -93.7   3.59    +0.30   +0.22   0.082   2.35
+   1.17    27     -99.5   -97.4   2.05    +0.30   +0.23   0.076   2.20
+   1.20    27     -100.0  -101.2  1.23    +0.31   +0.23   0.072   2.07
+   1.23    27     -98.3   -100.9  2.64    +0.31   +0.24   0.069   1.96
+   1.26    27     -98.7   -97.9   0.82    +0.31   +0.24   0.066   1.86
+   1.20    0      -94.7   -90.3   4.40    +0.30   +0.22   0.085   2.17
+   1.20    45     -96.7   -97.1   0.38    +0.31   +0.24   0.068   2.01
+   1.20    70     -95.8   -94.2   1.61    +0.31   +0.25   0.065   1.94
+   ======  =====  ======  ======  ======  ======  ======  ======  ======
+
+   Seven of the eight points agree within 4 dB and every gain within 0.1 dB;
+   1.20 V and 0 C misses by 0.4 dB. Split with measure/terms.py, that point's
+   record holds the op-amp term at -86.5 dBc and the Z term at -91.6 dBc,
+   178 degrees apart, where at 27 C both read near -90 dBc; the op-amp term
+   grows at 0 C and the model's tracking fit, made at the point's own 0.1 V
+   run, follows it less well. No attempt at that point has been made yet, so
+   it stays open with its figure. Over the supply T_RISE moves from 12.2 ns
+   at 1.14 V to 9.2 ns at 1.26 V, which the typed-in 10.8 ns did not follow.
+
 9. THD at sf
 ------------
 
@@ -851,7 +878,7 @@ attempts keep their best figure here and in signoff/pending.
    ============  ==========================  ====================  =========  =========  =========  ======
    thd           16 settling cycles to 8     thd_dbc, sf           -68.953    -68.953               8.95
    thd           16 settling cycles to 8     thd_dbc, tt           -86.839    -86.928               16.8
-   thd           16 settling cycles to 8     hd2_dbc, worst of 16  -62.301   -62.307              0.30
+   thd           16 settling cycles to 8     hd2_dbc, worst of 16  -62.301    -62.307               0.30
    conventional  16 settling cycles to 8     improvement_db, tt    17.344     17.344                7.34
    wakeup        40 cycles after pd to 28    settle, ready, sf     9, 13      9, 13                 11, 4
    stress        20 us to 16 us              forward_bias_v, ff    0.2082     0.2082                0.092
@@ -901,24 +928,24 @@ attempts keep their best figure here and in signoff/pending.
    CPU time, except for the model bench, whose four block runs go side by
    side.
 
-   ============  ==========================  =========  ===========  ============
-   Bench         Runs                        Total (s)  CPU-minutes  Longest (s)
-   ============  ==========================  =========  ===========  ============
-   thd           4 corners and 16 samples    6,048      100.8        331 (ff)
-   stress        4                           2,469      41.1         674 (sf)
-   wakeup        4                           1,344      22.4         364 (ff)
-   conventional  1                           785        13.1         785
-   model         1                           633        not measured 633
-   dcgain        4                           403        6.7          120 (sf)
-   powerdown     4                           397        6.6          105 (ff)
-   power         1                           355        5.9          355
-   clock         4                           324        5.4          94 (tt)
-   flow          1                           300        5.0          300
-   startup       4                           128        2.1          43 (sf)
-   loop, noise   4 each                      1, 3       0.1          1
+   ============  ==========================  =========  ============  ============
+   Bench         Runs                        Total (s)  CPU-minutes   Longest (s)
+   ============  ==========================  =========  ============  ============
+   thd           4 corners and 16 samples    6,048      100.8         331 (ff)
+   stress        4                           2,469      41.1          674 (sf)
+   wakeup        4                           1,344      22.4          364 (ff)
+   conventional  1                           785        13.1          785
+   model         1                           633        not measured  633
+   dcgain        4                           403        6.7           120 (sf)
+   powerdown     4                           397        6.6           105 (ff)
+   power         1                           355        5.9           355
+   clock         4                           324        5.4           94 (tt)
+   flow          1                           300        5.0           300
+   startup       4                           128        2.1           43 (sf)
+   loop, noise   4 each                      1, 3       0.1           1
    Spec check    57                          13,190     220 and the
                                                         model's
-   ============  ==========================  =========  ===========  ============
+   ============  ==========================  =========  ============  ============
 
    The conventional, stress and model benches ran for more than 10 minutes,
    and the model bench ran alone at the end of the spec check with seven
@@ -929,6 +956,13 @@ attempts keep their best figure here and in signoff/pending.
    every clock row at the 45 points and the crossings and halved the clock
    bench's run time, but it was held back, because the model row read 4.73
    dB with it against its limit of 4 dB (sections 6.4 and 6.5).
+
+   The whole .ci/run on a clean clone of 1658cd7 (R3, the clamp, the longer
+   R2 and the model's own decks) took 243.2 CPU-minutes against 234.9 for
+   dfd3e2a. Its wall time, 63 min 20 s, and its spec check, 3,543 s, were
+   taken while the box and the supply sweep of the datasheet ran on the same
+   cores, so they say nothing of the 30-minute aim. The model bench now runs
+   three ngspice runs in place of four.
 
 
 13. The op-amp's error at the sample edge
@@ -1141,12 +1175,12 @@ attempts keep their best figure here and in signoff/pending.
    removes the peaks of the supply sweep there. Over the whole sweep (thd
    bench, tt, 10 mV steps, same copy) it reads:
 
-   ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-   Temp    1.14   1.15   1.16   1.17   1.18   1.19   1.20   1.21   1.22   1.23   1.24   1.25   1.26
-   ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-   0 C     -85.7  -81.3  -88.4  -89.9  -89.1  -89.6  -92.4  -94.9  -95.3  -97.5  -100.1 -87.3  -102.7
-   27 C    -95.6  -96.5  -95.9  -98.9  -101.8 -100.4 -88.0  -93.4  -95.4  -100.3 -96.7  -94.0  -98.9
-   ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   ====  =====  =====  =====  =====  ======  ======  =====  =====  =====  ======  ======  =====  ======
+   Temp  1.14   1.15   1.16   1.17   1.18    1.19    1.20   1.21   1.22   1.23    1.24    1.25   1.26
+   ====  =====  =====  =====  =====  ======  ======  =====  =====  =====  ======  ======  =====  ======
+   0 C   -85.7  -81.3  -88.4  -89.9  -89.1   -89.6   -92.4  -94.9  -95.3  -97.5   -100.1  -87.3  -102.7
+   27 C  -95.6  -96.5  -95.9  -98.9  -101.8  -100.4  -88.0  -93.4  -95.4  -100.3  -96.7   -94.0  -98.9
+   ====  =====  =====  =====  =====  ======  ======  =====  =====  =====  ======  ======  =====  ======
 
    Every point is below -81 dBc, against -65.3 dBc at worst for the stage
    in use, so the sweep's aim of -71 dBc holds at all 26 points.
@@ -1156,15 +1190,15 @@ attempts keep their best figure here and in signoff/pending.
    points of the box (thd bench, same copy, THD in dBc at 1.14 / 1.20 /
    1.26 V) it reads:
 
-   =======  ======================  ======================  ======================
+   =======  ======================  ======================  =======================
    Process  0 C                     27 C                    70 C
-   =======  ======================  ======================  ======================
+   =======  ======================  ======================  =======================
    tt       -85.7 / -92.4 / -102.7  -95.6 / -88.0 / -98.9   -92.7 / -95.0 / -93.0
    ss       -86.8 / -92.1 / -98.2   -94.1 / -101.8 / -99.8  -101.4 / -100.0 / -97.7
    ff       -82.0 / -89.0 / -90.9   -88.5 / -91.5 / -90.6   -90.5 / -89.8 / -90.5
    sf       -74.5 / -84.1 / -89.1   -86.6 / -86.0 / -92.0   -86.6 / -90.8 / -94.6
    fs       -86.7 / -89.4 / -92.8   -91.4 / -92.1 / -96.4   -92.0 / -94.1 / -96.4
-   =======  ======================  ======================  ======================
+   =======  ======================  ======================  =======================
 
    The worst point is sf, 1.14 V and 0 C, at -74.5 dBc, and the gain stays
    between -0.26 and -0.11 dB, so the design target of -70 dBc holds at all

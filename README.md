@@ -79,79 +79,84 @@ its op-amps, so it carries both terms and agrees with that record within 1.2 dB.
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
 comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean
-clone of dfd3e2a, with the reset core extracted (capacitance only), the sequencer as the kit's cells
+clone of 1658cd7, with the reset core extracted (capacitance only), the sequencer as the kit's cells
 extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
 mismatch row is the worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | -0.15 | -0.18 | -0.18 | -0.22 | -0.5 to 0.5 | thd |
-| thd (dBc) | -87.1 | -78.9 | -81.3 | -68.9 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -87.1 | | | | at most -70 | thd |
-| thd_improvement (dB) | 17.2 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -68.6 (sample 2) | | | | at most -62 | thd |
-| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.17 | at most 0.3 | stress |
+| gain_typical, gain (dB) | +0.23 | +0.23 | +0.20 | +0.17 | -0.5 to 0.5 | thd |
+| thd (dBc) | -87.2 | -86.4 | -89.5 | -73.4 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -87.2 | | | | at most -70 | thd |
+| thd_improvement (dB) | 32.5 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -80.2 (sample 5) | | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.16 | 0.13 | 0.21 | 0.18 | at most 0.3 | stress |
 | device_voltage (V) | 1.71 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
-| wakeup, wakeup_fast (cycles) | 7 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
-| ready_margin (cycles) | 5 | 5 | 6 | 4 | at least 0 | wakeup |
+| wakeup, wakeup_fast (cycles) | 6 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
+| ready_margin (cycles) | 6 | 5 | 6 | 4 | at least 0 | wakeup |
 | ready_cycles | 12 | 13 | 12 | 13 | at most 20 | wakeup |
 | ready_before_release | 0 | 0 | 0 | 0 | at most 0 | wakeup |
-| power (mW) | 0.236 | | | | at most 0.6 | power |
-| powerdown_current (uA) | 0.003 | 0.002 | 0.068 | 0.003 | at most 1 | powerdown |
-| phase_margin (deg) | 81.2 | 81.1 | 79.9 | 74.6 | at least 60 | loop |
-| bias_startup (ns) | 161 | 235 | 106 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 3.9 | | | | at most 4 | model |
+| power (mW) | 0.251 | | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.001 | 0.001 | 0.068 | 0.001 | at most 1 | powerdown |
+| phase_margin (deg) | 88.2 | 87.9 | 86.9 | 81.4 | at least 60 | loop |
+| bias_startup (ns) | 161 | 235 | 105 | 256 | at most 1000 | startup |
+| model_agreement (dB) | 1.2 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
-| dc_gain (dB) | -0.53 | -0.42 | -0.63 | -0.78 | -1 to 1 | dcgain |
-| snr, unmet (dB) | 50.9 | 52.7 | 48.4 | 53.2 | at least 52 | noise |
-| snr_typical, unmet (dB) | 50.9 | | | | at least 54 | noise |
-| clock_gap, smallest gap (ns) | 2.65 | 5.01 | 1.60 | 4.09 | at least 1.5 | clock |
-| clock_gap_max, largest gap (ns) | 3.72 | 6.90 | 2.32 | 5.88 | at most 8 | clock |
-| clock_p2e (ns) | 10.5 | 13.2 | 8.20 | 10.2 | 8 to 15 | clock |
+| dc_gain (dB) | -0.22 | -0.18 | -0.25 | -0.51 | -1 to 1 | dcgain |
+| snr, unmet (dB) | 50.6 | 52.3 | 48.2 | 52.8 | at least 52 | noise |
+| snr_typical, unmet (dB) | 50.6 | | | | at least 54 | noise |
+| clock_gap, smallest gap (ns) | 2.66 | 5.01 | 1.62 | 4.09 | at least 1.5 | clock |
+| clock_gap_max, largest gap (ns) | 3.73 | 6.91 | 2.33 | 5.89 | at most 8 | clock |
+| clock_p2e (ns) | 10.5 | 13.1 | 8.20 | 10.2 | 8 to 15 | clock |
 | clock_p2a_lead (ns) | 3.83 | 6.82 | 2.34 | 4.45 | at least 2 | clock |
-| clock_sample_lead (ns) | 1.27 | 2.00 | 0.87 | 2.05 | at least 0 | clock |
+| clock_sample_lead (ns) | 1.27 | 2.00 | 0.88 | 2.05 | at least 0 | clock |
 
 The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification is met at every corner.
-The two noise rows of the project's own are not met and stand in signoff/pending with their best figures (Design
-failures, section 10.1). THD at tt rests on the null of section 2, and the worst corner, sf, reads -68.9 dBc
-against the design target of -70 dBc. The two terms at each corner, `make terms`:
+The two noise rows of the project's own are not met and stand in signoff/pending with their figures (Design
+failures, section 10.1). Two figures sit in a null at tt: thd reads -87.2 dBc there, where the model bench's record
+at reltol 1e-5 reads -101.2 dBc and the bench's own harmonics 5 to 10 make most of the -87.2, and thd_improvement
+reads 32.5 dB because the conventional bench's record of the stage reads -101.6 dBc against -69.1 dBc for the
+conventional stage. Taken as the sum of the two terms' magnitudes, -84.6 dBc at tt, the improvement would be about
+15.5 dB. The worst corner, sf, reads -73.4 dBc against the design target of -70 dBc. The two terms at each corner,
+`make terms`:
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
-| Output THD | -87.1 | -78.9 | -81.3 | -68.9 |
-| Z term, 2 (Zn - Zp) | -85.6 | -88.8 | -92.3 | -68.4 |
-| Op-amp term, 2 ((Xn - Zn) - (Xp - Zp)) | -81.4 | -76.7 | -82.2 | -69.8 |
-| Angle between the terms' HD3 (deg) | 153 | 169 | 78 | 128 |
-| Each half's HD2 | -54.7 | -56.4 | -64.1 | -50.4 |
+| Output THD | -87.2 | -86.4 | -89.5 | -73.4 |
+| Z term, 2 (Zn - Zp) | -91.2 | -89.6 | -99.2 | -80.9 |
+| Op-amp term, 2 ((Xn - Zn) - (Xp - Zp)) | -90.0 | -84.1 | -91.6 | -77.6 |
+| Angle between the terms' HD3 (deg) | 180 | 141 | 95 | 68 |
+| Each half's HD2 | -58.7 | -56.1 | -68.8 | -49.4 |
 
 (`make terms`: thd bench, reset core extracted, other blocks schematic; doc/data/terms.csv.) The op-amp block bench
-(`make opamp-block`) reads the op-amp term within 0.1 dB of this split at tt and sf, and within 0.7 dB with the
+(`make opamp-block`) reads the op-amp term within 0.5 dB of this split at tt and sf, and within 1.1 dB with the
 op-amp always on, so it is the closed loop's own error (Design failures, section 13.1).
 
 The datasheet (doc/datasheet.rst) gives the curves: spectrum, the 45 points of the box, the supply sweep, the model
-over frequency and amplitude, mismatch, noise, power by block and wake-up, each with the run that made it. Four
-planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the layout, a wrong
-digit in R2 and an early ready.
+over frequency, amplitude, supply and temperature, mismatch, noise, power by block and wake-up, each with the run
+that made it. Four planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the
+layout, a wrong digit in R2 and an early ready.
 
-The whole .ci/run on a clean clone of dfd3e2a with an empty HOME took 37 min 15 s on this machine's 8 cores, with
-234.9 CPU-minutes (user and system time of .ci/run and all it started), against the aim of 30 minutes. Its verdicts
-were SIGNOFF OPEN for renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS
-for reset_core; the lock check read N/A, since the clone had no lock beside it. During its first 6 minutes a `make
-thd` on another fresh clone shared the machine. The table sets it beside the run of a660a70, which had the same
-netlist and decks but for the thd deck's three more saved columns (Design failures, section 12.3, gives that run's
-time of each bench).
+The whole .ci/run on a clean clone of 1658cd7 with an empty HOME took 63 min 20 s on this machine's 8 cores, with
+243.2 CPU-minutes (user and system time of .ci/run and all it started). Its wall time is not a measure of CI alone:
+for the whole run the datasheet runs of section 6 of the datasheet (box and supply sweep, about 500 CPU-minutes)
+shared the machine, so the CPU-minutes are the figure to compare. Its verdicts were SIGNOFF OPEN for renewsampler,
+whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core; the lock check read
+N/A, since the clone had no lock beside it. The commits after 1658cd7 change documents, recorded data and plots,
+and move the lines that write a record in the model bench's and the op-amp block bench's decks into one helper,
+whose decks were compared with those of 1658cd7 and are the same text; the unit tests were run on them, the
+sign-off was not.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| 1658cd7 | 63 min 20 s, shared | 3,543 s, shared | 133 s | 243.2, whole .ci/run |
 | dfd3e2a | 37 min 15 s | 1,968 s | 137 s | 234.9, whole .ci/run |
 | a660a70 | 49 min 38 s | 2,525 s | 295 s | 279, spec check alone |
 
-From the start and end times of each run's files, the thd bench's 20 runs took 6,716 s in all (longest 355 s), the
-stress bench 2,203 s (595 s at sf), wakeup 1,131 s, conventional 734 s and the model 605 s, so no single run is
-over 10 minutes, but the whole run still misses the 30-minute aim, for the reasons of Design failures, section
-12.3.
+The run of dfd3e2a, alone on the machine, missed the 30-minute aim for the reasons of Design failures, section 12.3,
+and this one was not timed alone.
 
 ## 4. Reset core layout
 
