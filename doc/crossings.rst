@@ -38,27 +38,28 @@ judge nothing there.
 ----------
 
 Every figure below comes from ``make crossings`` with the reset core
-extracted and the other blocks as schematics, on the stage in use (X-side
-switches of 16 and 24 um, op-amp loads of 0.17 um, filtered and clamped bias
-lines, one bias line for both halves). The target took 17 min 55 s of wall
-time and 30 CPU-minutes. The table gives each block's bench and figures at
-the four crossings.
+extracted and the other blocks as schematics, on the stage in use (R3 and
+the op-amp's tail clamp, R2 of 64 um, X-side switches of 16 and 24 um,
+op-amp loads of 0.17 um, filtered and clamped bias lines, one bias line for
+both halves). The target took about 12 minutes of wall time while the CI
+run of 39c47a7 shared the machine. The table gives each block's bench and
+figures at the four crossings.
 
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 Block            Bench    Figure              Limit        ss_1v26  ff_1v14  ss_rclow  ff_rchigh
 ===============  =======  ==================  ===========  =======  =======  ========  =========
-Op-amp           loop     phase margin (deg)  >= 60        85.2     78.0     73.0      89.2
-Op-amp           loop     DC gain (dB)                     51.5     45.0     50.0      46.0
+Op-amp           loop     phase margin (deg)  >= 60        92.7     84.7     79.7      96.6
+Op-amp           loop     DC gain (dB)                     52.1     45.4     50.6      46.5
 Bias             startup  start (ns)          <= 1000      172      133      194       134
-Clock generator  clock    smallest gap (ns)   >= 1.5       3.32     2.09     4.53      1.87
-Clock generator  clock    largest gap (ns)    <= 8         4.55     2.96     6.42      2.79
-Clock generator  clock    p2e (ns)            8 to 15      12.97    8.35     8.96      14.62
-Clock generator  clock    p2a lead (ns)       >= 2         5.18     2.78     4.70      3.68
-Clock generator  clock    sample lead (ns)    >= 0         1.42     1.10     1.79      1.01
-Reset core       wakeup   cycles              <= 20        7        6        7         6
-Reset core       wakeup   settled (V)                      0.238    0.230    0.233     0.239
-Stage            thd      THD (dBc)           <= -60                         -83.2
-Stage            thd      gain (dB)           -0.5 to 0.5                    -0.20
+Clock generator  clock    smallest gap (ns)   >= 1.5       3.32     2.09     4.53      1.89
+Clock generator  clock    largest gap (ns)    <= 8         4.56     2.97     6.42      2.79
+Clock generator  clock    p2e (ns)            8 to 15      12.96    8.35     8.96      14.62
+Clock generator  clock    p2a lead (ns)       >= 2         5.17     2.78     4.70      3.67
+Clock generator  clock    sample lead (ns)    >= 0         1.42     1.11     1.80      1.01
+Reset core       wakeup   cycles              <= 20        6        6        8         6
+Reset core       wakeup   settled (V)                      0.246    0.240    0.238     0.250
+Stage            thd      THD (dBc)           <= -60                         -96.5
+Stage            thd      gain (dB)           -0.5 to 0.5                    +0.24
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 
 Every block meets every row at every crossing, and the wake-up stretch row

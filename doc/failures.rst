@@ -962,7 +962,11 @@ attempts keep their best figure here and in signoff/pending.
    dfd3e2a. Its wall time, 63 min 20 s, and its spec check, 3,543 s, were
    taken while the box and the supply sweep of the datasheet ran on the same
    cores, so they say nothing of the 30-minute aim. The model bench now runs
-   three ngspice runs in place of four.
+   three ngspice runs in place of four. The whole .ci/run on a clean clone
+   of 39c47a7, with the same netlists and decks and the same figures, took
+   33 min 0 s and 189.5 CPU-minutes (spec check 1,746 s, faults 122 s), with
+   ``make crossings`` sharing the machine for its first 12 minutes, so the
+   aim is still missed by about 3 minutes.
 
 
 13. The op-amp's error at the sample edge
@@ -1347,3 +1351,8 @@ attempts keep their best figure here and in signoff/pending.
    The planted fault of R2 became a slip from 64.0 to 54.0 um, which the
    dcgain bench reads as -0.93 dB at tt and -1.22 dB at sf on a patched
    copy, so the dc_gain row catches it at sf alone, by 0.22 dB.
+
+   ``make crossings`` on this stage (R3, the clamp and R2 of 64 um) met every
+   row of the loop, startup, clock and wakeup benches at the four crossings,
+   and the thd bench read -96.5 dBc and +0.24 dB at ss_rclow (Corner
+   crossings, section 2).

@@ -78,8 +78,8 @@ its op-amps, so it carries both terms and agrees with that record within 1.2 dB.
 
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
-comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean
-clone of 1658cd7, with the reset core extracted (capacitance only), the sequencer as the kit's cells
+comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on clean
+clones of 1658cd7 and of 39c47a7, which read every figure the same, with the reset core extracted (capacitance only), the sequencer as the kit's cells
 extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
 mismatch row is the worst of 16 fixed-seed samples at tt.
 
@@ -139,24 +139,24 @@ over frequency, amplitude, supply and temperature, mismatch, noise, power by blo
 that made it. Four planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the
 layout, a wrong digit in R2 and an early ready.
 
-The whole .ci/run on a clean clone of 1658cd7 with an empty HOME took 63 min 20 s on this machine's 8 cores, with
-243.2 CPU-minutes (user and system time of .ci/run and all it started). Its wall time is not a measure of CI alone:
-for the whole run the datasheet runs of section 6 of the datasheet (box and supply sweep, about 500 CPU-minutes)
-shared the machine, so the CPU-minutes are the figure to compare. Its verdicts were SIGNOFF OPEN for renewsampler,
-whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core; the lock check read
-N/A, since the clone had no lock beside it. The commits after 1658cd7 change documents, recorded data and plots,
-and move the lines that write a record in the model bench's and the op-amp block bench's decks into one helper,
-whose decks were compared with those of 1658cd7 and are the same text; the unit tests were run on them, the
-sign-off was not.
+The whole .ci/run on a clean clone of 39c47a7 with an empty HOME took 33 min 0 s on this machine's 8 cores, with
+189.5 CPU-minutes (user and system time of .ci/run and all it started), against the aim of 30 minutes. For its
+first 12 minutes `make crossings` (two runs at a time) shared the machine. Its verdicts were SIGNOFF OPEN for
+renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core; the
+lock check read N/A, since the clone had no lock beside it. The run of 1658cd7, with the same netlists and decks,
+gave the same figures while the box and the supply sweep of the datasheet (about 500 CPU-minutes) shared the
+machine for all of it, so its wall time says nothing of the aim. The commits after 39c47a7 change documents only.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
-| 1658cd7 | 63 min 20 s, shared | 3,543 s, shared | 133 s | 243.2, whole .ci/run |
+| 39c47a7 | 33 min 0 s, shared for 12 min | 1,746 s | 122 s | 189.5, whole .ci/run |
+| 1658cd7 | 63 min 20 s, shared throughout | 3,543 s | 133 s | 243.2, whole .ci/run |
 | dfd3e2a | 37 min 15 s | 1,968 s | 137 s | 234.9, whole .ci/run |
 | a660a70 | 49 min 38 s | 2,525 s | 295 s | 279, spec check alone |
 
-The run of dfd3e2a, alone on the machine, missed the 30-minute aim for the reasons of Design failures, section 12.3,
-and this one was not timed alone.
+The model bench now runs three ngspice runs in place of four, and the CPU-minutes fell from 234.9 to 189.5 between
+dfd3e2a and 39c47a7 (the run of 1658cd7 counted more, with the same work, on a machine loaded twice over). The
+30-minute aim is still missed by 3 minutes, for the reasons of Design failures, section 12.3.
 
 ## 4. Reset core layout
 
