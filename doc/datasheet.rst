@@ -546,24 +546,47 @@ run and, from the tracking run, terms in the square and cube of the input,
 of the input's slope and their product (Design failures, section 8.2). The
 record that the model is judged against is the stage on the thd bench's
 sine, source, loads and clock at reltol 1e-5, 72 cycles and a step of 0.2
-ns, written by the bench itself.
+ns, written by the bench itself. It is read on the straight line through its
+64 sample edges, where the model samples. At that tolerance the simulated
+edges wander about 0.6 ps RMS from cycle to cycle, which read at the edges
+gives the pure input sine alone -103 to -110 dBc of THD over the tt sweeps
+(Design failures, section 8.3).
 
-At tt the model reads -100.0 dBc against -101.2 dBc for its record, 1.2 dB
+At tt the model reads -100.0 dBc against -102.2 dBc for its record, 2.3 dB
 apart, and its gain +0.31 dB against +0.23 dB (model bench, tt, reset core
-extracted). At tt the record sits where the Z term and the op-amp term, each
-near -90 dBc, cancel, and the model follows it there because it carries
-both. Over the input frequency, before R2 was lengthened, it read within 1.2
-to 2.2 dB of the transistors at 3/64, 27/64 and 31/64 of fs but 5.5 dB low
-at 15/64 (Design failures, section 13.6).
+extracted). Read at its edges the record gives -101.2 dBc, and run at
+reltol 1e-6 -101.5 dBc. At tt the record sits where the Z term and the
+op-amp term, each near -90 dBc, cancel, and the model follows it there
+because it carries both. Over the input frequency, before R2 was
+lengthened, it read within 1.2 to 2.2 dB of the transistors at 3/64, 27/64
+and 31/64 of fs but 5.5 dB low at 15/64 (Design failures, section 13.6).
 
 ``make model-points`` runs the model bench at tt over the supply sweep at
-27 C and the temperature sweep at 1.20 V (doc/data/model_points.csv; model
-bench, tt, reset core extracted). Seven of its eight points agree within 4
-dB, the worst 3.6 dB at 1.14 V; at 1.20 V and 0 C the model reads -94.7
-dBc against -90.3 dBc, 4.4 dB apart, where the op-amp term grows to -86.5
-dBc (Design failures, section 8.3). The gain agrees within 0.085 dB at
-every point. The model serves for trends and for records too long for
-transistors, to within about 4 dB at tt over the supply and temperature.
+27 C and the temperature sweep at 1.20 V. The table gives the model and its
+record at each point (doc/data/model_points.csv; model bench, tt, reset
+core extracted).
+
+======  =====  ======  ======  ======  ======  ======  ======  ======
+Supply  Temp   Model   Record  Error   At      Wander  Gain    Gain
+(V)     (C)    (dBc)   (dBc)   (dB)    edges   (ps)    model   error
+======  =====  ======  ======  ======  ======  ======  ======  ======
+1.14    27      -97.2   -94.2  3.01     -93.7  0.62    +0.30   0.082
+1.17    27      -99.5   -98.0  1.46     -97.4  0.68    +0.30   0.076
+1.20    27     -100.0  -102.2  2.26    -101.2  0.63    +0.31   0.072
+1.23    27      -98.3  -101.2  2.92    -100.9  0.57    +0.31   0.069
+1.26    27      -98.7   -98.7  0.04     -97.9  0.54    +0.31   0.066
+1.20    0       -94.7   -91.4  3.34     -90.3  0.67    +0.30   0.085
+1.20    45      -96.7   -98.6  1.86     -97.1  0.51    +0.31   0.068
+1.20    70      -95.8   -95.2  0.65     -94.2  0.58    +0.31   0.065
+======  =====  ======  ======  ======  ======  ======  ======  ======
+
+Every point agrees within 4 dB and every gain within 0.1 dB. The worst
+point, 1.20 V and 0 C, is 3.3 dB apart. There the Z term (-91.9 dBc) and
+the op-amp term (-86.5 dBc) lie 180 degrees apart in the record, and the
+model carries each within 0.8 dB and 4 degrees (Design failures, section
+8.3), so what is left of their sum moves by more than either. The model
+serves for trends and for records too long for transistors, to within about
+4 dB at tt over the supply and temperature.
 
 11. Wake-up sequencer
 ---------------------
@@ -620,10 +643,11 @@ section 5. The items below are known and open.
   cancellation itself is not mended (Design failures, section 13.7).
 - The project's noise rows are not met: 50.6 dB at tt against 54 dB, and
   48.2 dB at ff against 52 dB (section 8).
-- The model agrees with its transistor record within 4 dB at seven of the
-  eight points of the tt sweeps and 4.4 dB apart at 1.20 V and 0 C, and its
-  gain within 0.085 dB at all eight (section 10). Over the input frequency,
-  checked before R2 was lengthened, it read 5.5 dB low at 15/64 of fs.
+- The model agrees with its transistor record within 4 dB at the eight
+  points of the tt sweeps, 3.3 dB apart at worst (1.20 V and 0 C, in the
+  null of the two terms), and its gain within 0.085 dB (section 10). Over
+  the input frequency, checked before R2 was lengthened, it read 5.5 dB low
+  at 15/64 of fs.
 - The 100-sample mismatch draw has not been run on the present netlists
   (section 7). The 16 samples of CI hold the HD2 row by 18.2 dB, and each
   half's HD2 is still -49 to -69 dBc, kept out of the output by the

@@ -284,9 +284,10 @@ locked row. The table gives the findings with what was done.
      - The model's op-amp error follows the input and its slope, fitted to a
        separate block run at 0.1 V (Design failures, section 8.2), and its
        level of Z comes from a run of the stage with its op-amps (section
-       13.6). At tt it reads -100.0 against -101.2 dBc, and over the tt
-       sweeps within 4 dB at seven of eight points, 4.4 dB at 1.20 V and 0 C
-       (section 8.3).
+       13.6). At tt it reads -100.0 against -102.2 dBc, its record read on
+       the straight line through the sample edges, and over the tt sweeps
+       within 3.3 dB at every point, the worst at 1.20 V and 0 C (section
+       8.3).
      - model bench at tt in CI; ``make model-points``
    * - R18
      - The noise estimate is 989 uV rms differential, an SNR of 46.6 dB, with
@@ -684,9 +685,9 @@ reset core extracted.
      - thd bench and every locked row at sf in CI
      - Closed
    * - R17
-     - model bench at tt in CI (1.2 dB) and ``make model-points``: seven of
-       eight points of the tt sweeps within 4 dB, 4.4 dB at 1.20 V and 0 C
-     - In part
+     - model bench at tt in CI (2.3 dB) and ``make model-points``: every
+       point of the tt sweeps within 4 dB, 3.3 dB at worst at 1.20 V and 0 C
+     - Closed
    * - R18
      - noise bench, snr rows in CI, listed in signoff/pending
      - Open
@@ -707,9 +708,10 @@ reset core extracted.
      - hd2_mismatch in CI, 16 samples, 6.6 dB inside the row
      - In part
    * - R24
-     - model bench in CI of 1658cd7, with its own decks, its edges from its
-       op-amp run, and ``make model-points`` over the tt sweeps, 4.4 dB at
-       1.20 V and 0 C
+     - model bench in CI, with its own decks, its edges from its op-amp run,
+       its record read on the line of its sample edges, and ``make
+       model-points`` over the tt sweeps, 3.3 dB at worst at 1.20 V and 0 C.
+       The op-amp's V1 fix is not taken yet.
      - In part
    * - R25
      - noise bench, snr rows in signoff/pending

@@ -412,8 +412,9 @@ attempts keep their best figure here and in signoff/pending.
    +0.23 dB, 0.07 dB apart (model bench, tt, reset core extracted).
 
    ``make model-points`` runs the model bench at tt over the datasheet's
-   supply sweep at 27 C and temperature sweep at 1.20 V (model bench, tt,
-   reset core extracted; doc/data/model_points.csv):
+   supply sweep at 27 C and temperature sweep at 1.20 V. Its first run read
+   the transistor record at its own sample edges, as the thd bench reads
+   its record (model bench, tt, reset core extracted):
 
    ======  =====  ======  ======  ======  ======  ======  ======  ======
    Supply  Temp   Model   Trans.  Error   Gain    Gain    Error   T_OPEN
@@ -429,14 +430,60 @@ attempts keep their best figure here and in signoff/pending.
    1.20    70     -95.8   -94.2   1.61    +0.31   +0.25   0.065   1.94
    ======  =====  ======  ======  ======  ======  ======  ======  ======
 
-   Seven of the eight points agree within 4 dB and every gain within 0.1 dB;
-   1.20 V and 0 C misses by 0.4 dB. Split with measure/terms.py, that point's
-   record holds the op-amp term at -86.5 dBc and the Z term at -91.6 dBc,
-   178 degrees apart, where at 27 C both read near -90 dBc; the op-amp term
-   grows at 0 C and the model's tracking fit, made at the point's own 0.1 V
-   run, follows it less well. No attempt at that point has been made yet, so
-   it stays open with its figure. Over the supply T_RISE moves from 12.2 ns
-   at 1.14 V to 9.2 ns at 1.26 V, which the typed-in 10.8 ns did not follow.
+   Seven of the eight points agreed within 4 dB and every gain within 0.1
+   dB. 1.20 V and 0 C missed by 0.4 dB. Over the supply T_RISE moves from
+   12.2 ns at 1.14 V to 9.2 ns at 1.26 V, which the typed-in 10.8 ns did not
+   follow.
+
+   The model's own terms at 1.20 V and 0 C were worked out on that record's
+   input, from the point's parameters and the model's equations, and split
+   as measure/terms.py splits the record. The model's Z term read -91.1 dBc
+   at 105 degrees and its op-amp term -86.8 dBc at -76 degrees, against
+   -91.9 dBc at 101 degrees and -86.5 dBc at -77 degrees in the record, so
+   each term agreed within 0.8 dB and 4 degrees. The record's output read
+   HD3 -90.7 dBc, where its two terms sum to -93.3 dBc and, with the
+   resistors' part (-107.3 dBc), to -91.9 dBc. The remainder came from the
+   source. The input, a pure sine, read at the record's sample edges gave
+   HD3 -108.4 and THD -103.2 dBc, because those edges wander 0.67 ps RMS
+   from the straight line through them, spread over every bin rather than
+   at harmonics of the input. In 24-cycle copies of the record deck at 0 C
+   (tt, 1.20 V, reset core extracted) the wander was 0.56 ps at the bench's tolerance (reltol 1e-5), 0.38 ps at
+   reltol 1e-4 and 0.04 ps at reltol 1e-6, so it is the simulator's step
+   pattern and not the circuit. The whole record at reltol 1e-6 read -92.0
+   dBc at 0 C and -101.5 dBc at 27 C, with 0.05 and 0.03 ps of wander.
+
+   Change: the model bench reads its record on the straight line through
+   the last 64 sample edges, where the model samples, and prints the reading
+   at the edges (transistor_edge_thd_dbc) and the wander (sample_wander_ps)
+   beside it. Read so, the record at reltol 1e-5 gives -91.4 dBc at 0 C and
+   -102.2 dBc at 27 C, against -92.0 and -101.5 dBc at reltol 1e-6, where at
+   its edges it read -90.3 and -101.2 dBc. A record at reltol 1e-6 removes
+   the wander too, but took 12 minutes against 9, and the CI holds each run
+   under 10 minutes. The thd bench still reads its record at the edges.
+
+   ``make model-points`` run again with that reading (model bench, tt,
+   reset core extracted; doc/data/model_points.csv):
+
+   ======  =====  ======  ======  ======  ======  ======  ======  ======
+   Supply  Temp   Model   Record  Error   At      Wander  Gain    Gain
+   (V)     (C)    (dBc)   (dBc)   (dB)    edges   (ps)    model   error
+   ======  =====  ======  ======  ======  ======  ======  ======  ======
+   1.14    27      -97.2   -94.2  3.01     -93.7  0.62    +0.30   0.082
+   1.17    27      -99.5   -98.0  1.46     -97.4  0.68    +0.30   0.076
+   1.20    27     -100.0  -102.2  2.26    -101.2  0.63    +0.31   0.072
+   1.23    27      -98.3  -101.2  2.92    -100.9  0.57    +0.31   0.069
+   1.26    27      -98.7   -98.7  0.04     -97.9  0.54    +0.31   0.066
+   1.20    0       -94.7   -91.4  3.34     -90.3  0.67    +0.30   0.085
+   1.20    45      -96.7   -98.6  1.86     -97.1  0.51    +0.31   0.068
+   1.20    70      -95.8   -95.2  0.65     -94.2  0.58    +0.31   0.065
+   ======  =====  ======  ======  ======  ======  ======  ======  ======
+
+   Every point agrees within 4 dB, the worst 3.34 dB at 1.20 V and 0 C, and
+   every gain within 0.085 dB. At tt, 1.20 V and 27 C the agreement moved
+   from 1.23 to 2.26 dB, since the record read on the line is 1.0 dB lower
+   there, 0.7 dB below the reltol-1e-6 record. At 0 C the model's two terms
+   each agree within 0.8 dB and 4 degrees, but they lie 180 degrees apart,
+   so their sum, and with it the agreement, moves by several times that.
 
 9. THD at sf
 ------------

@@ -277,7 +277,7 @@ def record_corners(run, out, target, bench, names, processes=("tt", "ss", "ff", 
 
 
 MODEL_FIGURES = ["thd_dbc", "transistor_thd_dbc", "thd_error_db", "gain_db", "transistor_gain_db", "gain_error_db",
-                 "t_open_ns", "t_rise_ns", "t_fall_ns"]
+                 "t_open_ns", "t_rise_ns", "t_fall_ns", "transistor_edge_thd_dbc", "sample_wander_ps"]
 
 
 def record_model_points(runs, out, target):

@@ -7,7 +7,10 @@ Run by signoff as the command of bench model, in the project's root, with
 SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set. Prints
 thd_dbc (model), transistor_thd_dbc and thd_error_db, the gains and
 gain_error_db, and the phase edges that the op-amp run measured, and writes
-the model's parameters to model_parameters.txt in the run folder.
+the model's parameters to model_parameters.txt in the run folder. The
+transistor record is read on the straight line through its sample edges, as
+the model samples; transistor_edge_thd_dbc reads it at the edges themselves,
+and sample_wander_ps gives their wander from that line.
 
 The bench's decks are its own: the op-amp run steps a DC input through the
 stage, and the record and tracking runs drive it with the thd bench's sine,
@@ -490,6 +493,27 @@ def record_thd(output, cycles):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+def transistor_figures(path, bins=64, cycles=31, peak=0.3):
+    """The transistor record's figures read on the straight line through its
+    last sample edges, as the model samples, and read at the edges themselves,
+    with the edges' RMS wander from that line.
+
+    At the record's tolerance the simulated edges wander by about 0.6 ps RMS
+    from cycle to cycle, and by 0.04 ps at reltol 1e-6, so the wander is the
+    simulator's; read at the edges, the source alone, a pure sine, showed
+    -103 to -110 dBc of THD over the tt sweeps."""
+    table = read_table(path, ["time", "sample", "outp", "outn", "inp", "inn"])
+    threshold = 0.5 * float(np.max(table["sample"]))
+    if threshold <= 0:
+        raise MeasureError(f"{path}: sample never rises")
+    edges = thd.falling_edges(table["time"], table["sample"], threshold)
+    if len(edges) < bins:
+        raise MeasureError(f"{path}: {len(edges)} falling edges of sample, {bins} needed")
+    regular = thd.measure(table, bins, cycles, peak, threshold, regular=True)
+    at_edges = thd.measure(table, bins, cycles, peak, threshold)
+    return regular, at_edges, thd.wander(edges[-bins:])
+
+
 def run_blocks(folder, header, netlist, vdd):
     """Block runs and the transistor record. The three long runs go side by
     side, one ngspice each."""
@@ -555,12 +579,14 @@ def main(argv=None):
         model_thd = record_thd(model["output"], 31)
         fundamental, _ = thd.spectrum(model["output"], 31)
         model_gain = 20 * math.log10(2 * abs(fundamental) / 0.3)
-        transistors = thd.measure_file(os.path.join(folder, "thd.dat"))
+        transistors, at_edges, wandered = transistor_figures(os.path.join(folder, "thd.dat"))
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"thd_dbc = {model_thd:.4f}")
     print(f"transistor_thd_dbc = {transistors['thd_dbc']:.4f}")
+    print(f"transistor_edge_thd_dbc = {at_edges['thd_dbc']:.4f}")
+    print(f"sample_wander_ps = {wandered * 1e12:.4f}")
     print(f"thd_error_db = {abs(model_thd - transistors['thd_dbc']):.4f}")
     print(f"gain_db = {model_gain:.4f}")
     print(f"transistor_gain_db = {transistors['gain_db']:.4f}")

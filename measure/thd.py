@@ -29,6 +29,19 @@ def falling_edges(time, signal, threshold):
     return t0 + (v0 - threshold) * (t1 - t0) / (v0 - v1)
 
 
+def regular_edges(edges):
+    """The straight line through the edges by least squares: the same clock
+    period and phase, without the edges' wander from one cycle to the next."""
+    index = np.arange(len(edges))
+    slope, offset = np.polyfit(index, edges, 1)
+    return offset + slope * index
+
+
+def wander(edges):
+    """RMS distance of the edges from their straight line, s."""
+    return float(np.sqrt(np.mean((edges - regular_edges(edges)) ** 2)))
+
+
 def sampled(time, signal, instants):
     return np.interp(instants, time, signal)
 
@@ -60,11 +73,15 @@ def decibels(ratio):
     return 10 * math.log10(max(ratio, 1e-30))
 
 
-def measure(table, bins, cycles, peak, threshold):
+def measure(table, bins, cycles, peak, threshold, regular=False):
+    """Figures of the record at sample's falling edges, or with regular at
+    their straight line (regular_edges)."""
     edges = falling_edges(table["time"], table["sample"], threshold)
     if len(edges) < bins:
         raise MeasureError(f"{len(edges)} falling edges of sample, {bins} needed")
     edges = edges[-bins:]
+    if regular:
+        edges = regular_edges(edges)
     output = sampled(table["time"], table["outp"] - table["outn"], edges)
     source = sampled(table["time"], table["inp"] - table["inn"], edges)
     fundamental, powers = spectrum(output, cycles)
@@ -85,13 +102,13 @@ def measure(table, bins, cycles, peak, threshold):
     return figures
 
 
-def measure_file(path, bins=64, cycles=31, peak=0.3, spreads=False):
+def measure_file(path, bins=64, cycles=31, peak=0.3, spreads=False, regular=False):
     columns = ["time", "sample", "outp", "outn", "inp", "inn"] + (["x", "z"] if spreads else [])
     table = read_table(resolve(path), columns)
     threshold = 0.5 * float(np.max(table["sample"]))
     if threshold <= 0:
         raise MeasureError(f"{path}: sample never rises")
-    return measure(table, bins, cycles, peak, threshold)
+    return measure(table, bins, cycles, peak, threshold, regular)
 
 
 def main(argv=None):

@@ -108,6 +108,19 @@ def test_record_thd_reads_a_known_harmonic(tmp_path):
     assert model.record_thd(output, 31) == pytest.approx(-80.0, abs=0.01)
 
 
+def test_transistor_figures_read_on_the_line_of_the_edges(tmp_path):
+    from test_thd import wandering
+    regular, at_edges, wandered = model.transistor_figures(str(wandering(tmp_path, 20e-12)))
+    assert wandered == pytest.approx(20e-12, rel=0.25)
+    assert regular["thd_dbc"] < at_edges["thd_dbc"] - 10
+
+
+def test_transistor_figures_fail_on_a_short_record(tmp_path):
+    from test_thd import wandering
+    with pytest.raises(MeasureError):
+        model.transistor_figures(str(wandering(tmp_path, 1e-12, cycles=40)))
+
+
 def test_model_record_fails_on_a_garbled_line(tmp_path):
     path = tmp_path / "model.dat"
     path.write_text("index output input\n0 0.1 0.1\n1 x 0.2\n")

@@ -138,3 +138,39 @@ def test_spreads_not_swapped(tmp_path, capsys):
 def test_spreads_need_their_columns(tmp_path, capsys):
     assert thd.main([str(synthetic(tmp_path)), "--spreads"]) == 1
     assert "no column x" in capsys.readouterr().err
+
+
+def wandering(tmp_path, wander, cycles=70, name="wander.dat"):
+    """A pure sine through a unity stage, sample falling on a 4 ns ramp once a
+    period, each edge moved by its own draw of the wander (fixed seed)."""
+    points_per_period = 400
+    time = np.arange(cycles * points_per_period + 1) * PERIOD / points_per_period
+    shifts = np.random.default_rng(7).normal(0.0, wander, cycles + 1)
+    period = np.floor(time / PERIOD).astype(int)
+    edge = (period + 0.5) * PERIOD + shifts[period]
+    sample = np.clip(0.6 - (time - edge) * 1.2 / 4e-9, 0.0, 1.2)
+    sample = np.where(time - period * PERIOD < 0.25 * PERIOD, 1.2, sample)
+    source = 0.3 * np.sin(2 * math.pi * FIN * time)
+    columns = {"time": time, "sample": sample, "outp": 0.8 + source / 2, "outn": 0.8 - source / 2,
+               "inp": 0.6 + source / 2, "inn": 0.6 - source / 2}
+    return write_table(tmp_path / name, columns)
+
+
+def test_regular_edges_lie_on_a_line():
+    # a wander with no mean and no trend over the index
+    edges = 1e-7 + 2e-7 * np.arange(8) + np.array([1, -1, -1, 1, 1, -1, -1, 1]) * 1e-12
+    line = thd.regular_edges(edges)
+    assert np.allclose(np.diff(line), 2e-7, rtol=0, atol=1e-18)
+    assert thd.wander(edges) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_regular_reading_removes_the_wander_of_the_edges(tmp_path):
+    path = wandering(tmp_path, 20e-12)
+    at_edges = thd.measure_file(path)
+    regular = thd.measure_file(path, regular=True)
+    # 20 ps on the sine's slope reads about -78 dBc; on the line, what is
+    # left is the interpolation between points 0.5 ns apart and the line's
+    # own error of period
+    assert -85 < at_edges["thd_dbc"] < -65
+    assert regular["thd_dbc"] < -90
+    assert regular["gain_db"] == pytest.approx(0.0, abs=0.01)

@@ -71,8 +71,10 @@ capacitance on Z whose charge follows X's reset level, so Vb follows the input b
 term, -91 dBc at tt and -81 dBc at sf) and 0.5 dB of gain at DC against 31/64 of fs, and R2 is 4.6% longer than R1
 with the source so that the gain is centred on 0 dB between the two (Design failures, sections 13.6 and 13.7). At tt
 the two terms lie near 180 degrees apart, so THD there sits in a null: the thd bench reads -87.2 dBc, and the model
-bench's record at reltol 1e-5 -101.2 dBc. The real-number model takes its level of Z from a run of the stage with
-its op-amps, so it carries both terms and agrees with that record within 1.2 dB.
+bench's record at reltol 1e-5 -101.2 dBc at its sample edges and -102.2 dBc on the straight line through them, where
+the model samples. The real-number model takes its level of Z from a run of the stage with its op-amps, so it
+carries both terms and agrees with that record within 2.3 dB, and within 3.3 dB over the supply and temperature at
+tt.
 
 ## 3. Results
 
