@@ -147,7 +147,7 @@ power (mW)               0.251                                   at most 0.6    
 powerdown_current (uA)   0.001     0.001     0.068     0.001     at most 1       0.93       powerdown
 phase_margin (deg)       88.2      87.9      86.9      81.4      at least 60     21.4       loop
 bias_startup (ns)        161       235       105       256       at most 1000    744        startup
-model_agreement (dB)     1.2                                     at most 4       2.8        model
+model_agreement (dB)     2.3                                     at most 4       1.7        model
 dc_gain (dB)             -0.22     -0.18     -0.25     -0.51     -1 to 1         0.49       dcgain
 snr (dB)                 50.6      52.3      48.2      52.8      at least 52     unmet      noise
 snr_typical (dB)         50.6                                    at least 54     unmet      noise

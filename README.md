@@ -81,7 +81,8 @@ tt.
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
 comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on clean
-clones of 1658cd7 and of 39c47a7, which read every figure the same, with the reset core extracted (capacitance only), the sequencer as the kit's cells
+clones of 1658cd7, 39c47a7 and 28eaf77, which read every figure the same but model_agreement (28eaf77 reads the
+model bench's record on the straight line through its sample edges, 2.3 dB against 1.2 dB at the edges), with the reset core extracted (capacitance only), the sequencer as the kit's cells
 extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
 mismatch row is the worst of 16 fixed-seed samples at tt.
 
@@ -102,7 +103,7 @@ mismatch row is the worst of 16 fixed-seed samples at tt.
 | powerdown_current (uA) | 0.001 | 0.001 | 0.068 | 0.001 | at most 1 | powerdown |
 | phase_margin (deg) | 88.2 | 87.9 | 86.9 | 81.4 | at least 60 | loop |
 | bias_startup (ns) | 161 | 235 | 105 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 1.2 | | | | at most 4 | model |
+| model_agreement (dB) | 2.3 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
@@ -147,10 +148,14 @@ first 12 minutes `make crossings` (two runs at a time) shared the machine. Its v
 renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core; the
 lock check read N/A, since the clone had no lock beside it. The run of 1658cd7, with the same netlists and decks,
 gave the same figures while the box and the supply sweep of the datasheet (about 500 CPU-minutes) shared the
-machine for all of it, so its wall time says nothing of the aim. The commits after 39c47a7 change documents only.
+machine for all of it, so its wall time says nothing of the aim. The run of 28eaf77, which changed only how the
+model bench reads its record, gave the same figures but model_agreement, with two clock bench runs of the clock
+generator's redesign beside it throughout, so its time says nothing of the aim either. The commit after 28eaf77
+changes documents only.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| 28eaf77 | 44 min 37 s, shared throughout | 2,330 s | 201 s | 228.7, whole .ci/run |
 | 39c47a7 | 33 min 0 s, shared for 12 min | 1,746 s | 122 s | 189.5, whole .ci/run |
 | 1658cd7 | 63 min 20 s, shared throughout | 3,543 s | 133 s | 243.2, whole .ci/run |
 | dfd3e2a | 37 min 15 s | 1,968 s | 137 s | 234.9, whole .ci/run |
