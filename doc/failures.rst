@@ -304,6 +304,70 @@ attempts keep their best figure here and in signoff/pending.
    one. The generator waits for a model that carries the pair's charge on Z
    and the Z switch's step over two tracking frequencies.
 
+6.6 Third generator
+   The third generator (spice/clockgen.spice, 93 MOS devices against 234;
+   the first is kept as spice/clockgen_first.spice) reads every gap from the
+   real outputs. p1 waits for p2db, p2ab and p2e to open, and p2 for p1b and
+   preb, each through one gate whose output falls through a res_high_po
+   resistor into a MIM capacitor. Every ramp falls through an nfet, since at
+   ss, 1.14 V and 0 C a pfet needs 0.87 V of gate for 1 uA/um and a ramp it
+   drives follows the pfet more than the resistor. p2e is timed from p2
+   alone, by a ramp on a 1 um resistor and a 12 um capacitor into an nfet
+   against an always-on pfet load. A ramp started at the falling clock edge
+   adds the spread of the gates ahead of p2, and could not hold p2e under 15
+   ns at ff with high R and C. The cuts below were each run on the clock
+   bench at the four corners (schematic generator, reset core extracted).
+
+   ====================================  ================================================  ===============================
+   Cut                                   Figures (ns)                                      Cause and fix
+   ====================================  ================================================  ===============================
+   First, 97 MOS, clock and p2 ramps     ss no p2e edge; ff gap 1.289, p2a lead 1.293,     A minimum nand3 sagged on the
+   into one gate, 10 um gap resistors    sample lead 0.867; sf largest gap 10.23           p2e resistor, p2 rose 10 ns
+                                                                                           late at ss
+   Wider drivers, 40 to 104 um           ss p2e 17.60, largest gap 8.58, p2d 69.9; sf      p2e ended at a 0.2 V ramp at
+   resistors                             p2e 16.38; ff p2e 7.82, gap 1.589                 ss; p2d's ramp rose through
+                                                                                           two series pfets
+   93 MOS, timer with a pfet load        ff gap 1.572                                      pre and zrst loads shorten the
+                                                                                           power-down gap; 40 um resistor
+   Timer resistor 141 um                 ff at 1.14 V and 0 C p2e 8.08                     144 um centres p2e
+   Kept cut, first sizes                 thd at sf -71.06 dBc                              higher-tripping p2d receiver,
+                                                                                           50 um gap resistor: -71.67 dBc
+   ====================================  ================================================  ===============================
+
+   On scratch benches of the generator alone a plain inverter on the p2e
+   ramp spread p2e 1.9 to 2.8:1 over the corners against the window's
+   1.875:1, and a 0.35 um resistor with a 5.6 um capacitor spread the RC
+   alone 1.97:1 against 1.82:1 at 1 um and 12 um, since the kit's poly width
+   and capacitor edge vary with it.
+
+   The kept cut meets every clock row at the four corners and the four
+   crossings (clock bench, schematic generator, reset core extracted), with
+   more margin at ff than the first generator on every figure of section
+   6.3:
+
+   ==============  =======  =======  =======  =======  =======  =======  ========  =========
+   Figure (ns)     tt       ss       ff       sf       ss 1.26  ff 1.14  ss low    ff high
+                                                       V        V        R and C   R and C
+   ==============  =======  =======  =======  =======  =======  =======  ========  =========
+   gap_min         3.033    5.018    1.771    4.601    3.823    2.161    3.312     2.573
+   gap_max         3.855    7.006    2.329    6.342    4.885    2.908    5.450     3.116
+   p2e             10.601   12.892   9.042    14.108   12.926   8.480    8.999     14.737
+   p2a_lead        5.266    7.983    3.607    5.322    6.613    4.075    5.180     5.683
+   sample_lead     1.846    3.291    1.195    2.749    2.273    1.465    2.760     1.502
+   p2d             86.85    81.57    89.83    79.32    83.54    89.94    86.41     84.03
+   ==============  =======  =======  =======  =======  =======  =======  ========  =========
+
+   Its cost is THD at sf, -71.67 dBc against -73.42 dBc (thd bench, sf,
+   side by side with the first generator). The timer stretches p2e at sf to
+   14.1 ns against 10.2, so p2d is 79.3 ns against 82.0, and THD at sf
+   moves by about 0.5 dB per ns of p2d, while p1 moved it by 0.1 dB for
+   0.46 ns. A shorter timer read -71.93 dBc but broke p2e at the box's ff
+   points, and sample two inverters later read -71.17 dBc. p1 is shorter at
+   ss (86.0 against 89.1 ns), and in power-down from mid-p2d the p2
+   switches open 12.4 ns after en falls at ss, against 3.3 ns, since p2d
+   now falls after its own stretch. The order stays right. The generator
+   draws 8.4 uW against 10.5 uW (power_split bench, tt).
+
 7. Reset core layout
 --------------------
 

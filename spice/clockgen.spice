@@ -13,8 +13,8 @@
 * In every stack, input a sits next to the output and the last input next to
 * the rail. Keep that order when editing, because it sets the edge timing.
 
-.subckt clockgen_inv a y vdd vss wn=0.42 wp=0.84 nlength=0.15
-XMN  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w={wn}  l={nlength}  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+.subckt clockgen_inv a y vdd vss wn=0.42 wp=0.84
+XMN  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
 XMP  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 .ends clockgen_inv
 
@@ -34,17 +34,6 @@ XMPB  y      b  vdd    vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp
 XMPC  y      c  vdd    vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 .ends clockgen_nand3
 
-.subckt clockgen_nand4 a b c d y vdd vss wn=0.42 wp=0.84
-XMNA  y       a  upper   vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
-XMNB  upper   b  middle  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
-XMNC  middle  c  lower   vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
-XMND  lower   d  vss     vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
-XMPA  y       a  vdd     vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMPB  y       b  vdd     vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMPC  y       c  vdd     vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-XMPD  y       d  vdd     vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
-.ends clockgen_nand4
-
 .subckt clockgen_nor2 a b y vdd vss wn=0.42 wp=0.84
 XMNA  y      a  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
 XMNB  y      b  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
@@ -52,168 +41,183 @@ XMPA  y      a  stack  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp
 XMPB  stack  b  vdd    vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 .ends clockgen_nor2
 
+.subckt clockgen_nor3 a b c y vdd vss wn=0.42 wp=0.84
+XMNA  y      a  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNB  y      b  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNC  y      c  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMPA  y      a  upper  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMPB  upper  b  lower  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMPC  lower  c  vdd    vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+.ends clockgen_nor3
+
+* y = not (a and (b or c))
+.subckt clockgen_oai21 a b c y vdd vss wn=0.42 wp=0.84
+XMNA  y      a  stack  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNB  stack  b  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNC  stack  c  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMPA  y      a  vdd    vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMPB  y      b  upper  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XMPC  upper  c  vdd    vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+.ends clockgen_oai21
+
 .subckt clockgen_tgate a b gate_n gate_p vdd vss wn=0.42 wp=0.84
 XMN  a  gate_n  b  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
 XMP  a  gate_p  b  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.18  ad={0.29*wp}  as={0.29*wp}  pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
 .ends clockgen_tgate
 
 * ----------------------------------------------------------------------------
-* delays and drivers
+* delays
 * ----------------------------------------------------------------------------
 
-* inverting RC delay
-.subckt clockgen_rcdelay a y vdd vss lres=10 wcap=4
-Xdrive  a      drive  vdd  vss  clockgen_inv                wn=1.0 wp=2.5  $ small next to the resistor
-XR      drive  y      vss       sky130_fd_pr__res_high_po  w=0.35    l={lres}
-XC      y      vss              sky130_fd_pr__cap_mim_m3_1 w={wcap}  l={wcap}
-.ends clockgen_rcdelay
+* Each delay takes one edge of a gate through a res_high_po resistor into a MIM
+* capacitor, and the gate after it squares the ramp. The other edge is at once.
+* Ramps fall through nfets wherever the timing allows. At ss, 1.14 V and 0 C
+* the pfet needs 0.87 V of gate for 1 uA/um, and a ramp it drives follows the
+* pfet more than the resistor.
 
-* rise one gap late, fall at once
-.subckt clockgen_gap a y vdd vss
-Xdelay  a     ramp              vdd  vss  clockgen_rcdelay  lres=10 wcap=4  $ gap, with the gates around it
-Xlate   ramp  late              vdd  vss  clockgen_inv
-Xhold   a     late  held        vdd  vss  clockgen_nand2
-Xout    held  y                 vdd  vss  clockgen_inv
-.ends clockgen_gap
+* inverter, rising late
+.subckt clockgen_late_rise a y vdd vss lres=10 wcap=4
+XMN  y     a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMP  pull  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XR   pull  y  vss       sky130_fd_pr__res_high_po   w=0.35    l={lres}
+XC   y     vss          sky130_fd_pr__cap_mim_m3_1  w={wcap}  l={wcap}
+.ends clockgen_late_rise
 
-* buffer for 100 fF
-.subckt clockgen_driver a y vdd vss
-Xtaper  a      taper  vdd  vss  clockgen_inv  wn=0.6 wp=2.5   $ taper into the driver
-Xout    taper  y      vdd  vss  clockgen_inv  wn=1.6 wp=12.0  $ 100 fF in under 1 ns at ss
-.ends clockgen_driver
+* inverter, falling late
+.subckt clockgen_late_fall a y vdd vss lres=10 wcap=4 wp=0.84
+XMN  sink  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42   l=0.15  ad=0.12          as=0.12          pd=1.42            ps=1.42
+XMP  y     a  vdd  vdd  sky130_fd_pr__pfet_01v8  w={wp}   l=0.18  ad={0.29*wp}    as={0.29*wp}    pd={2*(wp+0.29)}  ps={2*(wp+0.29)}
+XR   y     sink  vss    sky130_fd_pr__res_high_po   w=0.35    l={lres}
+XC   y     vss          sky130_fd_pr__cap_mim_m3_1  w={wcap}  l={wcap}
+.ends clockgen_late_fall
 
-* complementary pair for 100 fF, y follows a
-.subckt clockgen_pair a y yb vdd vss
-Xstage        a       stage                vdd  vss  clockgen_inv    wn=1.0 wp=3.0   $ one stage, matched by the pass gate
-Xpass         a       passed  vdd  vss     vdd  vss  clockgen_tgate  wn=1.0 wp=3.0   $ always on, delay of one inverter
-Xtrue         stage   y                    vdd  vss  clockgen_inv    wn=1.6 wp=12.0  $ 100 fF in under 1 ns at ss
-Xcomplement   passed  yb                   vdd  vss  clockgen_inv    wn=1.6 wp=12.0  $ 100 fF in under 1 ns at ss
-.ends clockgen_pair
+* nand2, falling late
+.subckt clockgen_late_nand2 a b y vdd vss lres=10 wcap=4 wn=0.42
+XMNA  sink   a  stack  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNB  stack  b  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMPA  y      a  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XMPB  y      b  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XR    y      sink  vss      sky130_fd_pr__res_high_po   w=0.35    l={lres}
+XC    y      vss            sky130_fd_pr__cap_mim_m3_1  w={wcap}  l={wcap}
+.ends clockgen_late_nand2
+
+* nand3, falling late
+.subckt clockgen_late_nand3 a b c y vdd vss lres=10 wcap=4 wn=0.42
+XMNA  sink   a  upper  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNB  upper  b  lower  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNC  lower  c  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMPA  y      a  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XMPB  y      b  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XMPC  y      c  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XR    y      sink  vss      sky130_fd_pr__res_high_po   w=0.35    l={lres}
+XC    y      vss            sky130_fd_pr__cap_mim_m3_1  w={wcap}  l={wcap}
+.ends clockgen_late_nand3
+
+* nand2, both edges late
+.subckt clockgen_slow_nand2 a b y vdd vss lrise=10 lfall=10 wcap=4 wn=0.42
+XMNA  sink   a  stack  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMNB  stack  b  vss    vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  ad={0.29*wn}  as={0.29*wn}  pd={2*(wn+0.29)}  ps={2*(wn+0.29)}
+XMPA  pull   a  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XMPB  pull   b  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24         as=0.24         pd=2.26             ps=2.26
+XRR   pull   y     vss      sky130_fd_pr__res_high_po   w=0.35    l={lrise}
+XRF   y      sink  vss      sky130_fd_pr__res_high_po   w=0.35    l={lfall}
+XC    y      vss            sky130_fd_pr__cap_mim_m3_1  w={wcap}  l={wcap}
+.ends clockgen_slow_nand2
+
+* p2e timer
+* y is low from the rise of p2 until the ramp has fallen. The load pfet is
+* always on, so y rises where the ramp's nfet carries less than the load, near
+* the nfet threshold. That trip sits lower on the ramp at ff than at ss, which
+* takes out the slower gates at ss; a CMOS inverter on a ramp spread p2e 1.9:1
+* or more over the corners against the window's 1.875:1. The load draws
+* current only while p2 is high and the ramp is up.
+* Keep the resistor 1 um wide and the capacitor 12 um: at 0.35 um and 5.6 um
+* the kit's poly width and capacitor edge spread the RC 1.97:1 against 1.82:1.
+.subckt clockgen_timer p2 y vdd vss lres=100 wcap=12
+Xdrive  p2     drive                 vdd  vss  clockgen_inv  wn=4.0          $ strong, so the resistor sets the ramp
+XR      drive  ramp   vss  sky130_fd_pr__res_high_po   w=1       l={lres}
+XC      ramp   vss         sky130_fd_pr__cap_mim_m3_1  w={wcap}  l={wcap}
+XMNA    y      p2     stack  vss  sky130_fd_pr__nfet_01v8  w=6.0   l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58  $ width against the load sets the trip
+XMNB    stack  ramp   vss    vss  sky130_fd_pr__nfet_01v8  w=6.0   l=0.15  ad=1.74  as=1.74  pd=12.58  ps=12.58
+XMPA    y      p2     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24  as=0.24  pd=2.26   ps=2.26
+XMPL    y      vss    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.18  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ load, a longer one made p2e follow the pfet corner
+.ends clockgen_timer
+
+* ----------------------------------------------------------------------------
+* enable
+* ----------------------------------------------------------------------------
+
+* run rises at the first rising clock edge after en was high with the clock
+* low, and falls at once with en.
+* armed is held on its own capacitance while the clock is high. en low clears
+* it, so that a short low pulse on en cannot start a cut p1 in the same half.
+.subckt clockgen_enable clk clk_n en run run_n vdd vss
+Xen_n     en       en_n                    vdd  vss  clockgen_inv
+Xarm      en       armed  clk_n  clk       vdd  vss  clockgen_tgate
+XMdisarm  armed    en_n   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+* run_n = not (en and (run or (clk and armed)))
+XMNE      run_n    en     hold   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMNR      hold     run    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMNC      hold     clk    start  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMNA      start    armed  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMPE      run_n    en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMPR      run_n    run    idle   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMPC      idle     clk    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24  as=0.24  pd=2.26  ps=2.26
+XMPA      idle     armed  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.24  as=0.24  pd=2.26  ps=2.26
+Xrun      run_n    run                     vdd  vss  clockgen_inv
+.ends clockgen_enable
+
+* ----------------------------------------------------------------------------
+* generator
+* ----------------------------------------------------------------------------
 
 .subckt clockgen clk en p1 p1b pre preb p2e p2d p2db p2ab zrst sample vdd vss
 
-* ----------------------------------------------------------------------------
-* clock input and enable flip-flop
-* ----------------------------------------------------------------------------
-Xclk_n            clk           clk_n                                     vdd vss  clockgen_inv
-Xclk_p            clk_n         clk_p                                     vdd vss  clockgen_inv
-Xen_n             en            en_n                                      vdd vss  clockgen_inv
+* clock and enable
+Xclk_n       clk         clk_n                                vdd vss  clockgen_inv         wn=0.84 wp=2.0                  $ p2's nand and the arming gate
+Xenable      clk         clk_n      en         run     run_n  vdd vss  clockgen_enable
+Xrun_late    run_n       run_late                             vdd vss  clockgen_late_rise   lres=80 wcap=4                  $ outlasts run to p1b at the first p1
 
-* master, open while clk is low
-Xmaster_pass      en            master        clk_n         clk_p         vdd vss  clockgen_tgate
-Xmaster_n         master        en            master_n                    vdd vss  clockgen_nand2
-Xmaster_hold      master_n      master_hold                               vdd vss  clockgen_inv    wp=0.42  $ weak keeper
-Xmaster_feedback  master_hold   master        clk_p         clk_n         vdd vss  clockgen_tgate
+* p1 with a late fall
+Xp1_n        clk         run        allow1     p1_n           vdd vss  clockgen_nand3       wn=1.26 wp=1.68                 $ drives the hold and sample
+Xp1_hold     p1_n        p1_soft                              vdd vss  clockgen_late_fall   lres=14 wcap=3 wp=1.68          $ sample lead
+Xp1b         p1_soft     p1b                                  vdd vss  clockgen_inv         wn=1.0 wp=3.0                   $ p1's driver and the stage's p1b
+Xp1          p1b         p1                                   vdd vss  clockgen_inv         wn=1.6 wp=12.0                  $ 200 fF of op-amp switches
+Xsample      p1_n        p1b        sample                    vdd vss  clockgen_nor2        wn=0.84 wp=3.0                  $ 50 fF, falls from p1_n alone
 
-* slave, open while clk is high
-Xslave_pass       master_n      slave         clk_p         clk_n         vdd vss  clockgen_tgate
-Xrun              slave         en_n          run                         vdd vss  clockgen_nor2
-Xslave_hold       run           slave_hold                                vdd vss  clockgen_inv    wp=0.42  $ weak keeper
-Xslave_feedback   slave_hold    slave         clk_n         clk_p         vdd vss  clockgen_tgate
-
-* ----------------------------------------------------------------------------
-* amplification phase
-* ----------------------------------------------------------------------------
-
-* p2 released, one gap
-Xp2_off           p2e           p2d           p2_off                      vdd vss  clockgen_nor2     wp=1.68         $ series pfets widened for the gap
-Xp1_allow         p2_off        p1_allow                                  vdd vss  clockgen_gap
-Xp1_n             clk_p         run           p1_allow      p1_n          vdd vss  clockgen_nand3
-
-* p1 with a delayed fall, behind sample
-* Only the fall goes through the RC. Delaying the rise as well put 7.8 ns
-* between p2d and p1 at ss, near the 8 ns limit.
-Xp1_delay         p1_n          p1_ramp                                   vdd vss  clockgen_rcdelay  lres=9 wcap=3   $ sets sample lead
-Xp1_delayed_n     p1_ramp       p1_delayed_n                              vdd vss  clockgen_inv
-Xp1_delayed       p1_delayed_n  p1_n          p1_delayed                  vdd vss  clockgen_nand2    wn=1.26 wp=2.5  $ rises at once, falls after the delay
-Xp1_out           p1_delayed    p1            p1b                         vdd vss  clockgen_pair
-
-* sample
-Xsample_core      p1_n          p1b           sample_core                 vdd vss  clockgen_nor2
-Xsample_core_n    sample_core   sample_core_n                             vdd vss  clockgen_inv      wp=1.68         $ taper into the driver
-Xsample           sample_core_n sample                                    vdd vss  clockgen_inv      wn=0.8 wp=5.5   $ 50 fF in under 1 ns at ss
-
-* ----------------------------------------------------------------------------
 * precharge and reset
-* ----------------------------------------------------------------------------
+* pre and zrst take run_late and allow1_n as ramps, with no squaring gate. In
+* power-down, pre and zrst rise one gap after the p2 switches open, and zrst
+* also one gap after p1 falls.
+Xpre         p1b         run_late   allow1_n   pre            vdd vss  clockgen_oai21       wn=0.84 wp=2.5
+Xpreb        pre         preb                                 vdd vss  clockgen_inv         wn=0.84 wp=2.5
+Xp1_seen     p1b         p1_seen                              vdd vss  clockgen_late_fall   lres=30 wcap=3                  $ gap from p1 to zrst
+Xzrst        run_late    allow1_n   p1_seen    zrst           vdd vss  clockgen_nor3        wp=1.68                         $ series pfets widened for the rise
 
-* run with a delayed rise
-Xrun_delay        run           run_ramp                                  vdd vss  clockgen_rcdelay  lres=25 wcap=5  $ holds zrst through a short en pulse
-Xrun_delayed      run_ramp      run_delayed                               vdd vss  clockgen_inv
-Xrun_late_n       run           run_delayed   run_late_n                  vdd vss  clockgen_nand2
+* p2 switches open, one gap
+Xp2_open     p2db        p2ab       p2e_n      allow1_n       vdd vss  clockgen_late_nand3  lres=40 wcap=3 wn=0.84          $ gap to p1, pre and zrst
+Xallow1      allow1_n    allow1                               vdd vss  clockgen_inv
 
-* p1_allow two gates late
-* In power-down, pre and zrst follow p1_allow through two gates fewer than pre
-* does in a running cycle. Without this pair the power-down gap was 1.52 ns at ff.
-Xallow_late_n     p1_allow      allow_late_n                              vdd vss  clockgen_inv      nlength=0.6
-Xallow_late       allow_late_n  allow_late                                vdd vss  clockgen_inv
-Xawake            run_late_n    allow_late    awake                       vdd vss  clockgen_nand2
+* p1 and pre open, one gap
+Xp1_open     p1b         preb       allow2_n                  vdd vss  clockgen_late_nand2  lres=55 wcap=3 wn=0.84          $ gap to p2e
+Xallow2      allow2_n    allow2                               vdd vss  clockgen_inv
 
-* p1 with a stretched fall
-Xp1_lag           p1_n          p1_lag                                    vdd vss  clockgen_inv
-Xp1_lag_n         p1_lag        p1_lag_n                                  vdd vss  clockgen_inv
-Xp1_stretch       p1_n          p1_lag_n      p1_stretch                  vdd vss  clockgen_nand2
-Xp1_stretch_n     p1_stretch    p1_stretch_n                              vdd vss  clockgen_inv
-Xpre_core         awake         p1_stretch_n  pre_core                    vdd vss  clockgen_nand2    wn=0.84 wp=2.5  $ drives the output pair
-Xpre_out          pre_core      pre           preb                        vdd vss  clockgen_pair
-
-* zrst, one gap after p1 and p2 open
-Xp1_low           p1            p1_low                                    vdd vss  clockgen_inv
-Xp1_released      p1_low        p1_released                               vdd vss  clockgen_gap
-Xreset_hold       run_late_n    allow_late    p1_released   reset_hold    vdd vss  clockgen_nand3
-Xzrst_core        reset_hold    zrst_core                                 vdd vss  clockgen_inv
-Xzrst_out         zrst_core     zrst                                      vdd vss  clockgen_driver
-
-* ----------------------------------------------------------------------------
-* sampling phase
-* ----------------------------------------------------------------------------
-
-* p1 and pre released, one gap
-Xp1_off           p1            pre           p1_off                                    vdd vss  clockgen_nor2     wp=1.68                     $ series pfets widened for the gap
-Xp2_allow         p1_off        p2_allow                                                vdd vss  clockgen_gap
-Xp2_n             clk_n         run           p2_allow      p2_n                        vdd vss  clockgen_nand3
-Xp2               p2_n          p2                                                      vdd vss  clockgen_inv
-
-* early part, from the clock edge
-* Timed from the falling clock edge, so the slow gates ahead of p2 come out of
-* p2e at ss. A later start took time from p2d there, which cost THD at ss.
-Xearly_delay      clk_p         early_ramp                                              vdd vss  clockgen_rcdelay  lres=113 wcap=8             $ early phase length
-Xearly_done_n     early_ramp    early_done_n                                            vdd vss  clockgen_inv      wn=0.84 nlength=1.0 wp=3.0  $ long nfet and wide pfet set the trip point and keep the p2e spread small
-Xearly_done       early_done_n  early_done                                              vdd vss  clockgen_inv
-
-* early part, least length from p2
-* Fast passives against slow transistors cut the part above to 5.7 ns (ss,
-* low R and C), so p2e also lasts until an RC started by p2 itself runs out.
-Xleast_start      p2            least_start                                             vdd vss  clockgen_inv                                  $ keeps the load off p2_n
-Xleast_delay      least_start   least_ramp                                              vdd vss  clockgen_rcdelay  lres=52 wcap=8              $ least p2e
-Xleast_done_n     least_ramp    least_done_n                                            vdd vss  clockgen_inv      wn=0.84 nlength=1.0 wp=3.0
-Xleast_done       least_done_n  least_done                                              vdd vss  clockgen_inv
-Xearly_over_n     early_done    least_done    early_over_n                              vdd vss  clockgen_nand2
-Xearly_over       early_over_n  early_over                                              vdd vss  clockgen_inv
+* p2
+Xp2_n        clk_n       run        allow2     p2_n           vdd vss  clockgen_nand3       wn=1.26 wp=1.26
+Xp2          p2_n        p2                                   vdd vss  clockgen_inv         wn=1.26 wp=3.8                  $ p2a's nand and the timer
 
 * p2e
-Xp2e_n            p2            early_over_n  p2e_n                                     vdd vss  clockgen_nand2
-Xp2e_core         p2e_n         p2e_core                                                vdd vss  clockgen_inv
-Xp2e_out          p2e_core      p2e                                                     vdd vss  clockgen_driver
+* Timed from p2 alone. A ramp started at the falling clock edge adds the
+* spread of the gaps ahead of p2 to that of R and C, which takes 1.8:1 of the
+* window's 1.875:1 by itself.
+Xtimer       p2          p2e_n                                vdd vss  clockgen_timer       lres=144 wcap=12                 $ p2e length
+Xp2e         p2e_n       p2e                                  vdd vss  clockgen_inv         wn=0.6 wp=2.2                   $ weak pfet shortens p2e at weak pfet corners
 
-* p2e released, one gap
-Xp2e_off          p2e           p2e_off                                                 vdd vss  clockgen_inv
-Xp2d_allow        p2e_off       p2d_allow                                               vdd vss  clockgen_gap
-
-* p2 with a stretched fall
-Xp2_delay         p2            stretch_ramp                                            vdd vss  clockgen_rcdelay  lres=45 wcap=5              $ p2a lead on p2d
-Xp2_stretch       p2_n          stretch_ramp  p2_stretch                                vdd vss  clockgen_nand2
-
-* p2a
-Xp2a_n            p2            p2d_core      p2a_n                                     vdd vss  clockgen_nand2
-Xp2a_core         p2a_n         p2a_core                                                vdd vss  clockgen_inv
-Xp2a_core_n       p2a_core      p2a_core_n                                              vdd vss  clockgen_inv
-Xp2ab_out         p2a_core_n    p2ab                                                    vdd vss  clockgen_driver
-
-* p2d
-Xp2d_n            run           p2_stretch    early_over    p2d_allow     p2d_n         vdd vss  clockgen_nand4
-Xp2d_core         p2d_n         p2d_core                                                vdd vss  clockgen_inv
-Xp2d_core_n       p2d_core      p2d_core_n                                              vdd vss  clockgen_inv      wn=0.84 wp=2.5              $ drives the output pair
-Xp2d_out          p2d_core_n    p2db          p2d                                       vdd vss  clockgen_pair
+* p2d with a late rise and a late fall, and p2a
+Xp2d_ramp_n  p2          p2e_n      p2d_ramp_n                vdd vss  clockgen_slow_nand2  lrise=115 lfall=50 wcap=3 wn=0.84  $ p2a lead, and the gap from p2e
+Xp2d         p2d_ramp_n  p2d                                  vdd vss  clockgen_inv         wn=0.6 wp=5.0                   $ trips high on the ramp, p2d longer at ss and sf
+Xp2db        p2d         p2db                                 vdd vss  clockgen_inv         wn=1.6 wp=12.0                  $ 100 fF of X-side switches
+Xp2ab        p2          p2d        p2ab                      vdd vss  clockgen_nand2       wn=2.0 wp=6.0                   $ 90 fF of Z switches, opens with p2
 
 .ends clockgen

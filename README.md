@@ -43,7 +43,7 @@ capacitance.
 | Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw, drawn by layout/reset_core.py |
 | Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, tail clamped while off, filtered bias lines |
 | Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down, inverted pd to the op-amps |
-| Clock generator | clockgen.spice | enable flip-flop, non-overlapping phases, power-down order |
+| Clock generator | clockgen.spice | enable latch, gaps timed from the phases themselves, p2e timer, power-down order, 93 MOS |
 | Stage | stage.spice | blocks above, R1 20.0 kOhm, R2 21.2 kOhm, Cff 70 fF, R3 65 kOhm in p1, output pull-ups |
 | Top level | renewsampler.spice | stage and the wake-up sequencer |
 | Conventional stage | conventional.spice | same op-amps and sizes, no bootstrap or cancellation |
@@ -63,6 +63,14 @@ rests on a 1/20 copy, so it starts near its working point, and the output is hel
 filtered against the bias block's noise, and both are clamped in power-down. A resistor R3 of 65 kOhm from X to VDD,
 switched in during p1, feeds about 7 uA into X that R2 carries, so the output sits about 0.15 V below 2 Vb - VDD/2
 and the second stage's PMOS source keeps its headroom at the output's peak; the gain is still set by R1 and R2.
+
+The clock generator times every gap from the phases themselves. p1 waits until p2db, p2ab and p2e have opened, and
+p2 until p1b and preb have, each through one gate whose output falls through a res_high_po resistor into a MIM
+capacitor. p2e is timed from p2 alone, by an RC ramp into an nfet against a small pfet load that is always on; it
+trips lower on the ramp at ff than at ss, which keeps p2e inside 8 to 15 ns over the corners, the box and the
+crossings. The generator holds 93 MOS devices, where the first one held 234 and took two thirds of every stage
+bench's device evaluations, and draws 8.4 uW (Design failures, section 6.6; the first generator is kept as
+spice/clockgen_first.spice).
 
 THD at 31/64 of fs is the sum of two terms read at the sample edges (Design failures, section 13): the Z term, twice
 the level held on Z, and the op-amp term, twice the op-amp's error X - Z. R3 cut the op-amp term to -90 dBc at tt
