@@ -192,14 +192,16 @@ fundamental is in bin 31 and the harmonics fold onto the bins in the table.
 Harmonic   2     3     4     5     6     7     8     9     10
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 Bin        2     29    4     27    6     25    8     23    10
-dBc        -157  -91   -161  -98   -172  -91   -166  -101  -160
+dBc        -191  -105  -192  -110  -193  -110  -191  -121  -192
 =========  ====  ====  ====  ====  ====  ====  ====  ====  ====
 
-THD is -87.2 dBc and the gain +0.23 dB. At reltol 1e-4, as in sign-off, the
-bins between the harmonics reach -92 dBc, so HD7 and HD5 here are of the
-size of the simulator's own error, and so is much of THD: the model bench's
-record of the same stage at reltol 1e-5 reads -101.2 dBc in all, where the
-two THD terms cancel (section 6.6).
+THD is -102.7 dBc and the gain +0.23 dB. This figure sits in a null: the
+two THD terms of section 6.6 are each -90.1 dBc here and lie 169 degrees
+apart, so their HD3 cancels to -104.8 dBc, and their magnitudes summed
+would read -84.1 dBc. At reltol 1e-4, as in sign-off, the bins between the
+harmonics reach -120 dBc, against -92 dBc with the first clock generator,
+whose record read -87.2 dBc with most of it in HD5 and HD7 at the size of
+the simulator's own error.
 
 .. figure:: spectrum.png
 
@@ -214,42 +216,47 @@ and C), ff (low R and C), sf and fs, each at 1.14, 1.20 and 1.26 V and at 0,
 27 and 70 C. The table gives THD in dBc at each point, and doc/data/box.csv
 holds HD2, HD3, gain and the two spreads as well.
 
-=======  =====================  =======================  =======================
-Process  0 C: 1.14/1.20/1.26    27 C: 1.14/1.20/1.26     70 C: 1.14/1.20/1.26
-=======  =====================  =======================  =======================
-tt       -85.1 / -91.4 / -99.5  -93.9 / -87.2 / -98.6    -95.7 / -94.8 / -93.0
-ss       -86.4 / -91.0 / -97.3  -91.9 / -101.0 / -101.1  -100.2 / -100.3 / -99.1
-ff       -81.9 / -88.3 / -90.5  -88.3 / -90.1 / -89.9    -89.8 / -88.6 / -89.5
-sf       -73.4 / -84.0 / -88.6  -86.6 / -86.3 / -91.8    -87.3 / -91.0 / -93.9
-fs       -86.7 / -86.5 / -92.3  -90.6 / -92.3 / -95.3    -90.9 / -92.7 / -95.2
-=======  =====================  =======================  =======================
+=======  ======================  ======================  ======================
+Process  0 C: 1.14/1.20/1.26     27 C: 1.14/1.20/1.26    70 C: 1.14/1.20/1.26
+=======  ======================  ======================  ======================
+tt       -85.7 / -91.7 / -105.5  -94.1 / -102.7 / -95.1  -95.1 / -94.0 / -93.4
+ss       -86.2 / -91.9 / -98.0   -97.3 / -99.4 / -101.8  -96.5 / -99.8 / -96.5
+ff       -81.7 / -88.1 / -89.7   -87.9 / -90.4 / -89.4   -89.2 / -88.9 / -89.9
+sf       -71.7 / -85.0 / -86.3   -86.7 / -87.0 / -91.1   -88.6 / -91.1 / -93.4
+fs       -86.9 / -89.6 / -92.1   -90.0 / -91.7 / -94.8   -90.7 / -93.2 / -95.0
+=======  ======================  ======================  ======================
 
 Every point meets the THD row of -60 dBc and the design target of -70 dBc;
-the worst is sf, 1.14 V and 0 C, at -73.4 dBc, against three misses and
--67.1 dBc at worst for the stage before R3 and the clamp. The gain stays
-between +0.14 and +0.28 dB.
+the worst is sf, 1.14 V and 0 C, at -71.7 dBc, against -73.4 dBc there with
+the first clock generator and three misses and -67.1 dBc at worst for the
+stage before R3 and the clamp. The new generator's longer p2e at sf leaves
+a shorter p2d there (Design failures, section 6.6). tt at 1.20 V and 27 C
+reads -102.7 dBc, in the null of the two terms (section 6.6 below). The
+gain stays between +0.13 and +0.28 dB.
 
 ``make supply-sweep`` runs the thd and clock benches at tt over the supply in
 10 mV steps at 0 C and 27 C (doc/data/supply_sweep.csv, reset core
 extracted, other blocks schematic). The table gives THD in dBc.
 
-====  =====  =====  =====  =====  =====  ======  =====  =====  =====  ======  =====  ======  =====
-Temp  1.14   1.15   1.16   1.17   1.18   1.19    1.20   1.21   1.22   1.23    1.24   1.25    1.26
-====  =====  =====  =====  =====  =====  ======  =====  =====  =====  ======  =====  ======  =====
-0 C   -85.1  -79.4  -88.0  -88.9  -88.8  -89.2   -91.4  -93.4  -93.4  -95.3   -99.8  -100.6  -99.5
-27 C  -93.9  -90.7  -96.8  -98.6  -99.0  -100.7  -87.2  -95.7  -98.9  -101.0  -97.3  -92.8   -98.6
-====  =====  =====  =====  =====  =====  ======  =====  =====  =====  ======  =====  ======  =====
+======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Temp    1.14    1.15    1.16    1.17    1.18    1.19    1.20    1.21    1.22    1.23    1.24    1.25    1.26
+======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+0 C     -85.7   -86.9   -88.6   -88.6   -89.3   -89.7   -91.7   -93.1   -94.5   -96.0   -99.5   -100.1  -105.5
+27 C    -94.1   -94.3   -96.1   -96.8   -100.6  -98.8   -102.7  -98.7   -101.3  -100.5  -101.8  -99.0   -95.1
+======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-Every point is at -79.4 dBc or below (worst at 1.15 V and 0 C), against
--65.3 dBc at worst for the stage before R3 and the clamp, so the aim of -71
-dBc holds at all 26 points. The aim of neighbours within 4 dB is missed:
-they differ by up to 13.5 dB (-100.7 and -87.2 dBc at 1.19 and 1.20 V,
-27 C). Below about -90 dBc the two terms' residue and the thd bench's own
-error at reltol 1e-4 are of a size; at 1.20 V and 27 C the bench's HD3 reads
--90.5 dBc and its other harmonics add -89.8 dBc, where the model bench's
-record at reltol 1e-5 reads -101.2 dBc in all (section 10). The gain stays
-between +0.20 and +0.24 dB and the clock's sample lead between 1.12 and
-1.60 ns.
+Every point is at -85.7 dBc or below (worst at 1.14 V and 0 C), against
+-79.4 dBc at worst with the first clock generator and -65.3 dBc for the
+stage before R3 and the clamp, so the aim of -71 dBc holds at all 26
+points. The aim of neighbours within 4 dB is missed by 1.4 dB at 0 C
+(-100.1 and -105.5 dBc at 1.25 and 1.26 V) and by 0.03 dB at 27 C (-102.7
+and -98.7 dBc at 1.20 and 1.21 V), in both places below -98 dBc, against
+13.5 dB with the first generator. At 0 C THD falls smoothly with the
+supply. With the first generator the bins between the harmonics of the
+thd bench at tt reached -92 dBc at reltol 1e-4; with the new one they
+reach -120 dBc (section 6.1), so the bench's own error no longer sets the
+figures near -90 dBc. The gain stays between +0.19 and +0.24 dB and the
+clock's sample lead between 1.64 and 2.35 ns.
 
 .. figure:: box.png
 
@@ -336,23 +343,31 @@ each half's own HD2 (doc/data/terms.csv).
 ======  ======  ===============  ===============  =====  ======  =====  =====
 Corner  Output  Z term, HD3 deg  Op-amp, HD3 deg  Sum    Held    HD2 P  HD2 N
 ======  ======  ===============  ===============  =====  ======  =====  =====
-tt      -87.2   -91.2, 85        -90.0, -95       -84.6  -112.0  -58.7  -58.7
-ss      -86.4   -89.5, 100       -84.1, -41       -80.4  -100.1  -56.1  -56.1
-ff      -89.5   -99.2, 130       -91.6, -136      -88.6  -116.1  -68.8  -68.8
-sf      -73.4   -80.8, 8         -77.6, -60       -73.1  -92.0   -49.4  -49.4
+tt      -102.7  -90.1, 96        -90.1, -95       -84.1  -110.8  -59.6  -59.6
+ss      -86.3   -89.2, 101       -84.4, -39       -80.5  -101.9  -56.1  -56.1
+ff      -90.0   -96.9, 119       -91.6, -137      -87.8  -110.7  -68.3  -68.3
+sf      -71.7   -76.7, 11        -77.8, -60       -71.2  -85.5   -49.2  -49.2
 ======  ======  ===============  ===============  =====  ======  =====  =====
 
 (``make terms``: thd bench, four corners, reset core extracted, other blocks
-schematic.) The op-amp term meets its design targets, -86 dBc at tt and -73
-dBc at the other corners. The budget of the plan, a sum of at most -71 dBc
-at every corner, is met at every corner, and at tt the sum, -84.6 dBc, meets
-its -84 dBc. At tt the two terms' third harmonics lie 180 degrees apart, so
-THD there sits in a null; the Z term's THD at tt, -91.2 dBc, is mostly its
-seventh and ninth harmonics, which the model bench's record at reltol 1e-5
-does not have (Design failures, section 13.6). The Z term misses its target
-of -98 dBc at tt; the model carries it from its own run of the stage instead
-(section 10). Each half's HD2 of -49 to -69 dBc is kept out of the output
-only by the halves' match.
+schematic, clock generator of Design failures, section 6.6.) The op-amp
+term meets its design targets, -86 dBc at tt and -73 dBc at the other
+corners. The budget of the plan, a sum of at most -71 dBc at every corner,
+is met at every corner, but at sf only by 0.2 dB (-71.2 dBc), and at tt the
+sum, -84.1 dBc, meets its -84 dBc by 0.1 dB. With the first clock generator
+the sums read -73.1 and -84.6 dBc. At tt the two terms are of one size and
+their third harmonics lie 169 degrees apart, so THD there sits in a null
+(-102.7 dBc). The Z term at tt is now its HD3 (-90.2 dBc), where with the
+first generator it was -104.1 dBc in HD3 and its THD of -91.2 dBc mostly
+the seventh and ninth harmonics of the simulator's own error; at sf it
+grew from -80.8 to -76.7 dBc, and the held charge there from -92.0 to
+-85.5 dBc, so at sf Z has settled less onto X when its switch opens. The
+new generator opens the Z switch earlier in p2 (p2a_lead 5.3 ns at tt
+against 3.8, 5.3 at sf against 4.5) and ends p2d earlier at sf, but which
+of these moved the Z term has not been read in waveforms. The Z term
+misses its target of -98 dBc at tt; the model carries it from its own run
+of the stage instead (section 10). Each half's HD2 of -49 to -68 dBc is
+kept out of the output only by the halves' match.
 
 ``make opamp-block`` holds both op-amps in the stage's frame and reset core
 with each + input on a source at the corner's level of Z, runs them switched
@@ -489,10 +504,12 @@ cycles of the thd input, as the power bench does. The table gives each
 block's average power at typical.
 
 The table is given by doc/data/power_split.csv. The op-amps take about
-three quarters of the total, 193.1 uW with R3, whose current they carry,
-the reset core 24.5 uW, the bias 20.9 uW and the clock generator 10.5 uW.
-The sum of the blocks, 250.4 uW, equals the supply current of the same run
-and the power bench's 0.251 mW.
+three quarters of the total, 189.0 uW with R3, whose current they carry,
+the reset core 25.1 uW, the bias 20.9 uW and the clock generator 8.4 uW.
+The sum of the blocks, 244.9 uW, equals the supply current of the same
+run. With the first clock generator the clock generator took 10.5 uW and
+the op-amps 193.1 uW; the new generator's p1 is 91.4 ns at tt against 94.2 ns,
+and the op-amps are powered only in p1.
 
 .. figure:: power_split.png
 
@@ -548,15 +565,17 @@ record that the model is judged against is the stage on the thd bench's
 sine, source, loads and clock at reltol 1e-5, 72 cycles and a step of 0.2
 ns, written by the bench itself. It is read on the straight line through its
 64 sample edges, where the model samples. At that tolerance the simulated
-edges wander about 0.6 ps RMS from cycle to cycle, which read at the edges
-gives the pure input sine alone -103 to -110 dBc of THD over the tt sweeps
-(Design failures, section 8.3).
+edges wander 0.07 to 0.29 ps RMS from cycle to cycle over the tt sweeps
+(0.5 to 0.7 ps with the first clock generator, which read at the edges
+gave the pure input sine alone -103 to -110 dBc of THD; Design failures,
+section 8.3).
 
-At tt the model reads -100.0 dBc against -102.2 dBc for its record, 2.3 dB
-apart, and its gain +0.31 dB against +0.23 dB (model bench, tt, reset core
-extracted). Read at its edges the record gives -101.2 dBc, and run at
-reltol 1e-6 -101.5 dBc. At tt the record sits where the Z term and the
-op-amp term, each near -90 dBc, cancel, and the model follows it there
+At tt the model reads -99.8 dBc against -101.2 dBc for its record, 1.4 dB
+apart, and its gain +0.30 dB against +0.23 dB (model bench, tt, reset core
+extracted, ``make model-points``). Read at its edges the record gives
+-101.3 dBc; with the first clock generator it read -102.2 dBc on the line
+and -101.5 dBc at reltol 1e-6. At tt the record sits where the Z term and
+the op-amp term, each near -90 dBc, cancel, and the model follows it there
 because it carries both. Over the input frequency, before R2 was
 lengthened, it read within 1.2 to 2.2 dB of the transistors at 3/64, 27/64
 and 31/64 of fs but 5.5 dB low at 15/64 (Design failures, section 13.6).
@@ -564,27 +583,30 @@ and 31/64 of fs but 5.5 dB low at 15/64 (Design failures, section 13.6).
 ``make model-points`` runs the model bench at tt over the supply sweep at
 27 C and the temperature sweep at 1.20 V. The table gives the model and its
 record at each point (doc/data/model_points.csv; model bench, tt, reset
-core extracted).
+core extracted, the clock generator of Design failures, section 6.6).
 
 ======  =====  ======  ======  ======  ======  ======  ======  ======
 Supply  Temp   Model   Record  Error   At      Wander  Gain    Gain
 (V)     (C)    (dBc)   (dBc)   (dB)    edges   (ps)    model   error
 ======  =====  ======  ======  ======  ======  ======  ======  ======
-1.14    27      -97.2   -94.2  3.01     -93.7  0.62    +0.30   0.082
-1.17    27      -99.5   -98.0  1.46     -97.4  0.68    +0.30   0.076
-1.20    27     -100.0  -102.2  2.26    -101.2  0.63    +0.31   0.072
-1.23    27      -98.3  -101.2  2.92    -100.9  0.57    +0.31   0.069
-1.26    27      -98.7   -98.7  0.04     -97.9  0.54    +0.31   0.066
-1.20    0       -94.7   -91.4  3.34     -90.3  0.67    +0.30   0.085
-1.20    45      -96.7   -98.6  1.86     -97.1  0.51    +0.31   0.068
-1.20    70      -95.8   -95.2  0.65     -94.2  0.58    +0.31   0.065
+1.14    27      -97.4   -94.1  3.30     -94.3  0.12    +0.30   0.082
+1.17    27      -99.3   -97.7  1.64     -97.8  0.11    +0.30   0.077
+1.20    27      -99.8  -101.2  1.39    -101.3  0.11    +0.30   0.073
+1.23    27      -97.8  -100.6  2.82    -100.7  0.07    +0.31   0.070
+1.26    27      -98.6   -98.4  0.27     -98.1  0.08    +0.31   0.067
+1.20    0       -94.3   -91.7  2.59     -91.6  0.13    +0.30   0.085
+1.20    45      -96.4   -98.2  1.79     -98.2  0.21    +0.31   0.068
+1.20    70      -95.6   -94.6  1.00     -94.8  0.29    +0.31   0.065
 ======  =====  ======  ======  ======  ======  ======  ======  ======
 
 Every point agrees within 4 dB and every gain within 0.1 dB. The worst
-point, 1.20 V and 0 C, is 3.3 dB apart. There the Z term (-91.9 dBc) and
-the op-amp term (-86.5 dBc) lie 180 degrees apart in the record, and the
-model carries each within 0.8 dB and 4 degrees (Design failures, section
-8.3), so what is left of their sum moves by more than either. The model
+point, 1.14 V and 27 C, is 3.3 dB apart, and 1.20 V and 0 C, the worst with
+the first clock generator (3.3 dB), is now 2.6 dB apart. With the first
+generator the Z term (-91.9 dBc) and the op-amp term (-86.5 dBc) lay 180
+degrees apart in the record at 1.20 V and 0 C, and the model carried each
+within 0.8 dB and 4 degrees (Design failures, section 8.3), so what was
+left of their sum moved by more than either. The terms of the record at
+1.14 V and 27 C have not been split. The model
 serves for trends and for records too long for transistors, to within about
 4 dB at tt over the supply and temperature.
 
@@ -628,15 +650,18 @@ out.
 Every row of the specification is met at every corner in the runs of
 section 5. The items below are known and open.
 
-- THD at tt sits in a null: the Z term and the op-amp term, near -90 dBc
-  each, lie 180 degrees apart (section 6.6), and thd and thd_improvement
+- THD at tt sits in a null: the Z term and the op-amp term, -90.1 dBc
+  each, lie 169 degrees apart (section 6.6), and thd and thd_improvement
   read their figures there (section 5). The sums of the terms' magnitudes
-  meet the plan's budgets, -84.6 dBc at tt and -73.1 dBc at sf, and the
-  op-amp term meets its targets at every corner; the Z term misses its
-  target of -98 dBc at tt at -91.2 dBc, and the model carries it instead.
-- Over the supply sweep at tt neighbouring points differ by up to 13.5 dB,
-  against an aim of 4 dB, where THD is below about -90 dBc and the thd
-  bench's own error is of the same size (section 6.2).
+  meet the plan's budgets, but only just: -84.1 dBc at tt against -84 dBc
+  and -71.2 dBc at sf against -71 dBc. The op-amp term meets its targets
+  at every corner; the Z term misses its target of -98 dBc at tt at -90.1
+  dBc, and the model carries it instead. The Z term grew with the new
+  clock generator, at sf from -80.8 to -76.7 dBc, and which of its edges
+  moved it has not been read in waveforms.
+- Over the supply sweep at tt neighbouring points differ by up to 5.4 dB,
+  against an aim of 4 dB, at 1.25 and 1.26 V and 0 C, both below -100 dBc
+  (section 6.2).
 - The stage's gain falls from 31/64 of fs to DC by about 0.5 dB, since the
   input pair's capacitance on Z lets Vb follow X's reset level. The longer
   R2 centres it (-0.22 dB at DC and +0.23 dB at 31/64 at tt); the

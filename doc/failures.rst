@@ -334,6 +334,11 @@ attempts keep their best figure here and in signoff/pending.
                                                                                            50 um gap resistor: -71.67 dBc
    ====================================  ================================================  ===============================
 
+   The netlists of the four cuts before the kept one, and the second
+   generator's of sections 6.4 and 6.5, were held in a scratch copy outside
+   the project and were lost with it. Their figures above are all that is
+   left of them. The project keeps the first generator and the kept cut.
+
    On scratch benches of the generator alone a plain inverter on the p2e
    ramp spread p2e 1.9 to 2.8:1 over the corners against the window's
    1.875:1, and a 0.35 um resistor with a 5.6 um capacitor spread the RC
@@ -356,6 +361,29 @@ attempts keep their best figure here and in signoff/pending.
    sample_lead     1.846    3.291    1.195    2.749    2.273    1.465    2.760     1.502
    p2d             86.85    81.57    89.83    79.32    83.54    89.94    86.41     84.03
    ==============  =======  =======  =======  =======  =======  =======  ========  =========
+
+   ``make clock-box`` on the kept cut (doc/data/clock_box.csv, clock bench
+   at the 45 points of the box, schematic generator, reset core extracted)
+   meets every clock row at every point. Against the targets of section
+   6.3:
+
+   ==============  ============  ===============  =============================
+   Figure (ns)     Target        Kept cut         Point
+   ==============  ============  ===============  =============================
+   gap_min         1.601 at ff   1.771            ff, 1.26 V, 70 C
+   gap_max         at most 8     7.006            ss, 1.14 V, 0 C
+   p2e, least      8.199 at ff   8.206            ff, 1.14 V, 0 C
+   p2e, most       at most 15    14.108           sf, 1.14 V, 0 C
+   p2a_lead        2.336 at ff   3.547            ff, 1.26 V, 0 C
+   sample_lead     0.5           1.195            ff, 1.26 V, 70 C
+   p2d at ss       79.6          81.57            ss, 1.14 V, 0 C
+   ==============  ============  ===============  =============================
+
+   The least p2e sits 7 ps above its target and 0.21 ns above the row, so
+   that figure has the least margin of the generator; its cause at ff, 1.14
+   V and 0 C has not been read in waveforms.
+   The shortest p2d of the 45 points is 79.32 ns at sf, 1.14 V and 0 C,
+   against 79.61 ns at ss, 1.14 V and 0 C for the first generator.
 
    Its cost is THD at sf, -71.67 dBc against -73.42 dBc (thd bench, sf,
    side by side with the first generator). The timer stretches p2e at sf to
@@ -674,6 +702,45 @@ attempts keep their best figure here and in signoff/pending.
    it. What makes its third-order part swing with the supply has not been
    found. The peaks stay as a miss of the design target, worst -65.3 dBc at
    tt, 1.22 V and 0 C, still inside the specification's -60 dBc.
+
+9.5 The box and the supply sweep on the third generator
+   ``make box`` and ``make supply-sweep`` were run again with the third
+   clock generator of section 6.6 (doc/data/box.csv and
+   doc/data/supply_sweep.csv, thd and clock benches, reset core extracted,
+   other blocks schematic). The design target of -70 dBc holds at all 45
+   points of the box and all 26 of the sweep. The box's worst point is sf,
+   1.14 V and 0 C, at -71.7 dBc (-73.4 dBc with the first generator), and
+   the sweep's is 1.14 V and 0 C at -85.7 dBc (-85.1 dBc). The points
+   named in section 9.3, 9.4 and the datasheet read:
+
+   ==============================  ================  ===============  ===========
+   Point                           Before R3 and     R3 and clamp,    Third
+                                   clamp, first      first generator  generator
+                                   generator
+   ==============================  ================  ===============  ===========
+   tt, 1.20 V, 0 C (box)           -67.1             -91.4            -91.7
+   ss, 1.20 V, 27 C (box)          -68.1             -101.0           -99.4
+   sf, 1.14 V, 0 C (box)           -69.0             -73.4            -71.7
+   tt, 1.22 V, 0 C (sweep)         -65.3             -93.4            -94.5
+   tt, 1.20 V, 0 C (sweep)         -67.2             -91.4            -91.7
+   tt, 1.15 V, 27 C (sweep)        -66.6             -90.7            -94.3
+   tt, 1.17 V, 27 C (sweep)        -66.1             -98.6            -96.8
+   tt, 1.15 V, 0 C (sweep)                           -79.4            -86.9
+   tt, 1.20 V, 27 C (sweep)                          -87.2            -102.7
+   ==============================  ================  ===============  ===========
+
+   The peaks of section 9.4 went with R3 and the clamp, which cut the Z
+   term that made them (section 13.6), not with the generator. With the
+   third generator the sweep at 0 C falls smoothly with the supply, and
+   neighbours differ by 5.4 dB at most (1.25 and 1.26 V, 0 C, -100.1 and
+   -105.5 dBc) against 13.5 dB with the first generator. In the thd bench
+   at tt, 1.20 V and 27 C the bins between the harmonics reach -120 dBc
+   against -92 dBc with the first generator (``make spectrum``), so the
+   bench's own error at reltol 1e-4, of the size of the figures near -90
+   dBc before, is now 28 dB lower. Why the generator moved the simulator's
+   error has not been studied. tt at 1.20 V and 27 C reads -102.7 dBc
+   in the null of the two terms (datasheet, section 6.6). The clock's sample
+   lead stays between 1.64 and 2.35 ns over the sweep.
 
 10. Noise
 ---------

@@ -76,11 +76,10 @@ THD at 31/64 of fs is the sum of two terms read at the sample edges (Design fail
 the level held on Z, and the op-amp term, twice the op-amp's error X - Z. R3 cut the op-amp term to -90 dBc at tt
 and -78 dBc at sf, from -81 and -70 dBc. The Z term is what the cancellation leaves: the op-amp's input pair adds
 capacitance on Z whose charge follows X's reset level, so Vb follows the input by a little. That costs THD (the Z
-term, -91 dBc at tt and -81 dBc at sf) and 0.5 dB of gain at DC against 31/64 of fs, and R2 is 4.6% longer than R1
+term, -90 dBc at tt and -77 dBc at sf) and 0.5 dB of gain at DC against 31/64 of fs, and R2 is 4.6% longer than R1
 with the source so that the gain is centred on 0 dB between the two (Design failures, sections 13.6 and 13.7). At tt
-the two terms lie near 180 degrees apart, so THD there sits in a null: the thd bench reads -87.2 dBc, and the model
-bench's record at reltol 1e-5 -101.2 dBc at its sample edges and -102.2 dBc on the straight line through them, where
-the model samples. The real-number model takes its level of Z from a run of the stage with its op-amps, so it
+the two terms are of one size and lie 169 degrees apart, so THD there sits in a null: the thd bench reads -102.7
+dBc, where the two terms' magnitudes summed would read -84.1 dBc. The real-number model takes its level of Z from a run of the stage with its op-amps, so it
 carries both terms and agrees with that record within 2.3 dB, and within 3.3 dB over the supply and temperature at
 tt.
 
@@ -135,11 +134,11 @@ conventional stage. Taken as the sum of the two terms' magnitudes, -84.6 dBc at 
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
-| Output THD | -87.2 | -86.4 | -89.5 | -73.4 |
-| Z term, 2 (Zn - Zp) | -91.2 | -89.6 | -99.2 | -80.9 |
-| Op-amp term, 2 ((Xn - Zn) - (Xp - Zp)) | -90.0 | -84.1 | -91.6 | -77.6 |
-| Angle between the terms' HD3 (deg) | 180 | 141 | 95 | 68 |
-| Each half's HD2 | -58.7 | -56.1 | -68.8 | -49.4 |
+| Output THD | -102.7 | -86.3 | -90.0 | -71.7 |
+| Z term, 2 (Zn - Zp) | -90.1 | -89.2 | -96.9 | -76.7 |
+| Op-amp term, 2 ((Xn - Zn) - (Xp - Zp)) | -90.1 | -84.4 | -91.6 | -77.8 |
+| Angle between the terms' HD3 (deg) | 169 | 140 | 105 | 71 |
+| Each half's HD2 | -59.6 | -56.1 | -68.3 | -49.2 |
 
 (`make terms`: thd bench, reset core extracted, other blocks schematic; doc/data/terms.csv.) The op-amp block bench
 (`make opamp-block`) reads the op-amp term within 0.5 dB of this split at tt and sf, and within 1.1 dB with the
