@@ -305,8 +305,9 @@ attempts keep their best figure here and in signoff/pending.
    and the Z switch's step over two tracking frequencies.
 
 6.6 Third generator
-   The third generator (spice/clockgen.spice, 93 MOS devices against 234;
-   the first is kept as spice/clockgen_first.spice) reads every gap from the
+   The third generator (spice/clockgen.spice, 93 MOS devices against 234,
+   95 with the enable buffer of section 6.7; the first is kept as
+   spice/clockgen_first.spice) reads every gap from the
    real outputs. p1 waits for p2db, p2ab and p2e to open, and p2 for p1b and
    preb, each through one gate whose output falls through a res_high_po
    resistor into a MIM capacitor. Every ramp falls through an nfet, since at
@@ -395,6 +396,44 @@ attempts keep their best figure here and in signoff/pending.
    switches open 12.4 ns after en falls at ss, against 3.3 ns, since p2d
    now falls after its own stretch. The order stays right. The generator
    draws 8.4 uW against 10.5 uW (power_split bench, tt).
+
+6.7 Enable input held down by the arming gate
+   In the CI run of 7ee37e4 wakeup read 7, 9, 6 and 10 cycles at tt, ss, ff
+   and sf against 6, 8, 6 and 9 with the first generator, so wakeup_fast
+   sat on its stretch limit of 10 at sf. The settling after the first
+   sample was the same (wakeup bench, sf: errors of -143, -257, -37, -5.5
+   and -0.8 mV at the first five samples against -143, -244, -35, -5.1 and
+   -0.8 mV), but the first sample came 198 ns later (1172 against 974 ns
+   after the release).
+
+   A copy of the wakeup deck at sf, cut to seven cycles after the release,
+   saved clk, clk_en, bias_pd, the sequencer's count and the D input of its
+   clk_en flop, each read at the clock edges. D rose 8.5 ns after the
+   falling edge at 570.6 ns. At the next falling edge, 770.6 ns, the flop
+   drove clk_en, which rose to 54 mV and stayed at 49 mV through the low
+   clock. It rose to vdd only 1 ns after the rising edge at 870.5 ns, so
+   the generator was not armed and started p1 one cycle later. The arming
+   gate of the enable latch joined en to the armed node while the clock was
+   low, and the disarm nfet, on while en_n was high, held that node at
+   ground, so it held the flop's output down through the gate. With the
+   clock bench's source behind 1 kOhm the input won, so the clock bench did
+   not show it.
+
+   The arming gate now takes en from the generator's own second inverter,
+   so the sequencer's output drives only gates (95 MOS devices; the cut
+   before is kept as spice/clockgen_unbuffered.spice). wakeup reads 6, 8,
+   6 and 9 cycles and ready_margin 7, 5, 7 and 4 (wakeup bench, four
+   corners, schematic generator, reset core extracted). Every clock figure
+   of section 6.6 reads the same within 0.1 ps (clock bench, four
+   corners), since en is static while the clock runs.
+
+   ready_cycles reads 13 at every corner with both cuts, against 12 at tt
+   and ff with the first generator. ready rises 1.0 to 5.1 ns after the
+   falling edge of clk, and now 0.4 to 3.6 ns after the falling edge of
+   sample, which the new generator makes sooner after clk. The bench
+   counts the first sample edge with ready high, so it counts one edge
+   more. The sequencer is unchanged, and the datasheet reads ready at the
+   rising edge of clk.
 
 7. Reset core layout
 --------------------

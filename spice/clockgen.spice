@@ -151,9 +151,13 @@ XMPL    y      vss    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.18  ad=0.
 * low, and falls at once with en.
 * armed is held on its own capacitance while the clock is high. en low clears
 * it, so that a short low pulse on en cannot start a cut p1 in the same half.
+* The arming gate takes en from the generator's own buffer. Joined to en, it
+* let the disarm nfet hold the sequencer's clk_en flop at 50 mV through the low
+* clock, which cost a cycle of wake-up.
 .subckt clockgen_enable clk clk_n en run run_n vdd vss
 Xen_n     en       en_n                    vdd  vss  clockgen_inv
-Xarm      en       armed  clk_n  clk       vdd  vss  clockgen_tgate
+Xen_buf   en_n     en_buf                  vdd  vss  clockgen_inv
+Xarm      en_buf   armed  clk_n  clk       vdd  vss  clockgen_tgate
 XMdisarm  armed    en_n   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * run_n = not (en and (run or (clk and armed)))

@@ -43,7 +43,7 @@ capacitance.
 | Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw, drawn by layout/reset_core.py |
 | Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, tail clamped while off, filtered bias lines |
 | Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down, inverted pd to the op-amps |
-| Clock generator | clockgen.spice | enable latch, gaps timed from the phases themselves, p2e timer, power-down order, 93 MOS |
+| Clock generator | clockgen.spice | enable latch, gaps timed from the phases themselves, p2e timer, power-down order, 95 MOS |
 | Stage | stage.spice | blocks above, R1 20.0 kOhm, R2 21.2 kOhm, Cff 70 fF, R3 65 kOhm in p1, output pull-ups |
 | Top level | renewsampler.spice | stage and the wake-up sequencer |
 | Conventional stage | conventional.spice | same op-amps and sizes, no bootstrap or cancellation |
@@ -68,8 +68,10 @@ The clock generator times every gap from the phases themselves. p1 waits until p
 p2 until p1b and preb have, each through one gate whose output falls through a res_high_po resistor into a MIM
 capacitor. p2e is timed from p2 alone, by an RC ramp into an nfet against a small pfet load that is always on; it
 trips lower on the ramp at ff than at ss, which keeps p2e inside 8 to 15 ns over the corners, the box and the
-crossings. The generator holds 93 MOS devices, where the first one held 234 and took two thirds of every stage
-bench's device evaluations, and draws 8.4 uW (Design failures, section 6.6; the first generator is kept as
+crossings. An enable latch starts the first p1 at the first rising clock edge after clk_en was high with the clock
+low, and takes clk_en through its own buffer, so the sequencer's flop drives only gates (Design failures, section
+6.7). The generator holds 95 MOS devices, where the first one held 234 and took two thirds of every stage bench's
+device evaluations, and draws 8.4 uW (Design failures, section 6.6; the first generator is kept as
 spice/clockgen_first.spice).
 
 THD at 31/64 of fs is the sum of two terms read at the sample edges (Design failures, section 13): the Z term, twice
@@ -87,50 +89,50 @@ tt.
 
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
-comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on clean
-clones of 1658cd7, 39c47a7 and 28eaf77, which read every figure the same but model_agreement (28eaf77 reads the
-model bench's record on the straight line through its sample edges, 2.3 dB against 1.2 dB at the edges), with the reset core extracted (capacitance only), the sequencer as the kit's cells
-extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The
-mismatch row is the worst of 16 fixed-seed samples at tt.
+comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean clone
+of 7ee37e4, with the reset core extracted (capacitance only), the sequencer as the kit's cells extracted from their
+layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The mismatch row is the
+worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | +0.23 | +0.23 | +0.20 | +0.17 | -0.5 to 0.5 | thd |
-| thd (dBc) | -87.2 | -86.4 | -89.5 | -73.4 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -87.2 | | | | at most -70 | thd |
-| thd_improvement (dB) | 32.5 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -80.2 (sample 5) | | | | at most -62 | thd |
-| bootstrap_forward_bias (V) | 0.16 | 0.13 | 0.21 | 0.18 | at most 0.3 | stress |
-| device_voltage (V) | 1.71 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
-| wakeup, wakeup_fast (cycles) | 6 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
-| ready_margin (cycles) | 6 | 5 | 6 | 4 | at least 0 | wakeup |
-| ready_cycles | 12 | 13 | 12 | 13 | at most 20 | wakeup |
+| gain_typical, gain (dB) | +0.23 | +0.22 | +0.20 | +0.16 | -0.5 to 0.5 | thd |
+| thd (dBc) | -102.7 | -86.2 | -89.9 | -71.7 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -102.7 | | | | at most -70 | thd |
+| thd_improvement (dB) | 31.5 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -82.6 (sample 5) | | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.13 | at most 0.3 | stress |
+| device_voltage (V) | 1.70 | 1.62 | 1.78 | 1.74 | at most 1.95 | stress |
+| wakeup, wakeup_fast (cycles) | 7 | 9 | 6 | 10 | at most 20 (stretch 10) | wakeup |
+| ready_margin (cycles) | 6 | 4 | 7 | 3 | at least 0 | wakeup |
+| ready_cycles | 13 | 13 | 13 | 13 | at most 20 | wakeup |
 | ready_before_release | 0 | 0 | 0 | 0 | at most 0 | wakeup |
-| power (mW) | 0.251 | | | | at most 0.6 | power |
-| powerdown_current (uA) | 0.001 | 0.001 | 0.068 | 0.001 | at most 1 | powerdown |
+| power (mW) | 0.245 | | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.001 | 0.000 | 0.062 | 0.001 | at most 1 | powerdown |
 | phase_margin (deg) | 88.2 | 87.9 | 86.9 | 81.4 | at least 60 | loop |
 | bias_startup (ns) | 161 | 235 | 105 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 2.3 | | | | at most 4 | model |
+| model_agreement (dB) | 1.4 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
-| dc_gain (dB) | -0.22 | -0.18 | -0.25 | -0.51 | -1 to 1 | dcgain |
+| dc_gain (dB) | -0.22 | -0.18 | -0.24 | -0.51 | -1 to 1 | dcgain |
 | snr, unmet (dB) | 50.6 | 52.3 | 48.2 | 52.8 | at least 52 | noise |
 | snr_typical, unmet (dB) | 50.6 | | | | at least 54 | noise |
-| clock_gap, smallest gap (ns) | 2.66 | 5.01 | 1.62 | 4.09 | at least 1.5 | clock |
-| clock_gap_max, largest gap (ns) | 3.73 | 6.91 | 2.33 | 5.89 | at most 8 | clock |
-| clock_p2e (ns) | 10.5 | 13.1 | 8.20 | 10.2 | 8 to 15 | clock |
-| clock_p2a_lead (ns) | 3.83 | 6.82 | 2.34 | 4.45 | at least 2 | clock |
-| clock_sample_lead (ns) | 1.27 | 2.00 | 0.88 | 2.05 | at least 0 | clock |
+| clock_gap, smallest gap (ns) | 3.03 | 5.02 | 1.77 | 4.60 | at least 1.5 | clock |
+| clock_gap_max, largest gap (ns) | 3.86 | 7.01 | 2.33 | 6.34 | at most 8 | clock |
+| clock_p2e (ns) | 10.6 | 12.9 | 9.04 | 14.1 | 8 to 15 | clock |
+| clock_p2a_lead (ns) | 5.27 | 7.98 | 3.61 | 5.32 | at least 2 | clock |
+| clock_sample_lead (ns) | 1.85 | 3.29 | 1.20 | 2.75 | at least 0 | clock |
 
 The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification is met at every corner.
 The two noise rows of the project's own are not met and stand in signoff/pending with their figures (Design
-failures, section 10.1). Two figures sit in a null at tt: thd reads -87.2 dBc there, where the model bench's record
-at reltol 1e-5 reads -101.2 dBc and the bench's own harmonics 5 to 10 make most of the -87.2, and thd_improvement
-reads 32.5 dB because the conventional bench's record of the stage reads -101.6 dBc against -69.1 dBc for the
-conventional stage. Taken as the sum of the two terms' magnitudes, -84.6 dBc at tt, the improvement would be about
-15.5 dB. The worst corner, sf, reads -73.4 dBc against the design target of -70 dBc. The two terms at each corner,
-`make terms`:
+failures, section 10.1). Two figures sit in a null at tt: thd reads -102.7 dBc there, where the Z term and the op-amp
+term are -90.1 dBc each and 169 degrees apart, and thd_improvement reads 31.5 dB because the conventional bench's
+record of the stage reads -100.6 dBc against -69.1 dBc for the conventional stage. Taken as the sum of the two terms'
+magnitudes, -84.1 dBc at tt, the improvement would be about 15.0 dB. The worst corner, sf, reads -71.7 dBc against
+the design target of -70 dBc, and its two terms summed, -71.2 dBc, meet the plan's budget of -71 dBc by 0.2 dB.
+wakeup_fast reads 10 cycles at sf, exactly its stretch limit, one cycle more than with the first clock generator
+(Design failures, section 6.6). The two terms at each corner, `make terms`:
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
@@ -149,28 +151,46 @@ over frequency, amplitude, supply and temperature, mismatch, noise, power by blo
 that made it. Four planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the
 layout, a wrong digit in R2 and an early ready.
 
-The whole .ci/run on a clean clone of 39c47a7 with an empty HOME took 33 min 0 s on this machine's 8 cores, with
-189.5 CPU-minutes (user and system time of .ci/run and all it started), against the aim of 30 minutes. For its
-first 12 minutes `make crossings` (two runs at a time) shared the machine. Its verdicts were SIGNOFF OPEN for
-renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core; the
-lock check read N/A, since the clone had no lock beside it. The run of 1658cd7, with the same netlists and decks,
-gave the same figures while the box and the supply sweep of the datasheet (about 500 CPU-minutes) shared the
-machine for all of it, so its wall time says nothing of the aim. The run of 28eaf77, which changed only how the
-model bench reads its record, gave the same figures but model_agreement, with two clock bench runs of the clock
-generator's redesign beside it throughout, so its time says nothing of the aim either. The commit after 28eaf77
-changes documents only.
+The whole .ci/run on a clean clone of 7ee37e4 with an empty HOME took 15 min 43 s on this machine's 8 cores, with
+100.5 CPU-minutes (user and system time of .ci/run and all it started) and nothing else of this project running. Its
+longest ngspice run took 304 s (conventional), so the aims of 30 minutes, 150 CPU-minutes and 10 minutes a run are
+met. Its verdicts were SIGNOFF OPEN for renewsampler, whose only open items are the two snr rows of signoff/pending,
+and SIGNOFF PASS for reset_core; the lock check read N/A, since the clone had no lock beside it. The third clock
+generator made the difference (Design failures, section 6.6): it holds 93 MOS devices against 234, so every stage
+bench holds about 40% fewer MOS devices. The longest thd run fell from 433 s to 142 s, more than the count alone
+would give, and the cause of the rest has not been profiled. The table gives each bench's
+runs, its longest run and the minutes of its runs, as `python3 -m measure.run_times` reads them from the run folders
+of 39c47a7 (first generator) and 7ee37e4. Every run is one ngspice on one thread, so the minutes of the runs are
+their CPU-minutes; the model bench's three runs go side by side and are summed.
+
+| Bench | Runs | Longest run, 39c47a7 (s) | Longest run, 7ee37e4 (s) | Minutes, 39c47a7 | Minutes, 7ee37e4 |
+|---|---|---|---|---|---|
+| thd | 20 | 433 | 142 | 116.9 | 45.1 |
+| stress | 4 | | 254 | 26.1 | 16.5 |
+| model | 1 (three runs) | 440 | 188 | 18.3 | 7.8 |
+| wakeup | 4 | | 151 | 14.1 | 8.8 |
+| conventional | 1 | 789 | 304 | 13.2 | 5.1 |
+| dcgain | 4 | | 25 | 4.0 | 1.5 |
+| powerdown | 4 | | 42 | 3.9 | 2.6 |
+| clock | 4 | | 29 | 3.3 | 1.8 |
+| power | 1 | 196 | 115 | 3.3 | 1.9 |
+| startup | 4 | | 25 | 1.6 | 1.6 |
+| faults pullup_on_p1 and r2_digit | 8 | | 44 | about 7 | 4.0 |
+| loop, noise | 4 each | | 1 | 0.0 | 0.0 |
+| All runs | 63 | 789 | 304 | 211.5 | 96.9 |
+
+The figures of 39c47a7 were read from its run folders in an earlier session, and those folders were lost with the
+machine before every bench's longest run was written down, so the blank cells are not known. The whole .ci/run of
+39c47a7 took 33 min 0 s and 189.5 CPU-minutes, with `make crossings` sharing the machine for its first 12 minutes.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| 7ee37e4 | 15 min 43 s | 782 s | 91 s | 100.5, whole .ci/run |
 | 28eaf77 | 44 min 37 s, shared throughout | 2,330 s | 201 s | 228.7, whole .ci/run |
 | 39c47a7 | 33 min 0 s, shared for 12 min | 1,746 s | 122 s | 189.5, whole .ci/run |
 | 1658cd7 | 63 min 20 s, shared throughout | 3,543 s | 133 s | 243.2, whole .ci/run |
 | dfd3e2a | 37 min 15 s | 1,968 s | 137 s | 234.9, whole .ci/run |
 | a660a70 | 49 min 38 s | 2,525 s | 295 s | 279, spec check alone |
-
-The model bench now runs three ngspice runs in place of four, and the CPU-minutes fell from 234.9 to 189.5 between
-dfd3e2a and 39c47a7 (the run of 1658cd7 counted more, with the same work, on a machine loaded twice over). The
-30-minute aim is still missed by 3 minutes, for the reasons of Design failures, section 12.3.
 
 ## 4. Reset core layout
 
