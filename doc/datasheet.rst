@@ -132,23 +132,23 @@ is that of the worst corner.
 =======================  ========  ========  ========  ========  ==============  =========  ============
 Row                      tt        ss        ff        sf        Limit           Margin     Bench
 =======================  ========  ========  ========  ========  ==============  =========  ============
-gain (dB)                +0.23     +0.23     +0.20     +0.17     -0.5 to 0.5     0.27       thd
-thd (dBc)                -87.2     -86.4     -89.5     -73.4     at most -60     13.4       thd
-thd_typical (dBc)        -87.2                                   at most -70     17.2       thd, stretch
-thd_improvement (dB)     32.5                                    at least 10     22.5       conventional
-hd2_mismatch (dBc)       -80.2                                   at most -62     18.2       thd, 16 samples
-bootstrap_forward_bias   0.16 V    0.13 V    0.21 V    0.18 V    at most 0.3 V   0.09 V     stress
-device_voltage           1.71 V    1.62 V    1.78 V    1.55 V    at most 1.95 V  0.17 V     stress
+gain (dB)                +0.23     +0.22     +0.20     +0.16     -0.5 to 0.5     0.27       thd
+thd (dBc)                -102.5    -85.8     -89.9     -71.7     at most -60     11.7       thd
+thd_typical (dBc)        -102.5                                  at most -70     32.5       thd, stretch
+thd_improvement (dB)     32.0                                    at least 10     22.0       conventional
+hd2_mismatch (dBc)       -80.0                                   at most -62     18.0       thd, 16 samples
+bootstrap_forward_bias   0.15 V    0.13 V    0.21 V    0.14 V    at most 0.3 V   0.09 V     stress
+device_voltage           1.70 V    1.62 V    1.78 V    1.55 V    at most 1.95 V  0.17 V     stress
 wakeup (cycles)          6         8         6         9         at most 20      11         wakeup
 wakeup_fast (cycles)     6         8         6         9         at most 10      1          wakeup, stretch
-ready_margin (cycles)    6         5         6         4         at least 0      4          wakeup
-ready_cycles             12        13        12        13        at most 20      7          wakeup
-power (mW)               0.251                                   at most 0.6     0.349      power
-powerdown_current (uA)   0.001     0.001     0.068     0.001     at most 1       0.93       powerdown
+ready_margin (cycles)    7         5         7         4         at least 0      4          wakeup
+ready_cycles             13        13        13        13        at most 20      7          wakeup
+power (mW)               0.245                                   at most 0.6     0.355      power
+powerdown_current (uA)   0.001     0.000     0.062     0.001     at most 1       0.94       powerdown
 phase_margin (deg)       88.2      87.9      86.9      81.4      at least 60     21.4       loop
 bias_startup (ns)        161       235       105       256       at most 1000    744        startup
-model_agreement (dB)     2.3                                     at most 4       1.7        model
-dc_gain (dB)             -0.22     -0.18     -0.25     -0.51     -1 to 1         0.49       dcgain
+model_agreement (dB)     1.4                                     at most 4       2.6        model
+dc_gain (dB)             -0.22     -0.18     -0.24     -0.51     -1 to 1         0.49       dcgain
 snr (dB)                 50.6      52.3      48.2      52.8      at least 52     unmet      noise
 snr_typical (dB)         50.6                                    at least 54     unmet      noise
 sequencer_bench          0                                       0               0          sequencer
@@ -166,12 +166,15 @@ closed-loop gain at two DC inputs.
 The model row compares the real-number model with a transistor record that
 the model bench takes at reltol 1e-5 (section 10). At tt the thd row and
 thd_improvement sit in a null of the two THD terms (section 6.6): the thd
-bench reads -87.2 dBc, most of it its own harmonics 5 to 10 at reltol 1e-4,
-where the model bench's record reads -101.2 dBc, and the conventional bench's
-record of the stage reads -101.6 dBc against -69.1 dBc for the conventional
-stage, so thd_improvement reads 32.5 dB; with the sum of the two terms'
-magnitudes, -84.6 dBc, it would be about 15.5 dB. The flow and sequencer rows
-come from runs that do not depend on the analog corner and are given at tt.
+bench reads -102.5 dBc, where the two terms are -90.1 dBc each and 169
+degrees apart, and the conventional bench's record of the stage reads -101.1
+dBc against -69.0 dBc for the conventional stage, so thd_improvement reads
+32.0 dB; with the sum of the two terms' magnitudes, -84.1 dBc, it would be
+about 15.1 dB. At sf the terms' sum, -71.2 dBc, meets the plan's budget of
+-71 dBc by 0.2 dB. ready_cycles reads 13 at every corner because ready now
+rises after the falling edge of sample that it used to precede at tt and ff
+(section 4, ready). The flow and sequencer rows come from runs that do not
+depend on the analog corner and are given at tt.
 
 6. Typical performance curves
 -----------------------------
@@ -179,7 +182,15 @@ come from runs that do not depend on the analog corner and are given at tt.
 Each curve is drawn by ``make plots`` (measure/plots.py) from a CSV in
 doc/data/ that the make target named under it wrote. The first line of each
 CSV names the target, bench, corner and netlist, and each figure carries it
-as its caption. None of these runs is part of CI.
+as its caption. None of these runs is part of CI. The spectrum, the box,
+the supply sweep, the clock at the box's points, the terms and the model
+points were run on the clock generator before its enable buffer (Design
+failures, section 6.7). The buffer is static while the clock runs, and the
+thd bench at tt reads -102.5 dBc with it against -102.7 dBc without, a
+difference of the simulator's steps. The wake-up curve and the power by
+block were run with it. The input frequency and amplitude sweep of the
+model (section 6.3) and the op-amp block bench were run on the first clock
+generator.
 
 6.1 Spectrum
 ~~~~~~~~~~~~
@@ -669,12 +680,12 @@ section 5. The items below are known and open.
 - The project's noise rows are not met: 50.6 dB at tt against 54 dB, and
   48.2 dB at ff against 52 dB (section 8).
 - The model agrees with its transistor record within 4 dB at the eight
-  points of the tt sweeps, 3.3 dB apart at worst (1.20 V and 0 C, in the
-  null of the two terms), and its gain within 0.085 dB (section 10). Over
+  points of the tt sweeps, 3.3 dB apart at worst (1.14 V and 27 C), and
+  its gain within 0.085 dB (section 10). Over
   the input frequency, checked before R2 was lengthened, it read 5.5 dB low
   at 15/64 of fs.
 - The 100-sample mismatch draw has not been run on the present netlists
-  (section 7). The 16 samples of CI hold the HD2 row by 18.2 dB, and each
+  (section 7). The 16 samples of CI hold the HD2 row by 18.0 dB, and each
   half's HD2 is still -49 to -69 dBc, kept out of the output by the
   halves' match.
 - The op-amp's DC gain is 46 to 51 dB (loop bench), below the plan's 50 dB

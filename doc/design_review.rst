@@ -401,7 +401,9 @@ was met. The findings are about cost and margin.
      - The CI of a slower machine fails
      - Each long bench is profiled and cut to what its rows need, each cut
        compared with the old deck and a 0.1 ns reference (Design failures,
-       section 12). The rest waits for a clock generator with fewer gates.
+       section 12). The third clock generator holds 95 MOS devices, and CI
+       takes 15 min 43 s with no run over 304 s (Design failures, sections
+       6.6 and 6.7).
      - CI wall time and the table of bench times in the README
    * - R22
      - The box reads -67.1 dBc at tt, 1.20 V and 0 C and -68.1 dBc at ss,
@@ -412,7 +414,9 @@ was met. The findings are about cost and margin.
        (1.22 V, 0 C). Runs of a 24-cycle copy of the thd deck at the peak
        and its neighbours show no race of the clock edges. The peaks are
        made by the step the Z switch leaves on Z as it opens (Design
-       failures, section 9.4). The fix in the core is not made.
+       failures, section 9.4). R3 and the clamp cut that term, and on the
+       third clock generator every point of the box and of the sweep meets
+       -70 dBc (section 9.5).
      - make box, make supply-sweep
    * - R23
      - hd2_mismatch holds by 0.3 dB (sample 7, -62.3 dBc), and a change of
@@ -678,15 +682,19 @@ reset core extracted.
        power-down by the bias block's inverted pd
      - Closed
    * - R15
-     - ``make box`` at 45 points. tt no longer sits in a null, but three
-       points miss the target of -70 dBc (datasheet, section 6.2)
-     - Open
+     - ``make box`` at 45 points and ``make supply-sweep``: every point
+       meets -70 dBc (worst -71.7 dBc at sf, 1.14 V, 0 C), and neighbours
+       of the sweep differ by 5.4 dB at most. tt at 1.20 V and 27 C sits in
+       a null again (-102.7 dBc, two terms of -90.1 dBc 169 degrees apart),
+       so the null itself is not removed (datasheet, sections 6.2 and 6.6)
+     - In part
    * - R16
      - thd bench and every locked row at sf in CI
      - Closed
    * - R17
-     - model bench at tt in CI (2.3 dB) and ``make model-points``: every
-       point of the tt sweeps within 4 dB, 3.3 dB at worst at 1.20 V and 0 C
+     - model bench at tt in CI (1.4 dB) and ``make model-points``: every
+       point of the tt sweeps within 4 dB, 3.3 dB at worst at 1.14 V and
+       27 C
      - Closed
    * - R18
      - noise bench, snr rows in CI, listed in signoff/pending
@@ -695,22 +703,29 @@ reset core extracted.
      - ``make mismatch`` on the drawn op-amp and bias, not run yet
      - Open
    * - R20
-     - CI wall time, recorded in the README
-     - Open
+     - CI wall time, recorded in the README: 15 min 43 s on a clean clone
+       of 7ee37e4
+     - Closed
    * - R21
-     - CI wall time and CPU-minutes, with each bench's time, in the README
-     - Open
+     - CI wall time and CPU-minutes, with each bench's time, in the README:
+       100.5 CPU-minutes, longest run 304 s, with the third clock generator
+       of 95 MOS devices (Design failures, sections 6.6 and 6.7)
+     - Closed
    * - R22
-     - ``make supply-sweep`` and ``make clock-box`` recorded, cause found in
-       the Z switch, no fix made
-     - In part
+     - ``make supply-sweep``, ``make box`` and ``make clock-box`` on the
+       third clock generator: no race of the clock edges, the peaks went
+       with R3 and the clamp, every point meets -70 dBc, and the sample lead
+       is 1.2 ns or more at every point (Design failures, sections 9.4 and
+       9.5)
+     - Closed
    * - R23
      - hd2_mismatch in CI, 16 samples, 6.6 dB inside the row
      - In part
    * - R24
      - model bench in CI, with its own decks, its edges from its op-amp run,
        its record read on the line of its sample edges, and ``make
-       model-points`` over the tt sweeps, 3.3 dB at worst at 1.20 V and 0 C.
+       model-points`` over the tt sweeps, 3.3 dB at worst at 1.14 V and
+       27 C.
        The op-amp's V1 fix is not taken yet.
      - In part
    * - R25

@@ -1185,6 +1185,13 @@ attempts keep their best figure here and in signoff/pending.
    ``make crossings`` sharing the machine for its first 12 minutes, so the
    aim is still missed by about 3 minutes.
 
+   With the third clock generator (section 6.6) the whole .ci/run on a
+   clean clone of 7ee37e4 took 15 min 43 s and 100.5 CPU-minutes (spec
+   check 782 s, faults 91 s), with nothing else of this project running.
+   Its longest run was the conventional bench at 304 s, against 789 s, and
+   the thd bench's twenty runs took 45.1 minutes against 116.9 (README,
+   table of bench times). No deck changed, so the gain is the generator's.
+
 
 13. The op-amp's error at the sample edge
 ------------------------------------------

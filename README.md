@@ -90,21 +90,21 @@ tt.
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
 comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean clone
-of 7ee37e4, with the reset core extracted (capacitance only), the sequencer as the kit's cells extracted from their
+of 06ddfc0, with the reset core extracted (capacitance only), the sequencer as the kit's cells extracted from their
 layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The mismatch row is the
 worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
 | gain_typical, gain (dB) | +0.23 | +0.22 | +0.20 | +0.16 | -0.5 to 0.5 | thd |
-| thd (dBc) | -102.7 | -86.2 | -89.9 | -71.7 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -102.7 | | | | at most -70 | thd |
-| thd_improvement (dB) | 31.5 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -82.6 (sample 5) | | | | at most -62 | thd |
-| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.13 | at most 0.3 | stress |
-| device_voltage (V) | 1.70 | 1.62 | 1.78 | 1.74 | at most 1.95 | stress |
-| wakeup, wakeup_fast (cycles) | 7 | 9 | 6 | 10 | at most 20 (stretch 10) | wakeup |
-| ready_margin (cycles) | 6 | 4 | 7 | 3 | at least 0 | wakeup |
+| thd (dBc) | -102.5 | -85.8 | -89.9 | -71.7 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -102.5 | | | | at most -70 | thd |
+| thd_improvement (dB) | 32.0 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -80.0 (sample 5) | | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.14 | at most 0.3 | stress |
+| device_voltage (V) | 1.70 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
+| wakeup, wakeup_fast (cycles) | 6 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
+| ready_margin (cycles) | 7 | 5 | 7 | 4 | at least 0 | wakeup |
 | ready_cycles | 13 | 13 | 13 | 13 | at most 20 | wakeup |
 | ready_before_release | 0 | 0 | 0 | 0 | at most 0 | wakeup |
 | power (mW) | 0.245 | | | | at most 0.6 | power |
@@ -126,13 +126,15 @@ worst of 16 fixed-seed samples at tt.
 
 The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification is met at every corner.
 The two noise rows of the project's own are not met and stand in signoff/pending with their figures (Design
-failures, section 10.1). Two figures sit in a null at tt: thd reads -102.7 dBc there, where the Z term and the op-amp
-term are -90.1 dBc each and 169 degrees apart, and thd_improvement reads 31.5 dB because the conventional bench's
-record of the stage reads -100.6 dBc against -69.1 dBc for the conventional stage. Taken as the sum of the two terms'
-magnitudes, -84.1 dBc at tt, the improvement would be about 15.0 dB. The worst corner, sf, reads -71.7 dBc against
-the design target of -70 dBc, and its two terms summed, -71.2 dBc, meet the plan's budget of -71 dBc by 0.2 dB.
-wakeup_fast reads 10 cycles at sf, exactly its stretch limit, one cycle more than with the first clock generator
-(Design failures, section 6.6). The two terms at each corner, `make terms`:
+failures, section 10.1). Two figures sit in a null at tt: thd reads -102.5 dBc there, where the Z term and the op-amp
+term are -90.1 dBc each and 169 degrees apart, and thd_improvement reads 32.0 dB because the conventional bench's
+record of the stage reads -101.1 dBc against -69.0 dBc for the conventional stage. Taken as the sum of the two terms'
+magnitudes, -84.1 dBc at tt, the improvement would be about 15.1 dB. The worst corner, sf, reads -71.7 dBc against
+the design target of -70 dBc, and its two terms summed, -71.2 dBc, meet the plan's budget of -71 dBc by 0.2 dB. The
+run of 7ee37e4, before the clock generator's enable buffer (Design failures, section 6.7), read the same figures
+within 0.5 dB, except wakeup (7, 9, 6 and 10 cycles), ready_margin and device_voltage at sf (1.74 V), and its 16
+mismatch samples read -82.6 dBc at worst, since the buffer's two devices change the draws of the generator's devices
+placed after them. The two terms at each corner, `make terms`:
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
@@ -182,9 +184,13 @@ their CPU-minutes; the model bench's three runs go side by side and are summed.
 The figures of 39c47a7 were read from its run folders in an earlier session, and those folders were lost with the
 machine before every bench's longest run was written down, so the blank cells are not known. The whole .ci/run of
 39c47a7 took 33 min 0 s and 189.5 CPU-minutes, with `make crossings` sharing the machine for its first 12 minutes.
+The run of 06ddfc0, which adds the enable buffer, took 17 min 6 s and 103.2 CPU-minutes, with its longest run at
+365 s (conventional), while DRC, extraction and simulation runs of the op-amp's and the bias's layouts shared the machine
+for part of it.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| 06ddfc0 | 17 min 6 s, shared in part | 885 s | 80 s | 103.2, whole .ci/run |
 | 7ee37e4 | 15 min 43 s | 782 s | 91 s | 100.5, whole .ci/run |
 | 28eaf77 | 44 min 37 s, shared throughout | 2,330 s | 201 s | 228.7, whole .ci/run |
 | 39c47a7 | 33 min 0 s, shared for 12 min | 1,746 s | 122 s | 189.5, whole .ci/run |
