@@ -39,12 +39,16 @@ unit:
 signoff: layout sequencer
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
-# drawn reset core, and its picture in doc/
+# drawn blocks, and their pictures in doc/
+DRAWN_BLOCKS := reset_core opamp bias
+
 layout:
-	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds
+	for block in $(DRAWN_BLOCKS); do $(PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; done
 
 layout-png:
-	$(PYTHON) layout/reset_core.py build/layout/reset_core.gds --png doc/reset_core_layout.png
+	for block in $(DRAWN_BLOCKS); do \
+	  $(PYTHON) layout/$$block.py build/layout/$$block.gds --png doc/$${block}_layout.png || exit 1; \
+	done
 
 # wake-up sequencer through the stock flow, in build/flow
 flow:

@@ -186,3 +186,96 @@ def picture(gds, png, source):
     scratch = gds.with_suffix(".png")
     view.save_image(str(scratch), 900, 900)
     png_with_source(png, scratch.read_bytes(), source)
+
+
+# ------------------------------------------------------------------------------
+# Resistor
+# ------------------------------------------------------------------------------
+# The marker and implant layers of res_high_po are added to a pen only when a
+# resistor is drawn, so that layouts without one keep their layer list.
+RESISTOR_LAYERS = {"rpm": (86, 20), "poly.res": (66, 13)}
+RES_CUT = 0.19               # licon slot width on a head
+RES_HEAD = 2.0               # licon slot length
+RES_SLOT_SPACE = 0.52        # between slots across a wide head
+RES_END = 0.08               # poly and li beyond a slot
+RES_PITCH = 1.0              # between parallel stripes, so that rpm merges
+
+
+def resistor(pen, x, y, w, l, axis="x", metal=(True, True)):
+    """Draws a res_high_po of w by l. The body (poly.res) runs along axis from
+    (x, y), centred on the point across it, and a contact head lies beyond each
+    end. The heads carry mcon and met1 where metal says so, li only otherwise.
+    Returns the two head centres, the start's first."""
+    for name, number in RESISTOR_LAYERS.items():
+        if name not in pen.index:
+            pen.index[name] = pen.cell.layout().layer(*number)
+
+    def box(layer, a1, c1, a2, c2):
+        if axis == "x":
+            pen.box(layer, x + a1, y + c1, x + a2, y + c2)
+        else:
+            pen.box(layer, x + c1, y + a1, x + c2, y + a2)
+
+    # body and its layers
+    half = w / 2
+    reach = RES_HEAD + RES_END
+    box("poly.res", 0, -half, l, half)
+    box("poly", -reach, -half, l + reach, half)
+    box("npc", -reach - 0.095, -half - 0.095, l + reach + 0.095, half + 0.095)
+    box("psdm", -reach - 0.11, -half - 0.11, l + reach + 0.11, half + 0.11)
+    rpm = max(half + 0.2, 0.635)
+    box("rpm", -reach - 0.2, -rpm, l + reach + 0.2, rpm)
+
+    # heads
+    # The slots touch the ends of poly.res, which is where Magic measures the
+    # length from, so its extracted l equals the drawn l.
+    slots = max(1, int((w - 2 * RES_END + RES_SLOT_SPACE) / (RES_CUT + RES_SLOT_SPACE) + 1e-6))
+    slot_first = -(slots * (RES_CUT + RES_SLOT_SPACE) - RES_SLOT_SPACE) / 2
+    rows = int((RES_HEAD + 0.19) / 0.36 + 1e-6)
+    columns = max(1, int((w + 0.19) / 0.36 + 1e-6))
+    row_span, column_span = rows * 0.36 - 0.19, columns * 0.36 - 0.19
+    heads = []
+    for start, has_metal in ((-RES_HEAD, metal[0]), (l, metal[1])):
+        for k in range(slots):
+            across = slot_first + k * (RES_CUT + RES_SLOT_SPACE)
+            box("licon", start, across, start + RES_HEAD, across + RES_CUT)
+        box("li", start - RES_END, -half, start + RES_HEAD + RES_END, half)
+        if has_metal:
+            first = start + (RES_HEAD - row_span) / 2
+            for i in range(rows):
+                for j in range(columns):
+                    along, across = first + i * 0.36, -column_span / 2 + j * 0.36
+                    box("mcon", along, across, along + CUT, across + CUT)
+            box("met1", first - 0.06, -column_span / 2 - 0.045, first + row_span + 0.06, column_span / 2 + 0.045)
+        middle = start + RES_HEAD / 2
+        heads.append((x + middle, y) if axis == "x" else (x, y + middle))
+    return heads
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitor
+# ------------------------------------------------------------------------------
+MIM_ENCLOSURE = 0.14         # met3 beyond capm
+MIM_INSET = 0.195            # met4 inside capm
+MIM_VIA_PITCH = 0.8          # via3 array on the top plate
+
+
+def mim_capacitor(pen, x, y, width, length, below=MIM_ENCLOSURE, above=MIM_ENCLOSURE):
+    """Draws a cap_mim_m3_1 of width by length with the lower left capm corner
+    at (x, y). The met3 bottom plate reaches below and above the capm by the
+    given margins, so that a via2 can land on it, and met4 covers the top plate
+    through a via3 array. Returns the met3 box as (x1, y1, x2, y2)."""
+    pen.box("capm", x, y, x + width, y + length)
+    plate = (x - MIM_ENCLOSURE, y - max(below, MIM_ENCLOSURE), x + width + MIM_ENCLOSURE,
+             y + length + max(above, MIM_ENCLOSURE))
+    pen.box("met3", *plate)
+    pen.box("met4", x + MIM_INSET, y + MIM_INSET, x + width - MIM_INSET, y + length - MIM_INSET)
+    columns = int((width - 1.0) // MIM_VIA_PITCH) + 1
+    rows = int((length - 1.0) // MIM_VIA_PITCH) + 1
+    start_x = (width - (columns - 1) * MIM_VIA_PITCH - 0.2) / 2
+    start_y = (length - (rows - 1) * MIM_VIA_PITCH - 0.2) / 2
+    for i in range(columns):
+        for j in range(rows):
+            left, low = x + start_x + i * MIM_VIA_PITCH, y + start_y + j * MIM_VIA_PITCH
+            pen.box("via3", left, low, left + 0.2, low + 0.2)
+    return plate
