@@ -700,7 +700,10 @@ reset core extracted.
      - noise bench, snr rows in CI, listed in signoff/pending
      - Open
    * - R19
-     - ``make mismatch`` on the drawn op-amp and bias, not run yet
+     - The op-amp and the bias are drawn and extracted in every bench (CI
+       of 07528a5, 16 samples, hd2_mismatch -77.2 dBc at worst). ``make
+       mismatch`` on the drawn blocks is not run yet, and the device that
+       sets sample 54's HD2 is not found
      - Open
    * - R20
      - CI wall time, recorded in the README: 15 min 43 s on a clean clone

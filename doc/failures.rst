@@ -1580,3 +1580,75 @@ attempts keep their best figure here and in signoff/pending.
    row of the loop, startup, clock and wakeup benches at the four crossings,
    and the thd bench read -96.5 dBc and +0.24 dB at ss_rclow (Corner
    crossings, section 2).
+
+
+14. Op-amp and bias layout
+--------------------------
+
+14.1 Spacing and ties of the op-amp's first drawing
+   layout/opamp.py draws the op-amp's devices in four rows between their
+   routing channels, with the resistors and Cc below them. Its first DRC
+   runs (signoff run signoff/opamp.toml) found four kinds of error, each
+   fixed in the script:
+
+   =====================  ==================================  ====================================
+   Rule                   Cause                               Fix
+   =====================  ==================================  ====================================
+   npc.2, psdm.1          1 um resistor stripes 1.3 um apart  npc and psdm drawn over each whole
+                          left 0.08 to 0.11 um gaps in npc    resistor group
+                          and psdm
+   m1.2, via.2, via.1a_b  tap ties every 4 um landed 0.05 to  ties only on stubs that already
+                          0.1 um beside the supply stubs      reach the supply track
+   via.5a, via.4a         met1 stubs from the MIM via stack   stubs start 0.085 um beyond the via
+                          covered via1 by 0.065 um
+   ct.1_b                 ties from both sides of one strip   the tie positions of a strip shared
+                          put two mcons 0.045 um apart
+   =====================  ==================================  ====================================
+
+   LVS matched at the first clean DRC. The extracted op-amp alone reads a
+   phase margin of 85.0, 84.8, 82.9 and 79.3 degrees at tt, ss, ff and sf
+   on bench/opamp_loop.sp, against 88.2 degrees at tt for the schematic on
+   the same deck. The scripts of these drawings were not kept; only the
+   kept placement is in the project.
+
+14.2 Start-up of the bias held back by its kick node
+   The first clean drawing of the bias met its row but started slowly: 232,
+   373, 149 and 433 ns at tt, ss, ff and sf (signoff run
+   signoff/bias.toml, extracted bias), against 161, 235, 105 and 256 ns for
+   the schematic. Runs of the extracted netlist with one net's wiring
+   capacitance removed at a time put the whole difference on the kick
+   node, about 5 to 7 ns per fF, since only XMsup's 0.16 uA charges it. Its
+   wiring came mostly from the substrate and from pd. The pd and pdb
+   jumpers moved outside the rings, XMsup's kick column went to the NMOS
+   channel, XMkick was turned so that its gate meets the kick track, and
+   that track now lies beside pdb and sup, which rise at the release. Kick
+   fell from 17 fF to about 4.6 fF of wiring, and start-up to 190, 281, 130
+   and 326 ns. The intermediate placements were kept only as GDS in the
+   scratch build, which the project does not commit, so their scripts are
+   lost; their figures above are what is left.
+
+14.3 Bias current of the drawn mirror
+   The extracted bias gives 5.49, 3.90, 9.24 and 3.65 uA at tt, ss, ff and
+   sf against 5.56, 3.99, 8.89 and 3.67 uA for the schematic (startup
+   bench). The common-centroid mirror draws XMp1 and XMp2 as 2 um fingers
+   where the schematic has one 4 um finger, and the kit's models change
+   with the finger width, which is the likely cause; no run has tested it
+   alone. A run with the schematic's resistor model in the extracted
+   netlist changed nothing. LVS accepts the sizes, which agree within 1% in
+   total width.
+
+14.4 The stage on the drawn blocks
+   With the op-amp and the bias extracted in every bench, the loop and
+   startup benches at the four crossings of Corner crossings read a phase
+   margin of 88.5, 81.4, 76.9 and 92.9 degrees and a start-up of 202, 177,
+   248 and 164 ns at ss_1v26, ff_1v14, ss_rclow and ff_rchigh (``signoff
+   sim crossings/crossings.toml loop startup``, 07528a5's netlists).
+
+   The whole .ci/run on a clean clone of 07528a5 took 29 min 34 s and
+   191.7 CPU-minutes, against 17 min 6 s and 103.2 for 06ddfc0 with the
+   schematic blocks. The extracted op-amp holds 104 MOS devices, since
+   every finger and dummy is a device of its own, and the bias 30, so a
+   stage bench holds about 380 MOS devices against 205. The conventional
+   bench, with four op-amps, ran for 799 s, over the aim of 10 minutes a
+   run, and CI is inside its 30 minutes by 26 s only. No bench has been cut
+   for the drawn blocks yet.

@@ -28,7 +28,8 @@ and U. Moon, "1V input sampling circuit with improved linearity", Electronics Le
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, in spice/. The reset core (resetsw, battery and diffsw
-of both halves) is drawn and extracted, and every bench that holds it simulates the extracted netlist. The wake-up
+of both halves), the op-amp and the bias are drawn and extracted, and every bench that holds them simulates the
+extracted netlists (section 4). The clock generator stays a schematic. The wake-up
 sequencer (rtl/sequencer.sv) is mapped by Yosys to the kit's sky130_fd_sc_hd cells, and `make sequencer` writes it
 with the cells' transistors into build/sequencer/sequencer.spice. The benches of the top level (wakeup, power,
 stress and powerdown) include that netlist, and the other benches hold the stage alone. The kit's SPICE netlist of
@@ -41,8 +42,8 @@ capacitance.
 | Level-shift capacitors | battery.spice | C1 of 4 and C2 of 7 MIM units (0.34 and 0.59 pF), far-plate and Z switches |
 | Differential reset switch | diffsw.spice | MPC 0.5/0.15 um |
 | Reset core | reset_core.spice | both halves of resetsw and battery, and diffsw, drawn by layout/reset_core.py |
-| Op-amp | opamp.spice | two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, tail clamped while off, filtered bias lines |
-| Bias | bias.spice | beta multiplier on res_high_po, start-up, power-down, inverted pd to the op-amps |
+| Op-amp | opamp.spice | drawn by layout/opamp.py, two-stage Miller, lvt NMOS pair, NMOS second stage, switched by en, tail clamped while off, filtered bias lines |
+| Bias | bias.spice | drawn by layout/bias.py, beta multiplier on res_high_po, start-up, power-down, inverted pd to the op-amps |
 | Clock generator | clockgen.spice | enable latch, gaps timed from the phases themselves, p2e timer, power-down order, 95 MOS |
 | Stage | stage.spice | blocks above, R1 20.0 kOhm, R2 21.2 kOhm, Cff 70 fF, R3 65 kOhm in p1, output pull-ups |
 | Top level | renewsampler.spice | stage and the wake-up sequencer |
@@ -90,51 +91,55 @@ tt.
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
 comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean clone
-of 06ddfc0, with the reset core extracted (capacitance only), the sequencer as the kit's cells extracted from their
-layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The mismatch row is the
-worst of 16 fixed-seed samples at tt.
+of 07528a5, with the reset core, the op-amp and the bias extracted from their layouts (capacitance only), the
+sequencer as the kit's cells extracted from their layouts where the bench holds it, and the clock generator as a
+schematic. The mismatch row is the worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | +0.23 | +0.22 | +0.20 | +0.16 | -0.5 to 0.5 | thd |
-| thd (dBc) | -102.5 | -85.8 | -89.9 | -71.7 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -102.5 | | | | at most -70 | thd |
-| thd_improvement (dB) | 32.0 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -80.0 (sample 5) | | | | at most -62 | thd |
-| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.14 | at most 0.3 | stress |
-| device_voltage (V) | 1.70 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
+| gain_typical, gain (dB) | +0.23 | +0.20 | +0.20 | +0.16 | -0.5 to 0.5 | thd |
+| thd (dBc) | -104.8 | -83.4 | -89.8 | -71.8 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -104.8 | | | | at most -70 | thd |
+| thd_improvement (dB) | 33.7 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -77.2 (sample 16) | | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.16 | 0.13 | 0.21 | 0.14 | at most 0.3 | stress |
+| device_voltage (V) | 1.62 | 1.52 | 1.66 | 1.54 | at most 1.95 | stress |
 | wakeup, wakeup_fast (cycles) | 6 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
 | ready_margin (cycles) | 7 | 5 | 7 | 4 | at least 0 | wakeup |
 | ready_cycles | 13 | 13 | 13 | 13 | at most 20 | wakeup |
 | ready_before_release | 0 | 0 | 0 | 0 | at most 0 | wakeup |
-| power (mW) | 0.245 | | | | at most 0.6 | power |
-| powerdown_current (uA) | 0.001 | 0.000 | 0.062 | 0.001 | at most 1 | powerdown |
-| phase_margin (deg) | 88.2 | 87.9 | 86.9 | 81.4 | at least 60 | loop |
-| bias_startup (ns) | 161 | 235 | 105 | 256 | at most 1000 | startup |
-| model_agreement (dB) | 1.4 | | | | at most 4 | model |
+| power (mW) | 0.243 | | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.001 | 0.001 | 0.062 | 0.001 | at most 1 | powerdown |
+| phase_margin (deg) | 84.8 | 84.5 | 83.3 | 79.3 | at least 60 | loop |
+| bias_startup (ns) | 198 | 291 | 135 | 336 | at most 1000 | startup |
+| model_agreement (dB) | 0.2 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
-| dc_gain (dB) | -0.22 | -0.18 | -0.24 | -0.51 | -1 to 1 | dcgain |
-| snr, unmet (dB) | 50.6 | 52.3 | 48.2 | 52.8 | at least 52 | noise |
-| snr_typical, unmet (dB) | 50.6 | | | | at least 54 | noise |
-| clock_gap, smallest gap (ns) | 3.03 | 5.02 | 1.77 | 4.60 | at least 1.5 | clock |
-| clock_gap_max, largest gap (ns) | 3.86 | 7.01 | 2.33 | 6.34 | at most 8 | clock |
+| dc_gain (dB) | -0.25 | -0.22 | -0.27 | -0.54 | -1 to 1 | dcgain |
+| snr, unmet (dB) | 50.8 | 52.6 | 48.3 | 52.8 | at least 52 | noise |
+| snr_typical, unmet (dB) | 50.8 | | | | at least 54 | noise |
+| clock_gap, smallest gap (ns) | 2.99 | 5.02 | 1.69 | 4.60 | at least 1.5 | clock |
+| clock_gap_max, largest gap (ns) | 3.87 | 7.03 | 2.34 | 6.36 | at most 8 | clock |
 | clock_p2e (ns) | 10.6 | 12.9 | 9.04 | 14.1 | 8 to 15 | clock |
 | clock_p2a_lead (ns) | 5.27 | 7.98 | 3.61 | 5.32 | at least 2 | clock |
-| clock_sample_lead (ns) | 1.85 | 3.29 | 1.20 | 2.75 | at least 0 | clock |
+| clock_sample_lead (ns) | 1.97 | 3.49 | 1.29 | 2.92 | at least 0 | clock |
 
 The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification is met at every corner.
 The two noise rows of the project's own are not met and stand in signoff/pending with their figures (Design
-failures, section 10.1). Two figures sit in a null at tt: thd reads -102.5 dBc there, where the Z term and the op-amp
-term are -90.1 dBc each and 169 degrees apart, and thd_improvement reads 32.0 dB because the conventional bench's
-record of the stage reads -101.1 dBc against -69.0 dBc for the conventional stage. Taken as the sum of the two terms'
-magnitudes, -84.1 dBc at tt, the improvement would be about 15.1 dB. The worst corner, sf, reads -71.7 dBc against
-the design target of -70 dBc, and its two terms summed, -71.2 dBc, meet the plan's budget of -71 dBc by 0.2 dB. The
-run of 7ee37e4, before the clock generator's enable buffer (Design failures, section 6.7), read the same figures
-within 0.5 dB, except wakeup (7, 9, 6 and 10 cycles), ready_margin and device_voltage at sf (1.74 V), and its 16
-mismatch samples read -82.6 dBc at worst, since the buffer's two devices change the draws of the generator's devices
-placed after them. The two terms at each corner, `make terms`:
+failures, section 10.1). Two figures sit in a null at tt: thd reads -104.8 dBc there, and thd_improvement reads 33.7
+dB because the conventional bench's record of the stage reads -102.7 dBc against -69.0 dBc for the conventional
+stage. With the schematic op-amp and bias the Z term and the op-amp term were -90.1 dBc each and 169 degrees apart at
+tt, and their magnitudes summed, -84.1 dBc, would give an improvement of about 15 dB; the terms have not been split
+on the drawn blocks yet. The worst corner, sf, reads -71.8 dBc against the design target of -70 dBc.
+
+The drawn op-amp and bias moved the stage's figures against the run of 06ddfc0, which simulated them as schematics:
+thd at ss from -85.8 to -83.4 dBc, hd2_mismatch from -80.0 to -77.2 dBc at worst (every device is redrawn, since the
+extracted blocks hold their fingers and dummies as devices of their own), the phase margin by 2 to 4 degrees, the
+bias start-up by 23 to 31%, the smallest clock gap at ff from 1.77 to 1.69 ns under the op-amps' extracted switch
+loads, and model_agreement from 1.4 to 0.2 dB. The run of 7ee37e4, before the clock generator's enable buffer (Design
+failures, section 6.7), read wakeup 7, 9, 6 and 10 cycles, one more than now at tt, ss and sf. The terms at each
+corner with the schematic op-amp and bias, `make terms`:
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
@@ -155,41 +160,47 @@ layout, a wrong digit in R2 and an early ready.
 
 The whole .ci/run on a clean clone of 7ee37e4 with an empty HOME took 15 min 43 s on this machine's 8 cores, with
 100.5 CPU-minutes (user and system time of .ci/run and all it started) and nothing else of this project running. Its
-longest ngspice run took 304 s (conventional), so the aims of 30 minutes, 150 CPU-minutes and 10 minutes a run are
-met. Its verdicts were SIGNOFF OPEN for renewsampler, whose only open items are the two snr rows of signoff/pending,
-and SIGNOFF PASS for reset_core; the lock check read N/A, since the clone had no lock beside it. The third clock
-generator made the difference (Design failures, section 6.6): it holds 93 MOS devices against 234, so every stage
-bench holds about 40% fewer MOS devices. The longest thd run fell from 433 s to 142 s, more than the count alone
-would give, and the cause of the rest has not been profiled. The table gives each bench's
-runs, its longest run and the minutes of its runs, as `python3 -m measure.run_times` reads them from the run folders
-of 39c47a7 (first generator) and 7ee37e4. Every run is one ngspice on one thread, so the minutes of the runs are
-their CPU-minutes; the model bench's three runs go side by side and are summed.
+longest ngspice run took 304 s (conventional), so the aims of 30 minutes, 150 CPU-minutes and 10 minutes a run were
+met with the schematic op-amp and bias. The third clock generator made the difference (Design failures, section 6.6):
+it holds 93 MOS devices against 234, so every stage bench held about 40% fewer MOS devices. The longest thd run fell
+from 433 s to 142 s, more than the count alone would give, and the cause of the rest has not been profiled.
 
-| Bench | Runs | Longest run, 39c47a7 (s) | Longest run, 7ee37e4 (s) | Minutes, 39c47a7 | Minutes, 7ee37e4 |
-|---|---|---|---|---|---|
-| thd | 20 | 433 | 142 | 116.9 | 45.1 |
-| stress | 4 | | 254 | 26.1 | 16.5 |
-| model | 1 (three runs) | 440 | 188 | 18.3 | 7.8 |
-| wakeup | 4 | | 151 | 14.1 | 8.8 |
-| conventional | 1 | 789 | 304 | 13.2 | 5.1 |
-| dcgain | 4 | | 25 | 4.0 | 1.5 |
-| powerdown | 4 | | 42 | 3.9 | 2.6 |
-| clock | 4 | | 29 | 3.3 | 1.8 |
-| power | 1 | 196 | 115 | 3.3 | 1.9 |
-| startup | 4 | | 25 | 1.6 | 1.6 |
-| faults pullup_on_p1 and r2_digit | 8 | | 44 | about 7 | 4.0 |
-| loop, noise | 4 each | | 1 | 0.0 | 0.0 |
-| All runs | 63 | 789 | 304 | 211.5 | 96.9 |
+With the op-amp and the bias extracted, the whole .ci/run on a clean clone of 07528a5 took 29 min 34 s and 191.7
+CPU-minutes, with nothing else of this project running. It is inside the 30 minutes by 26 s only, and it misses the
+aims of 150 CPU-minutes and of 10 minutes a run: the conventional bench, which holds four op-amps, ran for 799 s. The
+extracted op-amp holds its fingers and dummies as 104 MOS devices against 23 in the schematic, and the bias 30
+against 15, so a stage bench holds about 380 MOS devices against 205. Its verdicts were SIGNOFF OPEN for
+renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core, opamp
+and bias; the lock check read N/A, since the clone had no lock beside it.
+
+The table gives each bench's runs, its longest run and the minutes of its runs, as `python3 -m measure.run_times`
+reads them from the run folders of 39c47a7 (first generator), 7ee37e4 (third generator) and 07528a5 (op-amp and bias
+extracted). Every run is one ngspice on one thread, so the minutes of the runs are their CPU-minutes; the model
+bench's three runs go side by side and are summed.
+
+| Bench | Runs | Longest run (s): 39c47a7, 7ee37e4, 07528a5 | Minutes: 39c47a7, 7ee37e4, 07528a5 |
+|---|---|---|---|
+| thd | 20 | 433, 142, 356 | 116.9, 45.1, 99.8 |
+| stress | 4 | not kept, 254, 383 | 26.1, 16.5, 23.9 |
+| model | 1 (three runs) | 440, 188, 399 | 18.3, 7.8, 16.3 |
+| wakeup | 4 | not kept, 151, 185 | 14.1, 8.8, 11.8 |
+| conventional | 1 | 789, 304, 799 | 13.2, 5.1, 13.3 |
+| startup | 4 | not kept, 25, 182 | 1.6, 1.6, 12.0 |
+| dcgain | 4 | not kept, 25, 58 | 4.0, 1.5, 3.6 |
+| powerdown | 4 | not kept, 42, 64 | 3.9, 2.6, 4.0 |
+| clock | 4 | not kept, 29, 63 | 3.3, 1.8, 3.8 |
+| power | 1 | 196, 115, 162 | 3.3, 1.9, 2.7 |
+| faults pullup_on_p1 and r2_digit | 8 | not kept, 44, 53 | about 7, 4.0, 5.9 |
+| loop, noise | 4 each | not kept, 1, 1 | 0.0, 0.0, 0.2 |
+| All runs | 63 | 789, 304, 799 | 211.5, 96.9, 197.2 |
 
 The figures of 39c47a7 were read from its run folders in an earlier session, and those folders were lost with the
-machine before every bench's longest run was written down, so the blank cells are not known. The whole .ci/run of
-39c47a7 took 33 min 0 s and 189.5 CPU-minutes, with `make crossings` sharing the machine for its first 12 minutes.
-The run of 06ddfc0, which adds the enable buffer, took 17 min 6 s and 103.2 CPU-minutes, with its longest run at
-365 s (conventional), while DRC, extraction and simulation runs of the op-amp's and the bias's layouts shared the machine
-for part of it.
+machine before every bench's longest run was written down. The startup bench holds three biases and six op-amps as
+their loads, all extracted now, so it grew the most.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| 07528a5, op-amp and bias extracted | 29 min 34 s | 1,556 s | 108 s | 191.7, whole .ci/run |
 | 06ddfc0 | 17 min 6 s, shared in part | 885 s | 80 s | 103.2, whole .ci/run |
 | 7ee37e4 | 15 min 43 s | 782 s | 91 s | 100.5, whole .ci/run |
 | 28eaf77 | 44 min 37 s, shared throughout | 2,330 s | 201 s | 228.7, whole .ci/run |
@@ -198,13 +209,38 @@ for part of it.
 | dfd3e2a | 37 min 15 s | 1,968 s | 137 s | 234.9, whole .ci/run |
 | a660a70 | 49 min 38 s | 2,525 s | 295 s | 279, spec check alone |
 
-## 4. Reset core layout
+The run of 06ddfc0, which adds the clock generator's enable buffer, took 17 min 6 s and 103.2 CPU-minutes, with its
+longest run at 365 s (conventional), while DRC, extraction and simulation runs of the op-amp's and the bias's layouts
+shared the machine for part of it.
 
-The reset core is drawn by layout/reset_core.py, a klayout.db script that `make layout` runs into
-build/layout/reset_core.gds. The two halves are mirror images about the axis of MPC. C1, C2 and CC are built from
-one MIM unit of 6.33 x 6.33 um (85 fF), 35 units a half in 5 columns and 7 rows, ringed by dummy units, each
-capacitor with its centroid at the centre of the map (P half, rows from the top, columns from the axis outward; c
-is CC, 1 is C1, 2 is C2):
+## 4. Layout
+
+The reset core, the op-amp and the bias are drawn by klayout.db scripts in layout/, which `make layout` runs into
+build/layout/. The scripts share the drawing of MOS devices with fingers, tap strips, tracks, res_high_po resistors,
+MIM capacitors and labels from layout/devices.py, and each holds only its own placement. Each block has its own
+configuration of kind analog, and the stage simulates all three as extracted (capacitance only) in every bench. The
+clock generator and the top-level wiring between the blocks stay schematic, with estimated wire loads on X and the
+outputs. The table gives each block's checks from `signoff run` in the CI run of 07528a5.
+
+| Block | Area (um2) | Wiring (fF) | drc | lvs | Own row |
+|---|---|---|---|---|---|
+| Reset core | 10,397 (100.9 x 103.0 um) | 748 | no violation, KLayout and Magic | 97 devices, 13 ports match | core_stress.forward_bias_v |
+| Op-amp | 6,026 (48.3 x 124.9 um) | 653 | no violation, KLayout and Magic | 28 devices, 9 ports match | loop.phase_margin_deg |
+| Bias | 998 (37.0 x 27.0 um) | 80 | no violation, KLayout and Magic | 16 devices, 6 ports match | startup.start_ns |
+
+The table gives each block's own row at the four corners from the same run.
+
+| Row | tt | ss | ff | sf | Limit | Configuration |
+|---|---|---|---|---|---|---|
+| core_stress.forward_bias_v (V) | 0.18 | 0.18 | 0.23 | 0.18 | at most 0.3 | reset_core, SIGNOFF PASS |
+| phase_margin (deg) | 85.0 | 84.8 | 82.9 | 79.3 | at least 60 | opamp, SIGNOFF PASS |
+| bias_startup (ns) | 190 | 281 | 130 | 326 | at most 1000 | bias, SIGNOFF PASS |
+
+### 4.1 Reset core
+
+The two halves are mirror images about the axis of MPC. C1, C2 and CC are built from one MIM unit of 6.33 x 6.33 um
+(85 fF), 35 units a half in 5 columns and 7 rows, ringed by dummy units, each capacitor with its centroid at the
+centre of the map (P half, rows from the top, columns from the axis outward; c is CC, 1 is C1, 2 is C2):
 
 ```
 c c c c c
@@ -216,19 +252,38 @@ c c 2 c c
 c c c c c
 ```
 
-| Check | Result |
-|---|---|
-| drc | no violation in the kit's KLayout deck and in Magic's full rules |
-| lvs | devices and 13 ports match |
-| pex | capacitance only, 748 fF of wiring |
-| Area | 10,397 um2 (100.9 x 103.0 um) |
-| core_stress.forward_bias_v (V) | 0.19 at tt, 0.19 at ss, 0.23 at ff, 0.20 at sf |
-
-(`signoff run signoff/reset_core.toml` in the same CI run, SIGNOFF PASS.)
-
 ![reset_core layout drawn by layout/reset_core.py](doc/reset_core_layout.png)
 
 *Reset core, drawn by layout/reset_core.py (`make layout-png`).*
+
+### 4.2 Op-amp
+
+The op-amp is drawn in four rows between their routing channels: the PMOS loads and the output source, the PMOS
+filter and switch devices, the lvt input pair and the ibf filter, and the NMOS bias mirror, second stage and
+switches, with the res_high_po resistors and Cc below. The input pair and the loads are interdigitated in common
+centroid (x A B B A A B B A ... A x, with a dummy finger at each end), and the mirrors are split into islands placed
+symmetrically about their reference device, with a dummy island at each end. Cc is one 17.2 x 17.2 um MIM
+capacitor, and each resistor group has dummies at both ends. An n-tap ring holds the PMOS rows in their well and
+p-tap rings hold the NMOS rows and the passives. Every port, and d1, d2 and pb, is labelled on met2. Its bench,
+bench/opamp_loop.sp, holds the extracted op-amp alone, loaded as in the amplification phase and fed from the
+schematic bias. A planted fault ties the tap strips to the vss tracks only (tests/faults/opamp_well_untied.patch),
+and LVS finds the eleven PMOS bodies on a floating well.
+
+![opamp layout drawn by layout/opamp.py](doc/opamp_layout.png)
+
+*Op-amp, drawn by layout/opamp.py (`make layout-png`).*
+
+### 4.3 Bias
+
+The beta multiplier's PMOS mirror pair is one common-centroid diffusion (XMp1 XMp2 XMp2 XMp1), XMn2 is split in two
+halves on either side of XMn1, and the resistor is one straight 0.35 x 26 um stripe between two dummies. The kick
+node's wiring is kept to about 5 fF, since only XMsup's 0.16 uA charges it at the release (Design failures, section
+14.2). Its bench, bench/bias_startup.sp, is the startup bench with the extracted bias alone and the schematic
+op-amps as its loads.
+
+![bias layout drawn by layout/bias.py](doc/bias_layout.png)
+
+*Bias, drawn by layout/bias.py (`make layout-png`).*
 
 ## 5. Set-up
 
@@ -238,8 +293,8 @@ off. The measurements are Python 3 with numpy, the plots use matplotlib, and the
 
 ```
 python3 -m pip install -r requirements.txt
-make thd      # draws the reset core, then runs the THD bench at typical and prints its figures
-make test     # measurement tests, the drawn core, the sequencer and the whole sign-off
+make thd      # draws the reset core, op-amp and bias, then runs the THD bench at typical
+make test     # measurement tests, the drawn blocks, the sequencer and the whole sign-off
 ```
 
 `make BENCH CORNER=ss` runs one bench at one corner and builds what it needs first. `make crossings` runs the
