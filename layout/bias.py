@@ -2,12 +2,9 @@
 # ==============================================================================
 # bias.py              drawing of the beta-multiplier bias
 # ==============================================================================
-import argparse
-import pathlib
-
 import klayout.db as db
 
-from devices import (CUT, DEVICE_GAP, GATE_CUT_Y, PITCH, RES_END, RES_HEAD, RES_PITCH, Pen, Router, on_grid, picture,
+from devices import (CUT, DEVICE_GAP, GATE_CUT_Y, PITCH, RES_END, RES_HEAD, RES_PITCH, Pen, Router, main, on_grid,
                      resistor, tap_strip, transistor)
 
 # ------------------------------------------------------------------------------
@@ -208,20 +205,5 @@ def build():
     return layout, cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draws the beta-multiplier bias.")
-    parser.add_argument("gds", nargs="?", default="build/layout/bias.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout, cell = build()
-    gds = pathlib.Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    box = cell.dbbox()
-    print(f"bias: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    if args.png:
-        picture(gds, pathlib.Path(args.png), "layout/bias.py")
-
-
 if __name__ == "__main__":
-    main()
+    main("bias", build, "Draws the beta-multiplier bias.")

@@ -1,6 +1,7 @@
 # ==============================================================================
 # devices.py           drawing of MOS devices, taps and labels
 # ==============================================================================
+import argparse
 import os
 import pathlib
 import struct
@@ -164,8 +165,25 @@ def tap_strip(pen, kind, x1, x2, y1, y2):
 
 
 # ------------------------------------------------------------------------------
-# Picture
+# Command line and picture
 # ------------------------------------------------------------------------------
+def main(name, build, description):
+    """Writes the cell that build() draws to the GDS named on the command
+    line, and its picture with --png."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds", nargs="?", default=f"build/layout/{name}.gds")
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+    layout, cell = build()
+    gds = pathlib.Path(args.gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    box = cell.dbbox()
+    print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
+    if args.png:
+        picture(gds, pathlib.Path(args.png), f"layout/{name}.py")
+
+
 def png_with_source(path, data, source):
     """Adds a tEXt chunk naming the script that drew the picture."""
     text = b"Source\x00" + source.encode()

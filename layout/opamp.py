@@ -2,13 +2,10 @@
 # ==============================================================================
 # opamp.py             drawing of the switched two-stage Miller op-amp
 # ==============================================================================
-import argparse
-import pathlib
-
 import klayout.db as db
 
 from devices import (CUT, DEVICE_GAP, GATE_CUT_Y, GATE_SPACE, PITCH, RES_END, RES_HEAD, RES_PITCH, Pen, Router,
-                     device_width, mim_capacitor, on_grid, picture, resistor, tap_strip, transistor)
+                     device_width, main, mim_capacitor, on_grid, resistor, tap_strip, transistor)
 
 # ------------------------------------------------------------------------------
 # Devices, as in opamp.spice
@@ -367,20 +364,5 @@ def build():
     return layout, cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draws the op-amp.")
-    parser.add_argument("gds", nargs="?", default="build/layout/opamp.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout, cell = build()
-    gds = pathlib.Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    box = cell.dbbox()
-    print(f"opamp: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    if args.png:
-        picture(gds, pathlib.Path(args.png), "layout/opamp.py")
-
-
 if __name__ == "__main__":
-    main()
+    main("opamp", build, "Draws the op-amp.")

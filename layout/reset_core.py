@@ -2,13 +2,10 @@
 # ==============================================================================
 # reset_core.py        drawing of the reset core of both halves
 # ==============================================================================
-import argparse
-import pathlib
-
 import klayout.db as db
 
-from devices import (CUT, DEVICE_GAP, GATE_CUT_Y, PITCH, STUB, Pen, Router, device_width,
-                     on_grid, picture, tap_strip, transistor)
+from devices import (CUT, DEVICE_GAP, GATE_CUT_Y, PITCH, STUB, Pen, Router, device_width, main, on_grid, tap_strip,
+                     transistor)
 
 # ------------------------------------------------------------------------------
 # Devices of one half, as in resetsw.spice and battery.spice
@@ -305,20 +302,5 @@ def build():
     return layout, cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draws the reset core.")
-    parser.add_argument("gds", nargs="?", default="build/layout/reset_core.gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    layout, cell = build()
-    gds = pathlib.Path(args.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    box = cell.dbbox()
-    print(f"reset_core: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2")
-    if args.png:
-        picture(gds, pathlib.Path(args.png), "layout/reset_core.py")
-
-
 if __name__ == "__main__":
-    main()
+    main("reset_core", build, "Draws the reset core.")
