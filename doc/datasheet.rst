@@ -124,33 +124,33 @@ The table gives every row of the specification and of the project's own
 configuration at the four sign-off corners, tt (1.2 V, 27 C), ss (1.14 V,
 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each
 figure comes from the whole ``signoff run signoff/renewsampler.toml`` of CI
-that the README names, with the reset core, the op-amp and the bias
-extracted from their layouts (capacitance only), the sequencer as the kit's
-cells extracted from their layouts where the bench holds it, and the clock
-generator as a schematic. The margin is that of the worst corner.
+that the README names, with the reset core extracted (capacitance only), the
+sequencer as the kit's cells extracted from their layouts where the bench
+holds it, and the op-amp, bias and clock generator as schematics. The margin
+is that of the worst corner.
 
 =======================  ========  ========  ========  ========  ==============  =========  ============
 Row                      tt        ss        ff        sf        Limit           Margin     Bench
 =======================  ========  ========  ========  ========  ==============  =========  ============
-gain (dB)                +0.23     +0.20     +0.20     +0.16     -0.5 to 0.5     0.27       thd
-thd (dBc)                -104.8    -83.4     -89.8     -71.8     at most -60     11.8       thd
-thd_typical (dBc)        -104.8                                  at most -70     34.8       thd, stretch
-thd_improvement (dB)     33.7                                    at least 10     23.7       conventional
-hd2_mismatch (dBc)       -77.2                                   at most -62     15.2       thd, 16 samples
-bootstrap_forward_bias   0.16 V    0.13 V    0.21 V    0.14 V    at most 0.3 V   0.09 V     stress
-device_voltage           1.62 V    1.52 V    1.66 V    1.54 V    at most 1.95 V  0.29 V     stress
+gain (dB)                +0.23     +0.22     +0.20     +0.16     -0.5 to 0.5     0.27       thd
+thd (dBc)                -102.5    -85.8     -89.9     -71.7     at most -60     11.7       thd
+thd_typical (dBc)        -102.5                                  at most -70     32.5       thd, stretch
+thd_improvement (dB)     32.0                                    at least 10     22.0       conventional
+hd2_mismatch (dBc)       -80.0                                   at most -62     18.0       thd, 16 samples
+bootstrap_forward_bias   0.15 V    0.13 V    0.21 V    0.14 V    at most 0.3 V   0.09 V     stress
+device_voltage           1.70 V    1.62 V    1.78 V    1.55 V    at most 1.95 V  0.17 V     stress
 wakeup (cycles)          6         8         6         9         at most 20      11         wakeup
 wakeup_fast (cycles)     6         8         6         9         at most 10      1          wakeup, stretch
 ready_margin (cycles)    7         5         7         4         at least 0      4          wakeup
 ready_cycles             13        13        13        13        at most 20      7          wakeup
-power (mW)               0.243                                   at most 0.6     0.357      power
-powerdown_current (uA)   0.001     0.001     0.062     0.001     at most 1       0.94       powerdown
-phase_margin (deg)       84.8      84.5      83.3      79.3      at least 60     19.3       loop
-bias_startup (ns)        198       291       135       336       at most 1000    664        startup
-model_agreement (dB)     0.2                                     at most 4       3.8        model
-dc_gain (dB)             -0.25     -0.22     -0.27     -0.54     -1 to 1         0.46       dcgain
-snr (dB)                 50.8      52.6      48.3      52.8      at least 52     unmet      noise
-snr_typical (dB)         50.8                                    at least 54     unmet      noise
+power (mW)               0.245                                   at most 0.6     0.355      power
+powerdown_current (uA)   0.001     0.000     0.062     0.001     at most 1       0.94       powerdown
+phase_margin (deg)       88.2      87.9      86.9      81.4      at least 60     21.4       loop
+bias_startup (ns)        161       235       105       256       at most 1000    744        startup
+model_agreement (dB)     1.4                                     at most 4       2.6        model
+dc_gain (dB)             -0.22     -0.18     -0.24     -0.51     -1 to 1         0.49       dcgain
+snr (dB)                 50.6      52.3      48.2      52.8      at least 52     unmet      noise
+snr_typical (dB)         50.6                                    at least 54     unmet      noise
 sequencer_bench          0                                       0               0          sequencer
 sequencer_reset          0                                       0               0          sequencer
 flow_violations          0                                       0               0          flow
@@ -166,21 +166,24 @@ closed-loop gain at two DC inputs.
 The model row compares the real-number model with a transistor record that
 the model bench takes at reltol 1e-5 (section 10). At tt the thd row and
 thd_improvement sit in a null of the two THD terms (section 6.6): the thd
-bench reads -104.8 dBc, and the conventional bench's record of the stage
-reads -102.7 dBc against -69.0 dBc for the conventional stage, so
-thd_improvement reads 33.7 dB. With the schematic op-amp and bias the two
-terms were -90.1 dBc each and 169 degrees apart, and their magnitudes
-summed, -84.1 dBc, would give about 15 dB. ready_cycles reads 13 at every
-corner because ready now rises after the falling edge of sample that it
-used to precede at tt and ff (section 4, ready). The flow and sequencer
-rows come from runs that do not depend on the analog corner and are given
-at tt.
+bench reads -102.5 dBc, where the two terms are -90.1 dBc each and 169
+degrees apart, and the conventional bench's record of the stage reads -101.1
+dBc against -69.0 dBc for the conventional stage, so thd_improvement reads
+32.0 dB; with the sum of the two terms' magnitudes, -84.1 dBc, it would be
+about 15.1 dB. At sf the terms' sum, -71.2 dBc, meets the plan's budget of
+-71 dBc by 0.2 dB. ready_cycles reads 13 at every corner because ready now
+rises after the falling edge of sample that it used to precede at tt and ff
+(section 4, ready). The flow and sequencer rows come from runs that do not
+depend on the analog corner and are given at tt.
 
-The drawn op-amp and bias moved the figures against the same stage with
-both as schematics: thd at ss from -85.8 to -83.4 dBc, hd2_mismatch from
--80.0 to -77.2 dBc at worst over redrawn samples, the phase margin by 2 to
-4 degrees, the bias start-up by 23 to 31%, the smallest clock gap at ff
-from 1.77 to 1.69 ns, and model_agreement from 1.4 to 0.2 dB.
+The same stage with the op-amp and the bias extracted in every bench (CI
+runs of 07528a5 and b0b6f4d) met every row of the specification at every
+corner. It read thd at ss -83.4 dBc against -85.8, hd2_mismatch -77.2 dBc
+at worst of 16 redrawn samples against -80.0, a phase margin 2 to 4
+degrees lower, a bias start-up 23 to 31% longer, a smallest clock gap at ff
+of 1.69 ns against 1.77, and model_agreement 0.2 dB against 1.4. CI took 30
+to 32 minutes with them, so the stage keeps the schematics until its
+benches are cut (Design failures, section 14.4).
 
 6. Typical performance curves
 -----------------------------
@@ -340,10 +343,12 @@ pd and ready.
 6.5 Layout
 ~~~~~~~~~~
 
-The reset core, the op-amp and the bias are drawn, and every bench of the
-stage simulates them extracted with capacitance. The table gives each
-block's area and wiring capacitance (``signoff run`` of each block's
-configuration in the CI run of the README).
+The reset core, the op-amp and the bias are drawn, and each block's own
+configuration simulates it extracted with capacitance. The stage's benches
+simulate the reset core extracted and the op-amp and the bias as
+schematics (section 5). The table gives each block's area and wiring
+capacitance (``signoff run`` of each block's configuration in the CI runs
+of 07528a5 and b0b6f4d).
 
 ==========  ============  ==============  ===================================
 Block       Area (um2)    Wiring (fF)     Own row, worst corner
@@ -705,22 +710,22 @@ section 5. The items below are known and open.
   input pair's capacitance on Z lets Vb follow X's reset level. The longer
   R2 centres it (-0.22 dB at DC and +0.23 dB at 31/64 at tt); the
   cancellation itself is not mended (Design failures, section 13.7).
-- The project's noise rows are not met: 50.8 dB at tt against 54 dB, and
-  48.3 dB at ff against 52 dB (section 5).
+- The project's noise rows are not met: 50.6 dB at tt against 54 dB, and
+  48.2 dB at ff against 52 dB (section 5).
 - The model agrees with its transistor record within 4 dB at the eight
   points of the tt sweeps, 3.3 dB apart at worst (1.14 V and 27 C), and
   its gain within 0.085 dB (section 10). Over
   the input frequency, checked before R2 was lengthened, it read 5.5 dB low
   at 15/64 of fs.
 - The 100-sample mismatch draw has not been run on the present netlists
-  (section 7). The 16 samples of CI hold the HD2 row by 15.2 dB, and each
+  (section 7). The 16 samples of CI hold the HD2 row by 18.0 dB, and by
+  15.2 dB with the drawn op-amp and bias, and each
   half's HD2 is still -49 to -69 dBc, kept out of the output by the
   halves' match.
 - The op-amp's DC gain is 46 to 51 dB (loop bench), below the plan's 50 dB
   at tt, ff and sf (Design review, finding V3).
-- The curves of section 6, the terms and the model's points were run with
-  the schematic op-amp and bias; only the rows of section 5 and the layout
-  table of section 6.5 come from the drawn blocks.
-- CI takes 29 min 34 s with the op-amp and the bias extracted, inside its
-  30 minutes by 26 s, and the conventional bench runs for 799 s (README,
+- The op-amp and the bias are drawn and signed off on their own benches,
+  but the stage's benches simulate them as schematics: with both extracted
+  CI took 29 min 34 s and 32 min 14 s on two runs of the same netlists,
+  against its 30 minutes, and the conventional bench ran for 799 s (README,
   section 3).

@@ -700,8 +700,10 @@ reset core extracted.
      - noise bench, snr rows in CI, listed in signoff/pending
      - Open
    * - R19
-     - The op-amp and the bias are drawn and extracted in every bench (CI
-       of 07528a5, 16 samples, hd2_mismatch -77.2 dBc at worst). ``make
+     - The op-amp and the bias are drawn and signed off on their own
+       benches. With both extracted in every stage bench, CI read
+       hd2_mismatch -77.2 dBc at worst of 16 samples but took 30 to 32
+       minutes, so the stage keeps their schematics for now. ``make
        mismatch`` on the drawn blocks is not run yet, and the device that
        sets sample 54's HD2 is not found
      - Open

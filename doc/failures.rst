@@ -1645,10 +1645,18 @@ attempts keep their best figure here and in signoff/pending.
    sim crossings/crossings.toml loop startup``, 07528a5's netlists).
 
    The whole .ci/run on a clean clone of 07528a5 took 29 min 34 s and
-   191.7 CPU-minutes, against 17 min 6 s and 103.2 for 06ddfc0 with the
-   schematic blocks. The extracted op-amp holds 104 MOS devices, since
-   every finger and dummy is a device of its own, and the bias 30, so a
-   stage bench holds about 380 MOS devices against 205. The conventional
-   bench, with four op-amps, ran for 799 s, over the aim of 10 minutes a
-   run, and CI is inside its 30 minutes by 26 s only. No bench has been cut
-   for the drawn blocks yet.
+   191.7 CPU-minutes, and on a clean clone of b0b6f4d, with the same
+   netlists and the same figures, 32 min 14 s and 215.4 CPU-minutes,
+   against 17 min 6 s and 103.2 for 06ddfc0 with the schematic blocks. The
+   extracted op-amp holds 104 MOS devices, since every finger and dummy is
+   a device of its own, and the bias 30, so a stage bench holds about 380
+   MOS devices against 205. The conventional bench, with four op-amps, ran
+   for 799 and 764 s, over the aim of 10 minutes a run, and the second run
+   missed the 30 minutes. The thd bench's twenty runs took 99.8 and 98.2
+   minutes, and the startup bench, which holds six op-amps as loads, grew
+   from 1.6 to 12 and 14 minutes.
+
+   Fix for now: the stage's configuration simulates the op-amp and the bias
+   as schematics again, and each block is signed off extracted in its own
+   configuration. The stage goes onto the drawn blocks once its benches are
+   cut for them.

@@ -48,7 +48,7 @@ def figure(caption, bottom=0.22):
 
 
 def save(plot, path):
-    plot.savefig(path, dpi=DPI)
+    plot.savefig(path, dpi=DPI, metadata={"Source": "measure/plots.py"})
     plt.close(plot)
     print(f"plots: {path}")
 

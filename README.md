@@ -28,8 +28,9 @@ and U. Moon, "1V input sampling circuit with improved linearity", Electronics Le
 ```
 
 The blocks are hand-written SPICE subcircuits, one a file, in spice/. The reset core (resetsw, battery and diffsw
-of both halves), the op-amp and the bias are drawn and extracted, and every bench that holds them simulates the
-extracted netlists (section 4). The clock generator stays a schematic. The wake-up
+of both halves) is drawn and extracted, and every bench that holds it simulates the extracted netlist. The op-amp and
+the bias are drawn and signed off extracted on benches of their own (section 4), but the stage's benches still
+simulate them as schematics, since with both extracted CI took 30 to 32 minutes. The wake-up
 sequencer (rtl/sequencer.sv) is mapped by Yosys to the kit's sky130_fd_sc_hd cells, and `make sequencer` writes it
 with the cells' transistors into build/sequencer/sequencer.spice. The benches of the top level (wakeup, power,
 stress and powerdown) include that netlist, and the other benches hold the stage alone. The kit's SPICE netlist of
@@ -91,55 +92,51 @@ tt.
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
 comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean clone
-of 07528a5, with the reset core, the op-amp and the bias extracted from their layouts (capacitance only), the
-sequencer as the kit's cells extracted from their layouts where the bench holds it, and the clock generator as a
-schematic. The mismatch row is the worst of 16 fixed-seed samples at tt.
+of 06ddfc0, with the reset core extracted (capacitance only), the sequencer as the kit's cells extracted from their
+layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The mismatch row is the
+worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
-| gain_typical, gain (dB) | +0.23 | +0.20 | +0.20 | +0.16 | -0.5 to 0.5 | thd |
-| thd (dBc) | -104.8 | -83.4 | -89.8 | -71.8 | at most -60 | thd |
-| thd_typical, stretch (dBc) | -104.8 | | | | at most -70 | thd |
-| thd_improvement (dB) | 33.7 | | | | at least 10 | conventional |
-| hd2_mismatch (dBc) | -77.2 (sample 16) | | | | at most -62 | thd |
-| bootstrap_forward_bias (V) | 0.16 | 0.13 | 0.21 | 0.14 | at most 0.3 | stress |
-| device_voltage (V) | 1.62 | 1.52 | 1.66 | 1.54 | at most 1.95 | stress |
+| gain_typical, gain (dB) | +0.23 | +0.22 | +0.20 | +0.16 | -0.5 to 0.5 | thd |
+| thd (dBc) | -102.5 | -85.8 | -89.9 | -71.7 | at most -60 | thd |
+| thd_typical, stretch (dBc) | -102.5 | | | | at most -70 | thd |
+| thd_improvement (dB) | 32.0 | | | | at least 10 | conventional |
+| hd2_mismatch (dBc) | -80.0 (sample 5) | | | | at most -62 | thd |
+| bootstrap_forward_bias (V) | 0.15 | 0.13 | 0.21 | 0.14 | at most 0.3 | stress |
+| device_voltage (V) | 1.70 | 1.62 | 1.78 | 1.55 | at most 1.95 | stress |
 | wakeup, wakeup_fast (cycles) | 6 | 8 | 6 | 9 | at most 20 (stretch 10) | wakeup |
 | ready_margin (cycles) | 7 | 5 | 7 | 4 | at least 0 | wakeup |
 | ready_cycles | 13 | 13 | 13 | 13 | at most 20 | wakeup |
 | ready_before_release | 0 | 0 | 0 | 0 | at most 0 | wakeup |
-| power (mW) | 0.243 | | | | at most 0.6 | power |
-| powerdown_current (uA) | 0.001 | 0.001 | 0.062 | 0.001 | at most 1 | powerdown |
-| phase_margin (deg) | 84.8 | 84.5 | 83.3 | 79.3 | at least 60 | loop |
-| bias_startup (ns) | 198 | 291 | 135 | 336 | at most 1000 | startup |
-| model_agreement (dB) | 0.2 | | | | at most 4 | model |
+| power (mW) | 0.245 | | | | at most 0.6 | power |
+| powerdown_current (uA) | 0.001 | 0.000 | 0.062 | 0.001 | at most 1 | powerdown |
+| phase_margin (deg) | 88.2 | 87.9 | 86.9 | 81.4 | at least 60 | loop |
+| bias_startup (ns) | 161 | 235 | 105 | 256 | at most 1000 | startup |
+| model_agreement (dB) | 1.4 | | | | at most 4 | model |
 | sequencer_bench, sequencer_reset (count) | 0, 0 | | | | 0 | sequencer |
 | flow_violations (count) | 0 | | | | 0 | flow |
 | flow_setup_slack, flow_hold_slack (ns) | 15.79, 0.20 | | | | at least 0 | flow |
-| dc_gain (dB) | -0.25 | -0.22 | -0.27 | -0.54 | -1 to 1 | dcgain |
-| snr, unmet (dB) | 50.8 | 52.6 | 48.3 | 52.8 | at least 52 | noise |
-| snr_typical, unmet (dB) | 50.8 | | | | at least 54 | noise |
-| clock_gap, smallest gap (ns) | 2.99 | 5.02 | 1.69 | 4.60 | at least 1.5 | clock |
-| clock_gap_max, largest gap (ns) | 3.87 | 7.03 | 2.34 | 6.36 | at most 8 | clock |
+| dc_gain (dB) | -0.22 | -0.18 | -0.24 | -0.51 | -1 to 1 | dcgain |
+| snr, unmet (dB) | 50.6 | 52.3 | 48.2 | 52.8 | at least 52 | noise |
+| snr_typical, unmet (dB) | 50.6 | | | | at least 54 | noise |
+| clock_gap, smallest gap (ns) | 3.03 | 5.02 | 1.77 | 4.60 | at least 1.5 | clock |
+| clock_gap_max, largest gap (ns) | 3.86 | 7.01 | 2.33 | 6.34 | at most 8 | clock |
 | clock_p2e (ns) | 10.6 | 12.9 | 9.04 | 14.1 | 8 to 15 | clock |
 | clock_p2a_lead (ns) | 5.27 | 7.98 | 3.61 | 5.32 | at least 2 | clock |
-| clock_sample_lead (ns) | 1.97 | 3.49 | 1.29 | 2.92 | at least 0 | clock |
+| clock_sample_lead (ns) | 1.85 | 3.29 | 1.20 | 2.75 | at least 0 | clock |
 
 The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification is met at every corner.
 The two noise rows of the project's own are not met and stand in signoff/pending with their figures (Design
-failures, section 10.1). Two figures sit in a null at tt: thd reads -104.8 dBc there, and thd_improvement reads 33.7
-dB because the conventional bench's record of the stage reads -102.7 dBc against -69.0 dBc for the conventional
-stage. With the schematic op-amp and bias the Z term and the op-amp term were -90.1 dBc each and 169 degrees apart at
-tt, and their magnitudes summed, -84.1 dBc, would give an improvement of about 15 dB; the terms have not been split
-on the drawn blocks yet. The worst corner, sf, reads -71.8 dBc against the design target of -70 dBc.
-
-The drawn op-amp and bias moved the stage's figures against the run of 06ddfc0, which simulated them as schematics:
-thd at ss from -85.8 to -83.4 dBc, hd2_mismatch from -80.0 to -77.2 dBc at worst (every device is redrawn, since the
-extracted blocks hold their fingers and dummies as devices of their own), the phase margin by 2 to 4 degrees, the
-bias start-up by 23 to 31%, the smallest clock gap at ff from 1.77 to 1.69 ns under the op-amps' extracted switch
-loads, and model_agreement from 1.4 to 0.2 dB. The run of 7ee37e4, before the clock generator's enable buffer (Design
-failures, section 6.7), read wakeup 7, 9, 6 and 10 cycles, one more than now at tt, ss and sf. The terms at each
-corner with the schematic op-amp and bias, `make terms`:
+failures, section 10.1). Two figures sit in a null at tt: thd reads -102.5 dBc there, where the Z term and the op-amp
+term are -90.1 dBc each and 169 degrees apart, and thd_improvement reads 32.0 dB because the conventional bench's
+record of the stage reads -101.1 dBc against -69.0 dBc for the conventional stage. Taken as the sum of the two terms'
+magnitudes, -84.1 dBc at tt, the improvement would be about 15.1 dB. The worst corner, sf, reads -71.7 dBc against
+the design target of -70 dBc, and its two terms summed, -71.2 dBc, meet the plan's budget of -71 dBc by 0.2 dB. The
+run of 7ee37e4, before the clock generator's enable buffer (Design failures, section 6.7), read the same figures
+within 0.5 dB, except wakeup (7, 9, 6 and 10 cycles), ready_margin and device_voltage at sf (1.74 V), and its 16
+mismatch samples read -82.6 dBc at worst, since the buffer's two devices change the draws of the generator's devices
+placed after them. The two terms at each corner, `make terms`:
 
 | Term (dBc of the output) | tt | ss | ff | sf |
 |---|---|---|---|---|
@@ -155,8 +152,18 @@ op-amp always on, so it is the closed loop's own error (Design failures, section
 
 The datasheet (doc/datasheet.rst) gives the curves: spectrum, the 45 points of the box, the supply sweep, the model
 over frequency, amplitude, supply and temperature, mismatch, noise, power by block and wake-up, each with the run
-that made it. Four planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the
-layout, a wrong digit in R2 and an early ready.
+that made it. Five planted faults in tests/faults/ are judged in CI: a pull-up on p1, a C1 unit joined to C2 in the
+reset core's layout, tap strips left untied to vdd in the op-amp's layout, a wrong digit in R2 and an early ready.
+
+The stage was also run with the op-amp and the bias extracted in every bench, on clean clones of 07528a5 and b0b6f4d
+(the same netlists, and the same figures in both). Every row of the specification was met at every corner. Against
+the table above it read thd at tt -104.8 dBc, at ss -83.4 dBc and at sf -71.8 dBc, thd_improvement 33.7 dB,
+hd2_mismatch -77.2 dBc at worst of 16 redrawn samples, a phase margin of 84.8, 84.5, 83.3 and 79.3 degrees, a bias
+start-up of 198, 291, 135 and 336 ns, a smallest clock gap at ff of 1.69 ns, power 0.243 mW and model_agreement 0.2
+dB, at tt, ss, ff and sf where four figures are given. The extracted op-amp holds its fingers and dummies as 104 MOS
+devices against 23 in the schematic, and the bias 30 against 15, so a stage bench holds about 380 MOS devices
+against 205, and CI took 29 min 34 s and 32 min 14 s. Until the stage's benches are cut for them, the stage
+simulates the op-amp and the bias as schematics (Design failures, section 14.4).
 
 The whole .ci/run on a clean clone of 7ee37e4 with an empty HOME took 15 min 43 s on this machine's 8 cores, with
 100.5 CPU-minutes (user and system time of .ci/run and all it started) and nothing else of this project running. Its
@@ -165,13 +172,13 @@ met with the schematic op-amp and bias. The third clock generator made the diffe
 it holds 93 MOS devices against 234, so every stage bench held about 40% fewer MOS devices. The longest thd run fell
 from 433 s to 142 s, more than the count alone would give, and the cause of the rest has not been profiled.
 
-With the op-amp and the bias extracted, the whole .ci/run on a clean clone of 07528a5 took 29 min 34 s and 191.7
-CPU-minutes, with nothing else of this project running. It is inside the 30 minutes by 26 s only, and it misses the
-aims of 150 CPU-minutes and of 10 minutes a run: the conventional bench, which holds four op-amps, ran for 799 s. The
-extracted op-amp holds its fingers and dummies as 104 MOS devices against 23 in the schematic, and the bias 30
-against 15, so a stage bench holds about 380 MOS devices against 205. Its verdicts were SIGNOFF OPEN for
-renewsampler, whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core, opamp
-and bias; the lock check read N/A, since the clone had no lock beside it.
+With the op-amp and the bias extracted in the stage, the whole .ci/run on a clean clone of 07528a5 took 29 min 34 s
+and 191.7 CPU-minutes, and on a clean clone of b0b6f4d, with the same netlists, 32 min 14 s and 215.4 CPU-minutes,
+each with nothing else of this project running. Both miss the aims of 150 CPU-minutes and of 10 minutes a run (the
+conventional bench, which holds four op-amps, ran for 799 and 764 s), and the second misses the 30 minutes, so the
+stage's configuration went back to the schematic op-amp and bias. Their verdicts were SIGNOFF OPEN for renewsampler,
+whose only open items are the two snr rows of signoff/pending, and SIGNOFF PASS for reset_core, opamp and bias; the
+lock check read N/A, since the clones had no lock beside them.
 
 The table gives each bench's runs, its longest run and the minutes of its runs, as `python3 -m measure.run_times`
 reads them from the run folders of 39c47a7 (first generator), 7ee37e4 (third generator) and 07528a5 (op-amp and bias
@@ -200,6 +207,7 @@ their loads, all extracted now, so it grew the most.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| b0b6f4d, op-amp and bias extracted | 32 min 14 s | 1,670 s | 149 s | 215.4, whole .ci/run |
 | 07528a5, op-amp and bias extracted | 29 min 34 s | 1,556 s | 108 s | 191.7, whole .ci/run |
 | 06ddfc0 | 17 min 6 s, shared in part | 885 s | 80 s | 103.2, whole .ci/run |
 | 7ee37e4 | 15 min 43 s | 782 s | 91 s | 100.5, whole .ci/run |
@@ -218,9 +226,10 @@ shared the machine for part of it.
 The reset core, the op-amp and the bias are drawn by klayout.db scripts in layout/, which `make layout` runs into
 build/layout/. The scripts share the drawing of MOS devices with fingers, tap strips, tracks, res_high_po resistors,
 MIM capacitors and labels from layout/devices.py, and each holds only its own placement. Each block has its own
-configuration of kind analog, and the stage simulates all three as extracted (capacitance only) in every bench. The
-clock generator and the top-level wiring between the blocks stay schematic, with estimated wire loads on X and the
-outputs. The table gives each block's checks from `signoff run` in the CI run of 07528a5.
+configuration of kind analog, which simulates it extracted (capacitance only) on its own bench. The stage's benches
+simulate the reset core extracted and the op-amp and the bias as schematics (section 3). The clock generator and the
+top-level wiring between the blocks stay schematic, with estimated wire loads on X and the outputs. The table gives
+each block's checks from `signoff run` in the CI runs of 07528a5 and b0b6f4d, which read the same.
 
 | Block | Area (um2) | Wiring (fF) | drc | lvs | Own row |
 |---|---|---|---|---|---|
