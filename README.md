@@ -91,10 +91,10 @@ tt.
 
 The table gives every row of the specification and of the project's own configuration at the four sign-off corners:
 tt (1.2 V, 27 C), ss (1.14 V, 0 C, high R and C), ff (1.26 V, 70 C, low R and C) and sf (1.14 V, 0 C). Each figure
-comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on a clean clone
-of 06ddfc0, with the reset core extracted (capacitance only), the sequencer as the kit's cells extracted from their
-layouts where the bench holds it, and the op-amp, bias and clock generator as schematics. The mismatch row is the
-worst of 16 fixed-seed samples at tt.
+comes from the bench named beside it in the whole `signoff run signoff/renewsampler.toml` of .ci/run on clean clones
+of 06ddfc0 and c96038f, which read the same, with the reset core extracted (capacitance only), the sequencer as the
+kit's cells extracted from their layouts where the bench holds it, and the op-amp, bias and clock generator as
+schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 
 | Row | tt | ss | ff | sf | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -207,6 +207,7 @@ their loads, all extracted now, so it grew the most.
 
 | Run | Wall time | Spec check | Faults | CPU-minutes |
 |---|---|---|---|---|
+| c96038f | 16 min 44 s | 781 s | 96 s | 104.2, whole .ci/run |
 | b0b6f4d, op-amp and bias extracted | 32 min 14 s | 1,670 s | 149 s | 215.4, whole .ci/run |
 | 07528a5, op-amp and bias extracted | 29 min 34 s | 1,556 s | 108 s | 191.7, whole .ci/run |
 | 06ddfc0 | 17 min 6 s, shared in part | 885 s | 80 s | 103.2, whole .ci/run |
@@ -219,7 +220,10 @@ their loads, all extracted now, so it grew the most.
 
 The run of 06ddfc0, which adds the clock generator's enable buffer, took 17 min 6 s and 103.2 CPU-minutes, with its
 longest run at 365 s (conventional), while DRC, extraction and simulation runs of the op-amp's and the bias's layouts
-shared the machine for part of it.
+shared the machine for part of it. The run of c96038f, with the stage on the schematic op-amp and bias again and the
+drawn blocks signed off in their own configurations, read every figure of 06ddfc0 exactly, in 16 min 44 s and 104.2
+CPU-minutes with its longest run at 319 s and nothing else of this project running; its verdicts were SIGNOFF OPEN
+for renewsampler (the two snr rows) and SIGNOFF PASS for reset_core, opamp and bias.
 
 ## 4. Layout
 
