@@ -63,7 +63,8 @@ Stage            thd      gain (dB)           -0.5 to 0.5                    +0.
 ===============  =======  ==================  ===========  =======  =======  ========  =========
 
 Every block meets every row at every crossing, and the wake-up stretch row
-(10 cycles) holds there too.
+(10 cycles) holds there too at the wakeup bench's DC input of 0.25 V
+differential with pd released 30 ns after a falling edge of clk.
 
 3. Clock generator
 ------------------

@@ -32,14 +32,17 @@ and the supply.
 2. Features
 -----------
 
-- THD -87.2 dBc at typical and at most -73.4 dBc over the four sign-off
-  corners, 0.6 Vppd at 31/64 of 5 MS/s (section 5)
+- THD -102.5 dBc at typical, in a null of two terms (section 6.6), and at
+  most -71.7 dBc over the four sign-off corners, 0.6 Vppd at 31/64 of
+  5 MS/s (section 5)
 - Lower THD than the conventional stage of the same sizes, -69.1 dBc, at
-  typical (section 5 gives why the figure there reads 32.5 dB)
+  typical (section 5 gives why the figure there reads 32.0 dB)
 - 0.251 mW at 5 MS/s, bias, clocks and sequencer included
 - Under 0.07 uA in power-down at ff and 70 C
-- Output settled within 1 mV in 6 to 9 cycles of the release of pd, and a
-  ready flag after a fixed count of 12 cycles
+- Output settled within 1 mV in 6 to 9 cycles of the release of pd at a
+  0.25 V input; at sf a full-scale input released just after a falling
+  edge of clk misses the stretch row of 10 cycles
+- A ready flag after a fixed count of 12 cycles
 - No clock boosting and no device above 1.95 V
 - Reset core drawn in 10,397 um2 with its capacitors in common centroid
 
@@ -162,6 +165,11 @@ The two snr rows are the project's own noise budget, an estimate from .noise
 and kT/C (section 8), and neither is met. They stand in signoff/pending with
 these figures. The dc_gain row is the project's own too, the stage's
 closed-loop gain at two DC inputs.
+
+The wakeup rows are read at a DC input of 0.25 V differential with pd
+released 30 ns after a falling edge of clk. At sf a full-scale input with pd
+released just after a falling edge of clk fails the stretch row wakeup_fast,
+while the wakeup row holds (section 12).
 
 The model row compares the real-number model with a transistor record that
 the model bench takes at reltol 1e-5 (section 10). At tt the thd row and
@@ -671,7 +679,8 @@ ready      low at once         high at the twelfth falling edge
 
 The bias count is two cycles, against a bias start-up of at most 256 ns
 (startup bench, sf), and the settle count is eight cycles, against at most
-five cycles from clk_en to a settled output over the corners (wakeup bench).
+five cycles from clk_en to a settled output over the corners at the wakeup
+bench's DC input of 0.25 V differential.
 The sequencer bench runs Icarus twice. The reset test starts from unknown
 flip-flops and fails on any unknown output after pd is asserted, with the
 clock running and stopped. The self-checking bench wraps the sequencer around
@@ -693,6 +702,12 @@ out.
 Every row of the specification is met at every corner in the runs of
 section 5. The items below are known and open.
 
+- At sf (1.14 V, 0 C) the stretch row wakeup_fast, within 10 cycles, fails
+  for a full-scale DC input of 0.3 V differential through 200 Ohm a side,
+  with pd released just after a falling edge of clk, after the supply ramp
+  or after a power-down. The wakeup row of 20 cycles holds there, and ready
+  still rises after the output has settled. The wakeup bench holds neither
+  the full-scale input nor that release phase (section 5).
 - THD at tt sits in a null: the Z term and the op-amp term, -90.1 dBc
   each with the schematic op-amp and bias, lie 169 degrees apart (section
   6.6), and thd and thd_improvement

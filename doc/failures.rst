@@ -1660,3 +1660,61 @@ attempts keep their best figure here and in signoff/pending.
    as schematics again, and each block is signed off extracted in its own
    configuration. The stage goes onto the drawn blocks once its benches are
    cut for them.
+
+
+15. Statements of the documents
+-------------------------------
+
+15.1 THD in the datasheet's features
+   The first two features gave THD of -87.2 dBc at tt and at most -73.4
+   dBc over the corners, and sent the reader to section 5 for a
+   thd_improvement of 32.5 dB. Those were the figures of the CI run of
+   1658cd7, with the first clock generator. When the third generator came
+   into use (section 6.6) the table of section 5 took its figures, -102.5
+   dBc at tt, -71.7 dBc at sf and 32.0 dB (CI of 06ddfc0 and c96038f), but
+   the features were not rewritten with it, so "at most -73.4 dBc" claimed
+   more than the stage does at sf.
+
+   The features now give the figures of section 5, with the null of the
+   two terms at tt named (datasheet, section 6.6).
+
+15.2 Wake-up stretch row at full scale and an early release
+   The wakeup bench holds a DC input of 0.25 V differential and releases
+   pd 30 ns after a falling edge of clk, and reads 9 cycles at sf against
+   the stretch row wakeup_fast of 10 (CI of 06ddfc0 and c96038f). At sf, a
+   full-scale DC input of 0.3 V differential with pd released just after a
+   falling edge of clk, after the supply ramp or after a power-down, fails
+   that row: the output is within 1 mV of its settled value only from the
+   sample that falls just past the tenth cycle from the release. The
+   wakeup row of 20 cycles holds, and ready still
+   rises after the output has settled. The case was found in a run of the
+   whole top level that is not one of the project's benches, with the
+   wakeup bench's source, loads and clock. This step changed documents
+   only and did not run it again, so this note gives no figure of it.
+
+   Cause, in two parts. First, the release phase, read from
+   rtl/sequencer.sv and measure/wakeup.py: the synchroniser takes the
+   release at the next falling edge of clk, so a release 1 ns or 30 ns
+   after a falling edge starts the same sequence at the same edge, and
+   the samples fall at the same instants. measure/wakeup.py counts whole
+   periods from the release to the first settled sample, rounded up. The
+   falling edge of sample follows a falling edge of clk by a few ns
+   (section 6.7: the first sample 974 ns after a release 30 ns after a
+   falling edge, wakeup bench, sf, first generator), so the early release
+   puts that sample just past a whole number of periods, and the count
+   reads one more. Second, the input: at sf the output approaches its
+   settled value by roughly a fixed fraction each cycle (errors of -35,
+   -5.1 and -0.8 mV at the third to fifth samples, the fifth the first
+   inside the band; wakeup bench, sf, first generator, section 6.7). At
+   full scale the error at each sample is larger, and in the failing run
+   the sample that settles at 0.25 V lay just outside the band, so one
+   more sample is needed. By this reading each part alone adds one cycle
+   to the bench's 9, and only both together pass 10; neither part was run
+   alone.
+
+   Fix for now: none in the circuit or the bench. The datasheet (sections
+   2, 5, 11 and 12), the README and Corner crossings state the wakeup rows
+   at the bench's input and release phase and name this case as failing.
+   The stretch row gates nothing. Still open: a wakeup case at full scale
+   with a release just after a falling edge of clk, and faster settling at
+   sf.

@@ -126,7 +126,10 @@ schematics. The mismatch row is the worst of 16 fixed-seed samples at tt.
 | clock_p2a_lead (ns) | 5.27 | 7.98 | 3.61 | 5.32 | at least 2 | clock |
 | clock_sample_lead (ns) | 1.85 | 3.29 | 1.20 | 2.75 | at least 0 | clock |
 
-The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification is met at every corner.
+The dc_gain, snr, clock and ready rows are the project's own. Every row of the specification that gates is met at
+every corner. The wakeup rows are read at a DC input of 0.25 V differential with pd released 30 ns after a falling
+edge of clk. At sf a full-scale input with pd released just after a falling edge of clk fails the stretch row
+wakeup_fast, while the wakeup row holds; the wakeup bench holds neither that input nor that release phase.
 The two noise rows of the project's own are not met and stand in signoff/pending with their figures (Design
 failures, section 10.1). Two figures sit in a null at tt: thd reads -102.5 dBc there, where the Z term and the op-amp
 term are -90.1 dBc each and 169 degrees apart, and thd_improvement reads 32.0 dB because the conventional bench's
@@ -156,14 +159,14 @@ that made it. Five planted faults in tests/faults/ are judged in CI: a pull-up o
 reset core's layout, tap strips left untied to vdd in the op-amp's layout, a wrong digit in R2 and an early ready.
 
 The stage was also run with the op-amp and the bias extracted in every bench, on clean clones of 07528a5 and b0b6f4d
-(the same netlists, and the same figures in both). Every row of the specification was met at every corner. Against
-the table above it read thd at tt -104.8 dBc, at ss -83.4 dBc and at sf -71.8 dBc, thd_improvement 33.7 dB,
+(the same netlists, and the same figures in both). Every row of the specification was met at every corner on its bench.
+Against the table above it read thd at tt -104.8 dBc, at ss -83.4 dBc and at sf -71.8 dBc, thd_improvement 33.7 dB,
 hd2_mismatch -77.2 dBc at worst of 16 redrawn samples, a phase margin of 84.8, 84.5, 83.3 and 79.3 degrees, a bias
-start-up of 198, 291, 135 and 336 ns, a smallest clock gap at ff of 1.69 ns, power 0.243 mW and model_agreement 0.2
-dB, at tt, ss, ff and sf where four figures are given. The extracted op-amp holds its fingers and dummies as 104 MOS
-devices against 23 in the schematic, and the bias 30 against 15, so a stage bench holds about 380 MOS devices
-against 205, and CI took 29 min 34 s and 32 min 14 s. Until the stage's benches are cut for them, the stage
-simulates the op-amp and the bias as schematics (Design failures, section 14.4).
+start-up of 198, 291, 135 and 336 ns, a smallest clock gap at ff of 1.69 ns, power 0.243 mW and model_agreement 0.2 dB,
+at tt, ss, ff and sf where four figures are given. The extracted op-amp holds its fingers and dummies as 104 MOS devices
+against 23 in the schematic, and the bias 30 against 15, so a stage bench holds about 380 MOS devices against 205, and
+CI took 29 min 34 s and 32 min 14 s. Until the stage's benches are cut for them, the stage simulates the op-amp and the
+bias as schematics (Design failures, section 14.4).
 
 The whole .ci/run on a clean clone of 7ee37e4 with an empty HOME took 15 min 43 s on this machine's 8 cores, with
 100.5 CPU-minutes (user and system time of .ci/run and all it started) and nothing else of this project running. Its
